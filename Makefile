@@ -1,0 +1,35 @@
+# cedprim: build every layout and netlist, then test and sign off
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+
+.PHONY: all install gallery generate test signoff check clean
+
+all: install gallery
+
+install: build/.installed
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@mkdir -p build && touch $@
+
+gallery: install
+	$(PYTHON) -m cedprim.gallery build
+
+# files made from the gallery list, committed
+generate:
+	$(PYTHON) -m cedprim.gallery config --output signoff/primitives.toml
+	$(PYTHON) -m cedprim.gallery deck --output benches/drive.sp
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""cedprim: SKY130 layout primitives on klayout.db."""

@@ -1,0 +1,170 @@
+"""Closed tap rings: the p+ substrate ring and the n-well ring."""
+
+import klayout.db as kdb
+
+from cedprim.draw import Box, Canvas
+from cedprim.primitive import Primitive
+from cedprim.spice import subcircuit
+from cedprim.tech import technology
+
+KINDS = ("substrate", "nwell")
+
+# Contacts of a ring are spread evenly along each side, so that neighbours are never
+# further apart, centre to centre, than twice the minimum contact pitch (um).
+MAX_CONTACT_PITCH = 0.68
+WELLS = ("ring", "fill")
+
+# Clearance from the ring's inner tap edge to what it encloses, as rule names. A hollow
+# n-well ring reaches inward past its tap ("inward"), so n-diffusion and p-tap keep
+# difftap.9 and difftap.11 from that inner well edge; an implant keeps its spacing
+# from the ring's own implant, which reaches inward by nsd.5a ("implant").
+CLEARANCE = {
+    "substrate": {"diff": ("difftap.3",), "tap": ("difftap.3",), "poly": ("poly.4",), "li": ("li.3",),
+                  "met1": ("m1.2",), "npc": ("licon.13",), "nwell": ("difftap.11",),
+                  "licon": ("licon.9",), "psdm": ("psdm.1", "implant")},
+    "nwell_fill": {"diff": ("difftap.3",), "tap": ("difftap.3",), "poly": ("poly.4",), "li": ("li.3",),
+                   "met1": ("m1.2",), "npc": ("licon.13",), "licon": ("licon.14",),
+                   "nsdm": ("nsdm.1", "implant")},
+    "nwell_ring": {"diff": ("difftap.9", "inward"), "tap": ("difftap.11", "inward"), "poly": ("poly.4",),
+                   "li": ("li.3",), "met1": ("m1.2",), "npc": ("licon.13",), "licon": ("licon.14",),
+                   "nsdm": ("nsdm.1", "implant")},
+}
+
+
+def ring_width(tech):
+    """Tap width of a ring: one contact with its diffusion enclosure on each side."""
+    return tech.rule("licon.1") + 2 * tech.rule("licon.5c")
+
+
+def nwell_inward(tech):
+    """How far a hollow n-well ring reaches inside its tap, so that the well is nwell.1 wide."""
+    return tech.rule("nwell.1") - ring_width(tech) - tech.rule("difftap.10")
+
+
+def clearance_box(canvas, kind, well="ring"):
+    """Smallest inner tap edge that keeps every drawn shape of the canvas clear of the ring."""
+    key = kind if kind == "substrate" else f"nwell_{well}"
+    tech = canvas.tech
+    box = None
+    for layer, rule in CLEARANCE[key].items():
+        region = kdb.Region(canvas.cell.begin_shapes_rec(canvas.index(layer)))
+        if region.is_empty():
+            continue
+        bbox = region.bbox()
+        distance = tech.rule(rule[0])
+        if rule[1:] == ("inward",):
+            distance += nwell_inward(tech)
+        elif rule[1:] == ("implant",):
+            distance += tech.rule("nsd.5a")
+        grown = Box(bbox.left - distance, bbox.bottom - distance, bbox.right + distance, bbox.top + distance)
+        box = grown if box is None else box.union(grown)
+    if box is None:
+        raise ValueError("clearance_box: the cell holds nothing to surround")
+    return box
+
+
+def ring(canvas, inner, kind, net, well="ring"):
+    """Draw a closed tap ring whose inner tap edge is the box inner; returns the outer tap box."""
+    if kind not in KINDS:
+        raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
+    if well not in WELLS:
+        raise ValueError(f"well: {well!r}, allowed: {', '.join(WELLS)}")
+    tech = canvas.tech
+    width = ring_width(tech)
+    outer = inner.grown(width)
+    sides = {
+        "bottom": Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": Box(outer.left, inner.top, outer.right, outer.top),
+        "left": Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+
+    # tap, implant and well
+    implant = "psdm" if kind == "substrate" else "nsdm"
+    enclosure = tech.rule("nsd.5a")
+    for side in sides.values():
+        canvas.rect("tap", side)
+        canvas.rect(implant, side.grown(enclosure))
+    if kind == "nwell":
+        grow = tech.rule("difftap.10")
+        if well == "fill":
+            canvas.rect("nwell", outer.grown(grow))
+        else:
+            inward = nwell_inward(tech)
+            canvas.rect("nwell", Box(outer.left - grow, outer.bottom - grow, outer.right + grow, inner.bottom + inward))
+            canvas.rect("nwell", Box(outer.left - grow, inner.top - inward, outer.right + grow, outer.top + grow))
+            canvas.rect("nwell", Box(outer.left - grow, inner.bottom + inward, inner.left + inward, inner.top - inward))
+            canvas.rect("nwell", Box(inner.right - inward, inner.bottom + inward, outer.right + grow, inner.top - inward))
+
+    # contacts on the whole length, li and met1 over the tap
+    licon_end = tech.rule("licon.7")
+    licon_side = tech.rule("licon.5c")
+    licon_gap = tech.rule("licon.2") - licon_side
+    mcon_end = tech.rule("m1.5")
+    mcon_gap = tech.rule("ct.2") - tech.rule("m1.5")
+    for name in ("bottom", "top"):
+        side = sides[name]
+        canvas.cut_array("licon", side, licon_end, licon_side, spread=True)
+        canvas.cut_array("mcon", side, mcon_end, mcon_end, spread=True)
+    for name in ("left", "right"):
+        side = sides[name]
+        canvas.cut_array("licon", side, licon_side, licon_gap, spread=True)
+        canvas.cut_array("mcon", side, mcon_end, mcon_gap, spread=True)
+    for side in sides.values():
+        canvas.rect("li", side)
+        canvas.rect("met1", side)
+    canvas.pin("met1", sides["bottom"], net)
+    return outer
+
+
+def surround(canvas, kind, net, well="ring"):
+    """Draw a ring around everything already in the canvas; returns the outer tap box."""
+    inner = clearance_box(canvas, kind, well)
+    inner = Box(*(canvas.snapped(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
+    return ring(canvas, inner, kind, net, well)
+
+
+def _um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", kit="sky130A"):
+    """A ring on its own, around an empty box of width by height um."""
+    tech = technology(kit)
+    if kind not in KINDS:
+        raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
+    if well not in WELLS:
+        raise ValueError(f"well: {well!r}, allowed: {', '.join(WELLS)}")
+    for label, value in (("width", width), ("height", height)):
+        if not 1.0 <= value <= 1000.0:
+            raise ValueError(f"{label}: {value} um is outside 1 to 1000 um")
+    net = net or ("VSUB" if kind == "substrate" else "VNW")
+    name = f"guard_{kind}_{well}_{_um(width)}x{_um(height)}"
+    canvas = Canvas(tech, name)
+    inner = Box(0, 0, tech.nm(width), tech.nm(height))
+    ring(canvas, inner, kind, net, well)
+    spice = subcircuit(name, [net], [], comment=f"{kind} tap ring, generated by cedprim.guard")
+    return Primitive(name=name, layout=canvas.layout, cell=canvas.cell, spice=spice, ports=[net],
+                     terminals={net: [("met1", inner)]})
+
+
+def around(primitive, kind, net=None, well="ring", kit="sky130A"):
+    """Add a guard ring around a primitive's cell, as one more port; returns a new primitive."""
+    tech = technology(kit)
+    if kind not in KINDS:
+        raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
+    net = net or ("VSUB" if kind == "substrate" else "VNW")
+    if net in primitive.ports:
+        raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
+    canvas = Canvas.wrap(tech, primitive)
+    outer = surround(canvas, kind, net, well)
+    name = f"{primitive.name}_{'gs' if kind == 'substrate' else 'gn'}"
+    primitive.cell.name = name
+    ports = primitive.ports + [net]
+    old_header = f".subckt {primitive.name} {' '.join(primitive.ports)}"
+    spice = primitive.spice.replace(old_header, f".subckt {name} {' '.join(ports)}")
+    spice = spice.replace(f".ends {primitive.name}", f".ends {name}")
+    terminals = dict(primitive.terminals)
+    terminals[net] = [("met1", outer)]
+    return Primitive(name=name, layout=primitive.layout, cell=primitive.cell, spice=spice, ports=ports,
+                     terminals=terminals, devices=list(primitive.devices))

@@ -1,0 +1,158 @@
+"""SKY130 layers and the design rules that the cedprim generators use."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = ("sky130A",)
+
+# GDS layer and datatype, from the kit's KLayout layer map (sky130A.map)
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "cap2m": (97, 44),
+    "prbndry": (235, 4),
+}
+
+# pin shapes and port labels, the purpose that Magic reads as a port
+PINS = {
+    "li": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+    "met5": (72, 16),
+}
+
+# Rule values in um. Each key is the rule's name in the kit's KLayout deck
+# (sky130A_mr.drc) or, where that deck has no such rule, in Magic's sky130A.tech.
+RULES = {
+    "grid": 0.005,
+    # wells
+    "nwell.1": 0.84,            # nwell width
+    "nwell.2a": 1.27,           # nwell spacing
+    "difftap.8": 0.18,          # nwell enclosure of p-diffusion
+    "difftap.9": 0.34,          # n-diffusion to nwell spacing
+    "difftap.10": 0.18,         # nwell enclosure of n-tap
+    "difftap.11": 0.13,         # p-tap to nwell spacing
+    "dnwell.2": 3.0,            # deep nwell width (Magic numbering)
+    # diffusion and tap
+    "difftap.1": 0.15,          # diffusion width
+    "difftap.3": 0.27,          # diffusion and tap spacing
+    "nsd.10b": 0.07011,         # tap area (Magic, um2)
+    # poly
+    "poly.1a": 0.15,            # poly width
+    "poly.2": 0.21,             # poly spacing
+    "poly.4": 0.075,            # poly on field to diffusion spacing
+    "poly.7": 0.25,             # diffusion extension past the gate
+    "poly.8": 0.13,             # poly endcap past diffusion
+    # implants
+    "nsdm.1": 0.38,             # implant spacing
+    "nsdm.2": 0.38,             # implant width
+    "psdm.1": 0.38,
+    "nsd.5a": 0.125,            # implant enclosure of diffusion or tap
+    # local interconnect contact
+    "licon.1": 0.17,            # contact size
+    "licon.2": 0.17,            # contact spacing
+    "licon.5a": 0.04,           # diffusion enclosure of contact
+    "licon.5c": 0.06,           # diffusion enclosure of contact, one direction
+    "licon.7": 0.12,            # tap enclosure of contact, one direction
+    "licon.8": 0.05,            # poly enclosure of contact
+    "licon.8a": 0.08,           # poly enclosure of contact, one direction
+    "licon.11": 0.055,          # diffusion contact to gate spacing
+    "licon.13": 0.09,           # npc to diffusion contact spacing
+    "licon.14": 0.19,           # poly contact to diffusion spacing
+    "licon.9": 0.235,           # poly contact to p-diffusion spacing (Magic, licon.9 + psdm.5a)
+    "licon.15": 0.1,            # npc enclosure of poly contact
+    "npc.1": 0.27,              # npc width
+    "npc.2": 0.27,              # npc spacing
+    # local interconnect
+    "li.1": 0.17,               # li width
+    "li.3": 0.17,               # li spacing
+    "li.5": 0.08,               # li enclosure of contact, one direction
+    "li.6": 0.0561,             # li area (um2)
+    # li to met1 contact
+    "ct.1": 0.17,               # mcon size
+    "ct.2": 0.19,               # mcon spacing
+    "m1.4": 0.03,               # met1 enclosure of mcon
+    "m1.5": 0.06,               # met1 enclosure of mcon, one direction
+    # metal 1 and via 1
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.6": 0.083,              # met1 area (um2)
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,            # met1 enclosure of via
+    "via.5a": 0.085,            # met1 enclosure of via, one direction
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,              # met2 enclosure of via
+    "m2.5": 0.085,              # met2 enclosure of via, one direction
+    "m2.6": 0.0676,
+    # via 2 and metal 3
+    "via2.1a": 0.2,
+    "via2.2": 0.2,
+    "via2.4": 0.04,             # met2 enclosure of via2
+    "via2.4a": 0.085,           # met2 enclosure of via2, one direction
+    "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.4": 0.065,              # met3 enclosure of via2
+    "m3.6": 0.24,
+}
+
+# licon on poly keeps this distance from diffusion of either type
+POLY_CONTACT_TO_DIFF = {"n": "licon.14", "p": "licon.9"}
+
+# model limits of the 1.8 V devices (kit model bins, um)
+DEVICES = {
+    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
+    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
+}
+
+
+@dataclass(frozen=True)
+class Technology:
+    kit: str
+    root: Path
+    dbu: float = 0.001
+    rules: dict = field(default_factory=lambda: dict(RULES))
+
+    def nm(self, value_um):
+        """Length in um to database units, snapped to the 5 nm grid."""
+        grid = round(self.rules["grid"] / self.dbu)
+        return int(round(value_um / self.dbu / grid)) * grid
+
+    def rule(self, name):
+        return self.nm(self.rules[name])
+
+    def layer(self, name):
+        return LAYERS[name]
+
+
+def technology(kit="sky130A", pdk_root=None):
+    """The technology of one installed kit; any other name is refused."""
+    if kit not in KITS:
+        raise ValueError(f"kit: {kit!r} is not supported, allowed: {', '.join(KITS)}")
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not (root / "libs.tech").is_dir():
+        raise ValueError(f"kit: {kit!r} is not installed under {root.parent}")
+    return Technology(kit=kit, root=root)

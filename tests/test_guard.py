@@ -1,0 +1,79 @@
+import klayout.db as kdb
+import pytest
+
+from cedprim import guard, mos
+from cedprim.tech import technology
+from layout_reading import load, region
+
+
+def _ring_cells(gallery_cells):
+    return [cell for cell in gallery_cells if "_tring" in cell.name or cell.name.endswith(("_gs", "_gn"))]
+
+
+def test_gallery_has_both_rings_around_devices(gallery_cells):
+    names = [cell.name for cell in _ring_cells(gallery_cells)]
+    assert any(name.startswith("nfet") and "_tring" in name for name in names)
+    assert any(name.startswith("pfet") and "_tring" in name for name in names)
+    assert any(name.endswith("_gs") for name in names) and any(name.endswith("_gn") for name in names)
+
+
+def test_rings_are_closed_around_the_device(gallery_cells, gallery_files):
+    for cell in _ring_cells(gallery_cells):
+        layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
+        tap = region(layout, top, (65, 44))
+        rings = [polygon for polygon in tap.each() if polygon.holes() >= 1]
+        assert len(rings) == 1, f"{cell.name}: {len(rings)} closed tap rings"
+        hole = kdb.Region(kdb.Polygon(list(rings[0].each_point_hole(0))))
+        diffusion = region(layout, top, (65, 20))
+        assert (diffusion - hole).is_empty(), f"{cell.name}: diffusion outside the ring"
+
+
+def test_ring_has_contacts_along_every_side(gallery_files, gallery_cells):
+    width = guard.ring_width(technology())
+    for cell in _ring_cells(gallery_cells):
+        layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
+        tap = region(layout, top, (65, 44))
+        outer = [polygon for polygon in tap.each() if polygon.holes() >= 1][0].bbox()
+        licon = region(layout, top, (66, 44))
+        licon.merged_semantics = False
+        sides = {"bottom": (kdb.Box(outer.left, outer.bottom, outer.right, outer.bottom + width), 0),
+                 "top": (kdb.Box(outer.left, outer.top - width, outer.right, outer.top), 0),
+                 "left": (kdb.Box(outer.left, outer.bottom, outer.left + width, outer.top), 1),
+                 "right": (kdb.Box(outer.right - width, outer.bottom, outer.right, outer.top), 1)}
+        for name, (side, axis) in sides.items():
+            centres = sorted((cut.bbox().center().x, cut.bbox().center().y)[axis]
+                             for cut in licon.inside(kdb.Region(side)).each())
+            ends = (side.left, side.right) if axis == 0 else (side.bottom, side.top)
+            gaps = [b - a for a, b in zip([ends[0]] + centres, centres + [ends[1]])]
+            assert centres and max(gaps) <= guard.MAX_CONTACT_PITCH * 1000, \
+                f"{cell.name} {name}: largest contact gap {max(gaps)} nm"
+
+
+@pytest.mark.parametrize("change, parameter", [
+    ({"width": 0.995}, "width"), ({"height": 1000.005}, "height"),
+    ({"kind": "pwell"}, "kind"), ({"well": "open"}, "well"), ({"kit": "nokit"}, "kit"),
+])
+def test_ring_parameter_past_limit_raises(change, parameter):
+    with pytest.raises(ValueError, match=rf"^{parameter}:"):
+        guard.guard_ring(**change)
+
+
+def test_ring_around_a_device_adds_one_port():
+    device = mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1)
+    ringed = guard.around(device, "nwell")
+    assert ringed.ports == ["D", "G", "S", "B", "VNW"]
+    assert f".subckt {ringed.name} D G S B VNW" in ringed.spice
+    with pytest.raises(ValueError, match="^net:"):
+        guard.around(ringed, "nwell")
+
+
+def test_a_cut_ring_is_seen_as_open(tmp_path):
+    ring = guard.guard_ring("substrate", 2.0, 2.0)
+    tap = ring.layout.layer(65, 44)
+    cut = kdb.Region(kdb.Box(900, -400, 1100, 0))
+    shapes = kdb.Region(ring.cell.shapes(tap)) - cut
+    ring.cell.shapes(tap).clear()
+    ring.cell.shapes(tap).insert(shapes)
+    ring.write_gds(tmp_path / "open.gds")
+    layout, top = load(tmp_path / "open.gds")
+    assert not [polygon for polygon in region(layout, top, (65, 44)).each() if polygon.holes()]
