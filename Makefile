@@ -11,7 +11,7 @@ all: install gallery
 install: build/.installed
 
 build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(PACKAGES)
 	@mkdir -p build && touch $@
 
 gallery: install

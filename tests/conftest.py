@@ -25,3 +25,23 @@ def gallery_files(tmp_path_factory, gallery_cells):
     folder = tmp_path_factory.mktemp("gallery")
     gallery.write(gallery_cells, folder / "gds", folder / "spice")
     return folder
+
+
+@pytest.fixture(scope="session")
+def known_miss():
+    """Judge a case that may stand as a listed miss: cedprim:miss:NAME in signoff/pending.
+
+    A failing case passes only while its row is listed, and a listed case that now passes
+    fails until its row is removed.
+    """
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+
+    def judge(name, met, detail):
+        listed = f"cedprim:miss:{name}" in rows
+        if met:
+            assert not listed, f"cedprim:miss:{name} is listed but the case passes now ({detail}); remove the row"
+        else:
+            assert listed, f"{detail}; not listed as cedprim:miss:{name}"
+            print(f"listed miss {name}: {detail}")
+    return judge

@@ -1,7 +1,7 @@
 import re
 import subprocess
-from pathlib import Path
 
+import plain_ngspice
 import pytest
 
 from benches import drive
@@ -67,24 +67,11 @@ def _plain_ratio(root, tmp_path):
     subprocess.run(["signoff", "extract", "signoff/primitives.toml", CELL], cwd=root, check=True,
                    capture_output=True, text=True)
     netlist = root / "build" / "extracted" / f"{CELL}.spice"
-    library = Path("/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     fingers = [f"Xkit{index} k g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15" for index in range(8)]
-    deck = tmp_path / "plain.sp"
-    deck.write_text("\n".join([
-        "* plain drive run of one extracted cell",
-        f".lib {library} tt",
-        f".include {netlist}",
-        ".temp 27",
-        "Vgate g 0 0.9",
-        "Vcell d 0 0.9",
-        f"Xcell d g 0 0 {CELL}",
-        "Vkit k 0 0.9",
-        *fingers,
-        ".control", "op", "print 100*i(Vcell)/i(Vkit)", ".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    match = re.search(r"^100\*i\(vcell\)/i\(vkit\) = (\S+)", result.stdout, re.M)
-    assert match, result.stdout + result.stderr
-    return float(match[1])
+    text = plain_ngspice.run(tmp_path, "\n".join([
+        f".include {netlist}", "Vgate g 0 0.9", "Vcell d 0 0.9", f"Xcell d g 0 0 {CELL}", "Vkit k 0 0.9", *fingers,
+        ".control", "op", "print 100*i(Vcell)/i(Vkit)", ".endc"]))
+    return plain_ngspice.printed(text, "100*i(Vcell)/i(Vkit)")
 
 
 def _bench_ratio(root):

@@ -81,15 +81,13 @@ def test_subcircuit_sizes_equal_the_drawing(gallery_cells, gallery_files):
     for cell in gallery_cells:
         layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
         active, others = gate_channels(layout, top)
-        (model, total, length, fingers), = cell.devices
         dbu = layout.dbu
-        widths = {round(box.height() * dbu, 3) for box in active}
-        lengths = {round(box.width() * dbu, 3) for box in active}
-        assert len(active) == fingers, cell.name
-        assert lengths == {length}, cell.name
-        assert len(widths) == 1 and round(widths.pop() * fingers, 3) == round(total, 3), cell.name
-        line = [text for text in cell.spice.splitlines() if text.startswith("XM1")][0]
-        assert f"W={total:g}" in line and f"L={length:g}" in line and f"nf={fingers}" in line, line
+        drawn = sorted((round(box.height() * dbu, 3), round(box.width() * dbu, 3)) for box in active)
+        lines = [text.split() for text in cell.spice.splitlines() if text.startswith("XM")]
+        written = sorted((float(words[6][2:]), float(words[7][2:])) for words in lines)
+        assert drawn == written, cell.name
+        assert all(words[6].startswith("W=") and words[7].startswith("L=") and words[8] == "nf=1" for words in lines)
+        assert len(lines) == len(cell.devices) == int(cell.name.split("_f")[1].split("_")[0]), cell.name
         name_dummies = int(cell.name.split("_d")[1].split("_")[0])
         assert len(others) == 2 * name_dummies, cell.name
 
@@ -98,4 +96,4 @@ def test_odd_fingers_hang_right_dummies_on_the_drain():
     device = mos.mos("nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=1)
     assert device.ports == ["D", "G", "S", "B"]
     device = mos.mos("nfet_01v8", w=0.42, l=0.15, fingers=3, dummies=2, gate="bottom", tap="ring")
-    assert "nf=3" in device.spice
+    assert device.spice.count(" sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1") == 3

@@ -1,0 +1,32 @@
+"""Plain ngspice runs for second simulations, outside signoff."""
+
+import re
+import subprocess
+from pathlib import Path
+
+LIBRARY = Path("/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+TEMPERATURE = {"tt": 27, "ss": 85, "ff": -40}
+
+
+def run(folder, body, corner="tt"):
+    """Run body at a kit corner in folder; returns ngspice's standard output.
+
+    The kit's models need ngspice's HSPICE mode for W and nf as the kit means them,
+    which sign-off sets too; without it a multi-finger instance reads far off.
+    """
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    deck = folder / "plain.sp"
+    deck.write_text("\n".join([f"* plain run at {corner}", f".lib {LIBRARY} {corner}",
+                               f".temp {TEMPERATURE[corner]}", body, ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    if result.returncode:
+        raise RuntimeError(result.stdout + result.stderr)
+    return result.stdout
+
+
+def printed(text, expression):
+    match = re.search(rf"^{re.escape(expression.lower())} = (\S+)$", text, re.M)
+    if not match:
+        raise RuntimeError(f"ngspice printed no {expression}:\n{text}")
+    return float(match[1])

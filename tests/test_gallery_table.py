@@ -1,0 +1,44 @@
+import json
+import sys
+
+import pytest
+
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent / "doc"))
+import gallery_table  # noqa: E402
+
+from cedprim import gallery  # noqa: E402
+
+
+def _run(folder, verdict="PASS", skip=None):
+    names = [row[0] for row in gallery.entries()]
+    figures = {f"{name}.area_um2": 1.0 for name in names}
+    (folder / "report.json").write_text(json.dumps({"version": "x", "verdict": verdict, "not_run": [],
+                                                   "figures": figures}))
+    for corner in gallery_table.CORNERS:
+        log = folder / "spec" / "drive" / corner / "post.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"drive ratio {name} 97.000 %\n" for name in names if name != skip))
+    return folder
+
+
+def test_a_passed_run_gives_every_cell(tmp_path):
+    report, ratios = gallery_table.read_run(_run(tmp_path))
+    text = gallery_table.table(report, ratios, "abc")
+    assert all(row[0] in text for row in gallery.entries())
+
+
+def test_a_failed_run_is_refused(tmp_path):
+    with pytest.raises(gallery_table.TableError):
+        gallery_table.read_run(_run(tmp_path, verdict="FAIL"))
+
+
+def test_a_missing_report_is_refused(tmp_path):
+    with pytest.raises(gallery_table.TableError):
+        gallery_table.read_run(tmp_path)
+
+
+def test_a_cell_missing_from_the_run_is_refused(tmp_path):
+    name = gallery.entries()[3][0]
+    report, ratios = gallery_table.read_run(_run(tmp_path, skip=name))
+    with pytest.raises(gallery_table.TableError, match=name):
+        gallery_table.table(report, ratios, "abc")
