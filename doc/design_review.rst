@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases through it. The table keeps each of their findings (R1 to R8), the cases of a second
+review of the plan (S1 to S5), and the faults that we found in the plan while building the
+primitives (P1 and P2). Where the part is not built yet, the row of signoff/pending that stands
+for it is named, and it holds the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Matching and full cancellation of M1's noise need g/I1 + g3/I3 = 2 Gs/I1, 53 per volt at
+       I1 = 1 mA, while sky130 gives about 46 at tt and 43 at ss, 85 C. The planned 17 dB gain
+       was the uncancelled circuit, and M3's Miller capacitance (about 30 pF) breaks S11.
+     - high
+     - The sum rule fixes I1, N and the degree of cancellation before any width. M3 is
+       cascoded, and the sizing model holds gmb, Cgs and Cgd.
+     - not built yet: cedprim:lna:sizing, lna:spec:nf*, lna:spec:gain*, lna:spec:s11*
+   * - R2
+     - In power-down nothing holds INP and INN, so the 10 nF coupling capacitors discharge and
+       the first wake settles in 2 to 3 us; a re-wake after 200 ns hides it.
+     - high
+     - Keepers hold pins and outputs at their levels while EN is low, within the 1 uA
+       power-down row. The datasheet states the largest coupling capacitor.
+     - not built yet: cedprim:lna:enable, lna:spec:wake*, cedprim:lna:ioff
+   * - R3
+     - With the common-mode loop on M3's gate, KCL fixes I3 = N I1 whatever M3's width, so
+       halving it moves gain by 0.3 to 0.5 dB and no row fails.
+     - high
+     - M3 is biased from a replica, and the loop trims a small PMOS current of limited range.
+       The fault entry names spec:gain, and the sizing study predicts each fault's effect.
+     - not built yet: cedprim:fault:cancel_width_half, lna:faults:*
+   * - R4
+     - The worst corners were misnamed. The PMOS diode's VSG peaks at ss, -40 C, leaving
+       0.32 V of a 1.62 V supply for a stack that needs 0.5 V, and a constant-gm reference at
+       ss, 85 C with low passives draws about 9 mA.
+     - high
+     - Headroom is budgeted at ss, -40 C, 1.62 V and current at ss, 85 C with low passives.
+       The crossings run the op and ac benches, and a miss becomes a crossing_* row.
+     - not built yet: cedprim:lna:crossings, lna:spec:crossing_*
+   * - R5
+     - The mirror pole fT4/(1 + N) sits near 0.32 GHz at L = 0.5 um and ss, leaving about
+       8 dB of gain at 882 MHz, and 42 % of M1's noise survives cancellation there.
+     - high
+     - The mirror length is bound by fT4 of at least (1 + N) 1.73 GHz, with a roll-off line in
+       the budget, and cancellation is checked at both band edges.
+     - not built yet: lna:spec:gain*, lna:spec:nf*, cedprim:lna:sizing
+   * - R6
+     - A resistor with temp=16.85 in ngspice gave noise at 317 K, so the NF bench read 0.2 to
+       0.4 dB high.
+     - medium
+     - Source resistors are noiseless and NF = 10 log(1 + Sn/(4 k T0 75 ohm)) with T0 = 290 K.
+       The expected value of its hand check is corrected by S1.
+     - tests/test_review_cases.py for the formula; the NF script is not built yet:
+       cedprim:lna:nf_expression:termination_check
+   * - R7
+     - The wake bench took the final amplitude from the end of its own run, so a 20 % deficit
+       with a 2 us time constant, which settles in 1.22 us, read 0.49 us.
+     - medium
+     - The final amplitude comes from a separate run with EN high throughout, and a run whose
+       last 0.5 us is more than 0.1 dB from it is void.
+     - not built yet: lna:spec:wake*
+   * - R8
+     - A DFF sampling the last tap at 4 ns minimum delay reads early, so the counter is told to
+       shorten a delay that is already minimum, and a wrapping counter can lock at 2T.
+     - medium
+     - Saturating counter that counts up after EN until the detector first asks for more
+       delay, with the minimum delay under T at ss and the maximum over T at ff. S2 tightens
+       the hand-over.
+     - not built yet: cedprim:dll:counter, cedprim:dll:counter_vectors, cedprim:dll:lock
+   * - S1
+     - The NF script's hand check expected 3.01 dB at 27 C and 85 C for a matched termination
+       behind a noiseless source. The termination is at the simulation temperature, so the
+       right values are 10 log(1 + T/290 K). A script bent to give 3.01 dB would divide by T
+       and report a 5.5 dB LNA at ss, 85 C as 4.9 dB.
+     - high
+     - Expect 3.09 dB at 27 C and 3.49 dB at 85 C, each within 0.05 dB, and keep T0 = 290 K.
+     - tests/cases/nf_termination.sp gave 3.086 dB and 3.493 dB (tests/test_review_cases.py);
+       the script is not built yet: cedprim:lna:nf_expression:termination_check
+   * - S2
+     - After EN falls with the detector's DFF or the last tap high, the first sample after
+       re-enable is stale. It counts as the first request for more delay, the forced count-up
+       ends at 0.3 T, and the saturating counter then stays at the bottom.
+     - high
+     - Reset the detector while EN is low, ignore it until the line has filled, and end the
+       count-up only after several consecutive requests for more delay. The lock bench
+       re-enables with the DFF and the last tap left high.
+     - not built yet: cedprim:dll:counter:reenable
+   * - S3
+     - Right after VDD is applied the coupling capacitors are at 0 V. Keepers under 1 uA need
+       milliseconds to charge them, and M5 needs about 2.5 us to lift an output, so the first
+       wake misses 1 us. The bench's first wake starts only 100 mV off.
+     - high
+     - A power-on precharge brings all four pins to their levels after VDD rises. The wake
+       bench starts once from 0 V, and the datasheet gives the VDD-to-EN delay.
+     - not built yet: cedprim:lna:enable:power_on
+   * - S4
+     - make check ran the guard-ring check only as the command that a planted fault must fail.
+       An edit that opens the LNA's outer ring for a route keeps DRC, LVS and every row clean,
+       and the whole-ring fault is still caught, so CI stays green.
+     - medium
+     - make check runs the guard-ring and centroid checks on the built, unpatched gallery and
+       LNA layouts, and fails when either fails.
+     - not built yet: cedprim:check:guard:shipped, cedprim:check:centroid:shipped
+   * - S5
+     - Only the source resistors were noiseless in the noise bench, so the two 100 ohm loads,
+       which stand for the mixer, counted as the LNA's noise. At a gain of 3.0 from the source
+       they add 0.30 to F, and a 4.9 dB LNA reads 5.3 dB.
+     - medium
+     - The noise bench sets noisy=0 on both loads, and the sympy noise factor leaves them
+       out. The 5 dB limit stays.
+     - tests/cases/nf_load_noise.sp gave 0.296 against 0.296 by hand
+       (tests/test_review_cases.py); the bench is not built yet:
+       cedprim:lna:nf_expression:noiseless_load
+   * - P1
+     - The plan's subcircuits use one kit device with W as the total width and nf fingers.
+       The kit scales its corner shift of threshold by instance width, so eight 0.42 um
+       fingers in that form carry about 138 % at ss and 70 % at ff of what the same fingers
+       extracted one by one carry, and a schematic would disagree with its own layout.
+     - high
+     - Every subcircuit holds one kit device a finger, as Magic extracts it, and the drive
+       bench's reference is the same.
+     - tests/test_finger_model.py, tests/test_mos.py
+   * - P2
+     - The plan let finger width follow the layout. After extraction, 5 um fingers at
+       L = 0.15 um keep 91.4 % of the bare devices' drain current at ff, against the
+       library's 95 %, and more contact columns did not recover it in a sweep outside the
+       project.
+     - medium
+     - Two contact columns on every source strip, and fingers of 1 um or less at minimum
+       length, in the gallery and in the blocks.
+     - the drive row of signoff/primitives.toml; tests/test_wide_finger.py, listed as
+       cedprim:miss:drive_wide_finger
