@@ -70,9 +70,6 @@ class Canvas:
         """A canvas on the cell of an existing primitive."""
         return cls(tech, primitive.name, primitive.layout, primitive.cell)
 
-    def nm(self, value_um):
-        return self.tech.nm(value_um)
-
     def rule(self, name):
         return self.tech.rule(name)
 
@@ -130,9 +127,6 @@ class Canvas:
         self.cell.shapes(pin_layer).insert(box.to_klayout())
         x, y = box.center
         self.cell.shapes(pin_layer).insert(kdb.Text(name, kdb.Trans(x, y)))
-
-    def bbox(self):
-        return self.cell.bbox()
 
     def transform_all(self, transformation):
         """Apply one transformation to every shape of the cell."""

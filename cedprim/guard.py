@@ -8,11 +8,11 @@ from cedprim.spice import subcircuit
 from cedprim.tech import technology
 
 KINDS = ("substrate", "nwell")
+WELLS = ("ring", "fill")
 
 # Contacts of a ring are spread evenly along each side, so that neighbours are never
 # further apart, centre to centre, than twice the minimum contact pitch (um).
 MAX_CONTACT_PITCH = 0.68
-WELLS = ("ring", "fill")
 
 # Clearance from the ring's inner tap edge to what it encloses, as rule names. A hollow
 # n-well ring reaches inward past its tap ("inward"), so n-diffusion and p-tap keep
@@ -63,12 +63,16 @@ def clearance_box(canvas, kind, well="ring"):
     return box
 
 
-def ring(canvas, inner, kind, net, well="ring"):
-    """Draw a closed tap ring whose inner tap edge is the box inner; returns the outer tap box."""
+def _check(kind, well):
     if kind not in KINDS:
         raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
     if well not in WELLS:
         raise ValueError(f"well: {well!r}, allowed: {', '.join(WELLS)}")
+
+
+def ring(canvas, inner, kind, net, well="ring"):
+    """Draw a closed tap ring whose inner tap edge is the box inner; returns the outer tap box."""
+    _check(kind, well)
     tech = canvas.tech
     width = ring_width(tech)
     outer = inner.grown(width)
@@ -131,10 +135,7 @@ def _um(value):
 def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", kit="sky130A"):
     """A ring on its own, around an empty box of width by height um."""
     tech = technology(kit)
-    if kind not in KINDS:
-        raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
-    if well not in WELLS:
-        raise ValueError(f"well: {well!r}, allowed: {', '.join(WELLS)}")
+    _check(kind, well)
     for label, value in (("width", width), ("height", height)):
         if not 1.0 <= value <= 1000.0:
             raise ValueError(f"{label}: {value} um is outside 1 to 1000 um")
@@ -151,8 +152,7 @@ def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", k
 def around(primitive, kind, net=None, well="ring", kit="sky130A"):
     """Add a guard ring around a primitive's cell, as one more port; returns a new primitive."""
     tech = technology(kit)
-    if kind not in KINDS:
-        raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
+    _check(kind, well)
     net = net or ("VSUB" if kind == "substrate" else "VNW")
     if net in primitive.ports:
         raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
