@@ -166,6 +166,38 @@ copy of the project:
      - the tap row's met1 of nfet_01v8_w0p42_l0p15_f1_d0_gt_trow widened to 0.10 um from the source rail
      - drc
 
+The drive bench was also run once outside CI at the crossings that the supply and temperature
+ranges allow (``signoff run tests/cases/primitives_crossings.toml --only spec`` on commit
+e2ece9b). Every crossing holds the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - lowest drive (%)
+     - cell
+   * - ss, -40 C, 1.62 V
+     - 97.61
+     - nfet_01v8_w1_l0p15_f8_d2_gt_trow
+   * - ff, 85 C, 1.62 V
+     - 95.74
+     - nfet_01v8_w0p42_l0p15_f8_d2_gt_trow
+   * - ss, 85 C, 1.8 V, low passives
+     - 97.45
+     - pfet_01v8_w2_l0p15_f8_d2_gt_trow
+   * - ff, -40 C, 1.98 V, high passives
+     - 95.38
+     - nfet_01v8_w1_l0p15_f8_d2_gt_trow
+   * - sf, 27 C, 1.8 V
+     - 95.78
+     - nfet_01v8_w0p42_l0p15_f8_d2_gt_trow
+   * - fs, 27 C, 1.8 V
+     - 96.60
+     - pfet_01v8_w0p42_l0p15_f8_d2_gt_tring
+
+The passive corners leave the figure unchanged against ss and ff, because Magic's wire
+resistances do not follow the kit's resistor corner.
+
 The table below is written by ``python3 doc/gallery_table.py`` from a whole sign-off run.
 
 .. include:: primitives_gallery.rst
