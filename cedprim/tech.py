@@ -117,6 +117,20 @@ RULES = {
     "m3.2": 0.3,
     "m3.4": 0.065,              # met3 enclosure of via2
     "m3.6": 0.24,
+    # via 3, metal 4, via 4 and metal 5
+    "via3.1": 0.2,
+    "via3.2": 0.2,
+    "via3.4": 0.06,             # met3 enclosure of via3
+    "via3.5": 0.09,             # met3 enclosure of via3, one direction
+    "m4.1": 0.3,
+    "m4.2": 0.3,
+    "m4.3": 0.065,              # met4 enclosure of via3
+    "via4.1": 0.8,
+    "via4.2": 0.8,
+    "via4.4": 0.19,             # met4 enclosure of via4
+    "m5.1": 1.6,
+    "m5.2": 1.6,
+    "m5.3": 0.31,               # met5 enclosure of via4
 }
 
 # licon on poly keeps this distance from diffusion of either type
