@@ -59,8 +59,8 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     end and are tied, gate and both sides, to the end terminal beside them, so that they are
     shorted. With an odd finger count the right end is a drain and its dummies hang on it.
     Source strips hold two contact columns by default: Magic gives each diffusion contact
-    185 ohm (585 ohm on p+), and one column on a source shared by two fingers costs about
-    7 % of drain current at VGS = 0.9 V in the ff corner.
+    185 ohm (585 ohm on p+), and with one column on a source shared by two fingers the
+    eight-finger nfets kept less than 95 % of the bare kit drive in the ff corner.
     """
     tech = technology(kit)
     check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, tech)
@@ -91,7 +91,6 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     for index, strip in enumerate(strips):
         strip["left"] = left + gate_gap
         strip["right"] = strip["left"] + strip["li"]
-        strip["x"] = (strip["left"] + strip["right"]) // 2
         left = strip["right"] + gate_gap
         if index < gates:
             gate_boxes.append(Box(left, 0, left + length, 0))
@@ -152,8 +151,8 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
             tied = [strips[index] for index in strip_range]
             if tied[0]["net"] == "D" or tied[-1]["net"] == "D":
                 # drain-tied dummies get an li bar of their own, apart from the source rail
-                canvas.rect("li", Box(min(min(s["left"] for s in tied), dummy_cuts[0].left - rule("li.5")), rail_bottom,
-                                      max(max(s["right"] for s in tied), dummy_cuts[-1].right + rule("li.5")), rail_top))
+                canvas.rect("li", Box(min(min(strip["left"] for strip in tied), dummy_cuts[0].left - rule("li.5")), rail_bottom,
+                                      max(max(strip["right"] for strip in tied), dummy_cuts[-1].right + rule("li.5")), rail_top))
                 for strip in tied:
                     strip["down"] = True
 
