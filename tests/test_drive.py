@@ -64,14 +64,7 @@ CELL = "nfet_01v8_w1_l0p15_f8_d2_gt_trow"
 
 
 def _plain_ratio(root, tmp_path):
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", CELL], cwd=root, check=True,
-                   capture_output=True, text=True)
-    netlist = root / "build" / "extracted" / f"{CELL}.spice"
-    fingers = [f"Xkit{index} k g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15" for index in range(8)]
-    text = plain_ngspice.run(tmp_path, "\n".join([
-        f".include {netlist}", "Vgate g 0 0.9", "Vcell d 0 0.9", f"Xcell d g 0 0 {CELL}", "Vkit k 0 0.9", *fingers,
-        ".control", "op", "print 100*i(Vcell)/i(Vkit)", ".endc"]))
-    return plain_ngspice.printed(text, "100*i(Vcell)/i(Vkit)")
+    return plain_ngspice.extracted_drive(root, tmp_path, "signoff/primitives.toml", CELL, 1.0, 0.15, 8)
 
 
 def _bench_ratio(root):

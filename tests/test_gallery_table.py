@@ -1,9 +1,10 @@
 import json
 import sys
+from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent / "doc"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import gallery_table  # noqa: E402
 
 from cedprim import gallery  # noqa: E402
