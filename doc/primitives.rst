@@ -97,7 +97,7 @@ corner, and a third or fourth column added no more than 0.8 %.
 
 The worst gallery cells are the minimum-length nfets with eight fingers, at 95.4 % in the ff
 corner (table below). Wider fingers lose more: 5 um fingers at L = 0.15 um keep 91.4 % at ff
-(``tests/test_wide_finger.py``), and in the same sweep a third or fourth contact column did
+(``tests/test_wide_finger.py`` on commit d5a6cc4), and in the same sweep a third or fourth contact column did
 not recover it. That case is listed as the miss ``cedprim:miss:drive_wide_finger``. At
 minimum length we use fingers of 1 um or less, which also keeps the gate resistance low.
 
@@ -108,7 +108,8 @@ The subcircuit holds one kit device for each drawn finger (``XM1`` to ``XMn``, e
 finger's W and L and ``nf=1``), which is also how Magic extracts the layout. The kit's model
 scales its corner shift of threshold by the instance width. One instance of eight 0.42 um
 fingers written as ``W=3.36 nf=8`` carries the same current as eight separate fingers at tt,
-but about 138 % of it at ss and 70 % at ff (``tests/test_finger_model.py``). A schematic in
+but 137.8 % of it at ss and 70.1 % at ff (the deck of ``tests/test_finger_model.py``, run on
+commit d5a6cc4). A schematic in
 that form would disagree with its own extracted layout by that much at the extreme corners.
 
 Note that the kit's models need ngspice's HSPICE mode (``set ngbehavior=hsa`` in
@@ -148,7 +149,8 @@ The drive bench places every gallery cell beside the bare kit devices, one a fin
 VGS = VDS = 0.9 V, and its post script ``benches/drive.py`` prints the lowest ratio of drain
 currents as ``ratio_min_pct``. ``tests/test_drive.py`` runs one cell again outside the bench,
 from the netlist of ``signoff extract`` in plain ngspice, and requires the two ratios to agree
-within 0.5 %. At tt they gave 96.6516 % and 96.652 % for nfet_01v8_w1_l0p15_f8_d2_gt_trow.
+within 0.5 %. At tt they gave 96.6516 % and 96.652 % for nfet_01v8_w1_l0p15_f8_d2_gt_trow
+(``tests/test_drive.py`` on commit d5a6cc4).
 
 Two faults guard the generators, each a patch in ``tests/faults`` that sign-off plants in a
 copy of the project:
