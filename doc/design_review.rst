@@ -131,7 +131,7 @@ for it is named, and it holds the rule that the part must follow.
      - tests/test_finger_model.py, tests/test_mos.py
    * - P2
      - The plan let finger width follow the layout. After extraction, 5 um fingers at
-       L = 0.15 um keep 91.4 % of the bare devices' drain current at ff, against the
+       L = 0.15 um keep 91.3 % of the bare devices' drain current at ff, against the
        library's 95 %, and more contact columns did not recover it in a sweep outside the
        project.
      - medium

@@ -96,7 +96,7 @@ left the eight-finger nfets at 92.8 % (0.42 um fingers) and 94.3 % (1 um fingers
 corner, and a third or fourth column added no more than 0.8 %.
 
 The worst gallery cells are the minimum-length nfets with eight fingers, at 95.4 % in the ff
-corner (table below). Wider fingers lose more: 5 um fingers at L = 0.15 um keep 91.4 % at ff
+corner (table below). Wider fingers lose more: 5 um fingers at L = 0.15 um keep 91.3 % at ff
 (``tests/test_wide_finger.py`` on commit d5a6cc4), and in the same sweep a third or fourth contact column did
 not recover it. That case is listed as the miss ``cedprim:miss:drive_wide_finger``. At
 minimum length we use fingers of 1 um or less, which also keeps the gate resistance low.
