@@ -6,7 +6,9 @@ PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.tom
 
 .PHONY: all install gallery generate test signoff check clean
 
-all: install gallery
+GALLERY := build/gds/primitives/.built
+
+all: install $(GALLERY)
 
 install: build/.installed
 
@@ -14,8 +16,14 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(PACKAGES)
 	@mkdir -p build && touch $@
 
+# the stamp keeps make check to one gallery build; make gallery always rebuilds
+$(GALLERY): build/.installed $(wildcard cedprim/*.py)
+	$(PYTHON) -m cedprim.gallery build
+	@touch $@
+
 gallery: install
 	$(PYTHON) -m cedprim.gallery build
+	@touch $(GALLERY)
 
 # files made from the gallery list, committed
 generate:
