@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from cedprim import guard, mos
@@ -9,42 +10,72 @@ from cedprim.tech import DEVICES
 
 DEVICES_MODEL = {name: values["model"] for name, values in DEVICES.items()}
 
-# multi-finger devices: device, finger width, length, fingers, dummies a side, gate side, body tap
+Device = namedtuple("Device", "device w l fingers dummies gate tap source_columns drain_columns rows",
+                    defaults=(2, 1, 1))
+
+# multi-finger devices: device, finger width, length, fingers, dummies a side, gate side, body tap,
+# and where they differ from the defaults, source and drain contact columns and rows
 MOS = [
-    ("nfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
-    ("pfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
-    ("nfet_01v8", 0.42, 0.15, 2, 1, "top", "row"),
-    ("pfet_01v8", 0.42, 0.15, 2, 1, "bottom", "row"),
-    ("nfet_01v8", 0.42, 0.15, 8, 2, "top", "row"),
-    ("pfet_01v8", 0.42, 0.15, 8, 2, "top", "ring"),
-    ("nfet_01v8", 1.0, 0.5, 1, 1, "top", "row"),
-    ("pfet_01v8", 1.0, 0.5, 2, 2, "bottom", "ring"),
-    ("nfet_01v8", 1.0, 0.5, 8, 1, "bottom", "ring"),
-    ("pfet_01v8", 1.0, 0.5, 8, 0, "top", "row"),
-    ("nfet_01v8", 2.0, 1.0, 1, 2, "bottom", "row"),
-    ("pfet_01v8", 2.0, 1.0, 1, 1, "top", "row"),
-    ("nfet_01v8", 2.0, 1.0, 2, 0, "top", "ring"),
-    ("pfet_01v8", 2.0, 1.0, 8, 2, "bottom", "row"),
-    ("nfet_01v8", 1.0, 0.15, 8, 2, "top", "row"),
-    ("pfet_01v8", 2.0, 0.15, 8, 2, "top", "row"),
+    Device("nfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
+    Device("pfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
+    Device("nfet_01v8", 0.42, 0.15, 2, 1, "top", "row"),
+    Device("pfet_01v8", 0.42, 0.15, 2, 1, "bottom", "row"),
+    Device("nfet_01v8", 0.42, 0.15, 8, 2, "top", "row"),
+    Device("pfet_01v8", 0.42, 0.15, 8, 2, "top", "ring"),
+    Device("nfet_01v8", 1.0, 0.5, 1, 1, "top", "row"),
+    Device("pfet_01v8", 1.0, 0.5, 2, 2, "bottom", "ring"),
+    Device("nfet_01v8", 1.0, 0.5, 8, 1, "bottom", "ring"),
+    Device("pfet_01v8", 1.0, 0.5, 8, 0, "top", "row"),
+    Device("nfet_01v8", 2.0, 1.0, 1, 2, "bottom", "row"),
+    Device("pfet_01v8", 2.0, 1.0, 1, 1, "top", "row"),
+    Device("nfet_01v8", 2.0, 1.0, 2, 0, "top", "ring"),
+    Device("pfet_01v8", 2.0, 1.0, 8, 2, "bottom", "row"),
+    Device("nfet_01v8", 1.0, 0.15, 8, 2, "top", "row"),
+    Device("pfet_01v8", 2.0, 0.15, 8, 2, "top", "row"),
+]
+
+# each end of every range, one parameter at a time, the others at w = 1 um, l = 0.5 um,
+# two fingers, one dummy a side, gate on top and a tap row
+ORDINARY = {"w": 1.0, "l": 0.5, "fingers": 2, "dummies": 1, "gate": "top", "tap": "row"}
+ENDS = [
+    {"w": 20.0}, {"l": 20.0}, {"fingers": 64}, {"dummies": 4}, {"source_columns": 1},
+    {"source_columns": 4}, {"drain_columns": 4}, {"rows": 16, "fingers": 4},
+]
+LVT_ENDS = [
+    {"w": 0.42}, {"l": 0.35}, {"fingers": 1}, {"dummies": 0}, {"gate": "bottom"}, {"tap": "ring"},
+]
+for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
+    for end in ENDS + (LVT_ENDS if device == "pfet_01v8_lvt" else []):
+        MOS.append(Device(device, **{**ORDINARY, **end}))
+
+# rows at about the widths of the LNA's devices: an nfet of 240 um and an LVT mirror device of
+# 144 um, each as rows of 1 um fingers
+MOS += [
+    Device("nfet_01v8", 1.0, 0.5, 60, 2, "top", "row", rows=4),
+    Device("pfet_01v8_lvt", 1.0, 0.35, 36, 2, "top", "row", rows=4),
 ]
 
 # a gallery device inside a guard ring: the device's parameters, ring kind, well
 GUARDED = [
-    (("nfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "nwell", "ring"),
-    (("pfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "substrate", "ring"),
+    (Device("nfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "nwell", "ring"),
+    (Device("pfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "substrate", "ring"),
 ]
 
 
+def _name(cell):
+    return mos.mos_name(*cell)
+
+
 def entries():
-    """(name, device, total width, length, fingers, ports) of every gallery cell, without drawing it."""
+    """(name, device, total width, length, kit devices, ports) of every gallery cell, without drawing it."""
     rows = []
-    for device, w, l, fingers, dummies, gate, tap in MOS:
-        name = mos.mos_name(device, w, l, fingers, dummies, gate, tap)
-        rows.append((name, device, round(w * fingers, 4), l, fingers, ["D", "G", "S", "B"]))
-    for (device, w, l, fingers, dummies, gate, tap), kind, well in GUARDED:
-        name = mos.mos_name(device, w, l, fingers, dummies, gate, tap) + ("_gs" if kind == "substrate" else "_gn")
-        rows.append((name, device, round(w * fingers, 4), l, fingers,
+    for cell in MOS:
+        count = cell.fingers * cell.rows
+        rows.append((_name(cell), cell.device, round(cell.w * count, 4), cell.l, count, ["D", "G", "S", "B"]))
+    for cell, kind, well in GUARDED:
+        name = _name(cell) + ("_gs" if kind == "substrate" else "_gn")
+        count = cell.fingers * cell.rows
+        rows.append((name, cell.device, round(cell.w * count, 4), cell.l, count,
                      ["D", "G", "S", "B", "VSUB" if kind == "substrate" else "VNW"]))
     return rows
 
@@ -55,12 +86,9 @@ def mos_cell_names():
 
 def build(kit="sky130A"):
     """Every gallery cell, each in a layout of its own."""
-    cells = []
-    for device, w, l, fingers, dummies, gate, tap in MOS:
-        cells.append(mos.mos(device, w=w, l=l, fingers=fingers, dummies=dummies, gate=gate, tap=tap, kit=kit))
-    for (device, w, l, fingers, dummies, gate, tap), kind, well in GUARDED:
-        inner = mos.mos(device, w=w, l=l, fingers=fingers, dummies=dummies, gate=gate, tap=tap, kit=kit)
-        cells.append(guard.around(inner, kind, well=well, kit=kit))
+    cells = [mos.mos(*cell, kit=kit) for cell in MOS]
+    for cell, kind, well in GUARDED:
+        cells.append(guard.around(mos.mos(*cell, kit=kit), kind, well=well, kit=kit))
     return cells
 
 

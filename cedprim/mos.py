@@ -1,4 +1,4 @@
-"""Multi-finger nfet_01v8 and pfet_01v8 with dummies and a body tap."""
+"""Multi-finger nfet_01v8, pfet_01v8 and pfet_01v8_lvt with dummies, body taps and rows."""
 
 import klayout.db as kdb
 
@@ -9,8 +9,21 @@ from cedprim.spice import device, number, subcircuit
 from cedprim.tech import DEVICES, POLY_CONTACT_TO_DIFF, technology
 
 GATE_SIDES = ("top", "bottom")
-TAPS = ("none", "row", "ring")
-LIMITS = {"w": 20.0, "l": 20.0, "fingers": (1, 64), "dummies": (0, 4), "columns": (1, 4)}
+TAPS = ("row", "ring")
+LIMITS = {"w": 20.0, "l": 20.0, "fingers": (1, 64), "dummies": (0, 4), "columns": (1, 4), "rows": (1, 16)}
+
+# a stack of rows is joined by met3 straps; fewer than four fingers leave no room for them
+ROW_MIN_FINGERS = 4
+
+# distance kept inside the latch-up reach of a tap row (um)
+REACH_MARGIN = 0.5
+
+# strap pitch and widths of a stack of rows (um)
+STRAP_PAIR_PITCH = 2.4
+STRAP_MAX_WIDTH = 1.5
+
+# a rail under straps is two contacts tall, for more vias in each landing
+RAIL_CONTACTS = 2
 
 
 def _um(value):
@@ -21,55 +34,166 @@ def _ceil_grid(value, grid):
     return int(-(-value // grid) * grid)
 
 
-def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1):
+def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1, rows=1):
     name = f"{device_name}_w{_um(w)}_l{_um(l)}_f{fingers}_d{dummies}_g{gate[0]}_t{tap}"
     if (source_columns, drain_columns) != (2, 1):
         name += f"_c{source_columns}{drain_columns}"
+    if rows != 1:
+        name += f"_r{rows}"
     return name
 
 
-def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, tech):
+def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech,
+                     taps=TAPS):
     if device_name not in DEVICES:
         raise ValueError(f"device: {device_name!r}, allowed: {', '.join(DEVICES)}")
     model = DEVICES[device_name]
     for label, value, low in (("w", w, model["min_w"]), ("l", l, model["min_l"])):
-        high = LIMITS[label]
+        high = min(LIMITS[label], model[f"max_{label}"])
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
             raise ValueError(f"{label}: {value!r} um is outside {low} to {high} um for {device_name}")
         if abs(tech.nm(value) - value / tech.dbu) > 1e-6:
             raise ValueError(f"{label}: {value} um is off the {tech.rules['grid']} um grid")
     for label, value, key in (("fingers", fingers, "fingers"), ("dummies", dummies, "dummies"),
                               ("source_columns", source_columns, "columns"),
-                              ("drain_columns", drain_columns, "columns")):
+                              ("drain_columns", drain_columns, "columns"), ("rows", rows, "rows")):
         low, high = LIMITS[key]
         if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise ValueError(f"{label}: {value!r} is outside {low} to {high}")
     if gate not in GATE_SIDES:
         raise ValueError(f"gate: {gate!r}, allowed: {', '.join(GATE_SIDES)}")
-    if tap not in TAPS:
-        raise ValueError(f"tap: {tap!r}, allowed: {', '.join(TAPS)}")
+    if tap == "none" and "none" not in taps:
+        raise ValueError("tap: 'none' leaves the body open and is drawn only inside a composite primitive, "
+                         f"allowed: {', '.join(taps)}")
+    if tap not in taps:
+        raise ValueError(f"tap: {tap!r}, allowed: {', '.join(taps)}")
+    if rows > 1 and fingers < ROW_MIN_FINGERS:
+        raise ValueError(f"rows: {rows} rows need at least {ROW_MIN_FINGERS} fingers a row, not {fingers}")
+    if rows > 1 and tap == "none":
+        raise ValueError("rows: a stack of rows carries its own tap rows, so tap 'none' takes rows = 1")
 
 
 def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top", tap="row",
-        source_columns=2, drain_columns=1, kit="sky130A", name=None, layout=None):
-    """One multi-finger device.
+        source_columns=2, drain_columns=1, rows=1, kit="sky130A", name=None, layout=None):
+    """One multi-finger device that signs off on its own.
 
     Fingers stand upright on one diffusion strip, with the gate bar above and the source
-    rail below (mirrored for gate="bottom"). Dummy fingers sit on the same diffusion at each
-    end and are tied, gate and both sides, to the end terminal beside them, so that they are
-    shorted. With an odd finger count the right end is a drain and its dummies hang on it.
-    Source strips hold two contact columns by default: Magic gives each diffusion contact
-    185 ohm (585 ohm on p+), and with one column on a source shared by two fingers the
-    eight-finger nfets kept less than 95 % of the bare kit drive in the ff corner.
+    rail and tap row below (mirrored for gate="bottom"). Dummy fingers sit on the same
+    diffusion at each end and are tied, gate and both sides, to the end terminal beside
+    them, so that they are shorted. With an odd finger count the right end is a drain and
+    its dummies hang on it. Source strips hold two contact columns by default: Magic gives
+    each diffusion contact 185 ohm (585 ohm on p+), and with one column on a source shared
+    by two fingers the eight-finger nfets kept less than 95 % of the bare kit drive in the
+    ff corner.
+
+    With rows above 1 the row is repeated upwards, mirrored every other time so that two
+    rows share each gate bar and each tap row, and met3 straps with met4 plates join the
+    sources and drains of all rows.
     """
     tech = technology(kit)
-    check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, tech)
-    polarity = device_name[0]
-    name = name or mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns)
-    canvas = Canvas(tech, name, layout)
-    nm, rule = tech.nm, tech.rule
+    check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech)
+    return _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows,
+                 name, layout)
 
-    width, length = nm(w), nm(l)
+
+def body_open(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top",
+              source_columns=2, drain_columns=1, kit="sky130A", name=None, layout=None):
+    """A single row with no body tap, for composite primitives that tie the body themselves."""
+    tech = technology(kit)
+    check_parameters(device_name, w, l, fingers, dummies, gate, "none", source_columns, drain_columns, 1, tech,
+                     taps=TAPS + ("none",))
+    return _draw(tech, device_name, w, l, fingers, dummies, gate, "none", source_columns, drain_columns, 1,
+                 name, layout)
+
+
+def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, name, layout):
+    polarity = "n" if device_name.startswith("n") else "p"
+    name = name or mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows)
+    canvas = Canvas(tech, name, layout)
+    rule = tech.rule
+
+    row = _row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns,
+               RAIL_CONTACTS if rows > 1 else 1)
+
+    # tap rows: below the rail, and above the gate bar too where one row cannot reach the
+    # far end of the fingers (LU.2, LU.3)
+    body = []
+    far_tap = None
+    if tap == "row" or rows > 1:
+        body = _tap_row(canvas, polarity, row)
+        cuts_top = body[1].top - rule("licon.5c")
+        reach = rule("LU.2") - tech.nm(REACH_MARGIN)
+        if row["diffusion"].top - cuts_top > reach:
+            if rows > 1:
+                limit = (reach - (row["diffusion"].bottom - cuts_top)) * tech.dbu
+                raise ValueError(f"rows: fingers wider than {limit:.2f} um take rows = 1, where a second tap "
+                                 f"row reaches them, not {rows} rows of {w} um")
+            far_tap = _far_tap_row(canvas, polarity, row, body[1])
+
+    transforms = [kdb.Trans()]
+    if rows > 1:
+        transforms = _stack(canvas, row, body[1], rows)
+    diffusions = [_moved(row["diffusion"], trans) for trans in transforms]
+
+    # wells and threshold implant, drawn once over the whole stack
+    taps = [_moved(body[1], trans) for trans in transforms] if body else []
+    if far_tap is not None:
+        taps.append(far_tap)
+    if polarity == "p" and tap != "ring":
+        well = _bounding([box.grown(rule("difftap.8")) for box in diffusions]
+                         + [box.grown(rule("difftap.10")) for box in taps])
+        canvas.rect("nwell", well)
+    # two rows that share a gate bar share their implants too, which would be too close apart
+    implant = DEVICES[device_name].get("implant")
+    for index in range(0, len(diffusions), 2):
+        pair = _bounding(diffusions[index:index + 2])
+        if rows > 1:
+            canvas.rect("nsdm" if polarity == "n" else "psdm", pair.grown(rule("nsd.5a")))
+        if implant:
+            canvas.rect(implant, pair.grown(rule("lvtn.4b")))
+
+    if rows > 1:
+        pins = _straps(canvas, row, transforms)
+        if tap == "row":
+            pins["B"] = ("met1", body[0])
+    else:
+        pins = {"G": ("met1", row["gate_metal"]), "S": ("met1", row["rail_metal"]), "D": ("met2", row["drain_bus"])}
+        if tap == "row":
+            pins["B"] = ("met1", body[0])
+
+    if gate == "bottom":
+        canvas.transform_all(kdb.Trans(kdb.Trans.M0))
+        pins = {port: (layer, _mirrored(box)) for port, (layer, box) in pins.items()}
+        row["drain_strips"] = [_mirrored(box) for box in row["drain_strips"]]
+
+    ports = ["D", "G", "S", "B"]
+    for port in ("G", "S", "D", "B"):
+        if port in pins:
+            canvas.pin(*pins[port], port)
+    terminals = {port: [pins[port]] for port in pins}
+    if rows == 1:
+        terminals["D"] += [("met1", box) for box in row["drain_strips"]]
+    if tap == "ring":
+        kind = "substrate" if polarity == "n" else "nwell"
+        outer = guard.surround(canvas, kind, "B", well="fill")
+        terminals["B"] = [("met1", outer)]
+
+    # one kit device a finger, as extraction gives it: the kit scales its corner shift of
+    # threshold by the instance width, so a single instance with W = fingers x w and nf
+    # differs from the drawn fingers at ss and ff
+    model = DEVICES[device_name]["model"]
+    count = fingers * rows
+    lines = [device(f"XM{finger}", ["D", "G", "S", "B"], model, W=number(w), L=number(l), nf=1)
+             for finger in range(1, count + 1)]
+    shape = f"{fingers} fingers" + (f" in {rows} rows" if rows > 1 else "")
+    spice = subcircuit(name, ports, lines, comment=f"{device_name}, {shape}, generated by cedprim.mos")
+    return Primitive(name=name, layout=canvas.layout, cell=canvas.cell, spice=spice, ports=ports,
+                     terminals=terminals, devices=[(model, w, l, 1)] * count)
+
+
+def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, rail_contacts=1):
+    """One row of fingers with its gate bar above and source rail below; returns its key boxes."""
+    rule = canvas.rule
     gates = fingers + 2 * dummies
     contact, contact_space = rule("licon.1"), rule("licon.2")
     gate_gap = rule("licon.11")
@@ -119,8 +243,8 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     gate_licons = canvas.cut_array("licon", bar, rule("licon.8"), rule("licon.8a"))
     gate_li = canvas.rect("li", Box(gate_licons[0].left - rule("li.5"), gate_contact_bottom,
                                     gate_licons[-1].right + rule("li.5"), gate_contact_top))
-    canvas.rect("npc", Box(gate_licons[0].left - rule("licon.15"), gate_contact_bottom - rule("licon.15"),
-                           gate_licons[-1].right + rule("licon.15"), gate_contact_top + rule("licon.15")))
+    gate_npc = canvas.rect("npc", Box(gate_licons[0].left - rule("licon.15"), gate_contact_bottom - rule("licon.15"),
+                                      gate_licons[-1].right + rule("licon.15"), gate_contact_top + rule("licon.15")))
     gate_metal = canvas.rect("met1", gate_li.grown(rule("m1.4")))
     canvas.cut_array("mcon", gate_metal, rule("m1.5"), rule("m1.4"))
     endcap = rule("poly.8")
@@ -130,7 +254,7 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     # source rail below the diffusion, level with the dummy gate contacts; its met1
     # encloses the rail contacts by m1.5 above and below, so a one-strip rail still holds one
     rail_top = min(li_bottom - max(rule("li.3"), rule("m1.2") + rule("m1.5")), -poly_contact_gap)
-    rail_bottom = rail_top - contact
+    rail_bottom = rail_top - contact - (rail_contacts - 1) * (contact + rule("ct.2"))
     lowest = rail_bottom - rule("m1.5")
     poly_contact_bottom = None
 
@@ -183,69 +307,149 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     # drain bus in met2 over the diffusion
     drain_bus = canvas.rect("met2", Box(drain_strips[0].left, min(cut.bottom for cut in drain_vias) - rule("m2.5"),
                                         drain_strips[-1].right, max(cut.top for cut in drain_vias) + rule("m2.5")))
+    return {"diffusion": diffusion, "bar": bar, "gate_li": gate_li, "gate_npc": gate_npc,
+            "gate_licon_top": gate_contact_top, "gate_metal": gate_metal, "rail_metal": rail_metal,
+            "rail_bottom": rail_bottom, "lowest": lowest, "poly_contact_bottom": poly_contact_bottom,
+            "drain_bus": drain_bus, "drain_strips": drain_strips, "width": width, "endcap": endcap}
 
-    # body tap
-    body = []
-    if tap == "row":
-        body = _tap_row(canvas, polarity, diffusion, lowest, rail_metal, rail_bottom, poly_contact_bottom)
-    if polarity == "p" and tap != "ring":
-        well = diffusion.grown(rule("difftap.8"))
-        for box in body[1:]:
-            well = well.union(box.grown(rule("difftap.10")))
-        canvas.rect("nwell", well)
 
-    if gate == "bottom":
-        canvas.transform_all(kdb.Trans(kdb.Trans.M0))
-        gate_metal, rail_metal, drain_bus = (_mirrored(box) for box in (gate_metal, rail_metal, drain_bus))
-        drain_strips = [_mirrored(box) for box in drain_strips]
-        body = [_mirrored(box) for box in body]
+def _tap_row(canvas, polarity, row):
+    """Tap row below everything that the row holds; returns its met1 box and its tap box."""
+    rule = canvas.rule
+    diffusion, rail_metal = row["diffusion"], row["rail_metal"]
+    tap_top = min(row["lowest"] - rule("poly.4"), diffusion.bottom - rule("difftap.3"))
+    if row["poly_contact_bottom"] is not None:
+        tap_top = min(tap_top, row["poly_contact_bottom"] - rule(POLY_CONTACT_TO_DIFF["n" if polarity == "p" else "p"]))
+    # the row's met1 and li sit level with its contacts
+    tap_top = min(tap_top, rail_metal.bottom - rule("m1.2") - rule("m1.4") + rule("licon.5c"))
+    tap_top = min(tap_top, row["rail_bottom"] - rule("li.3") + rule("licon.5c"))
+    tap_top = -_ceil_grid(-tap_top, canvas.grid)
+    height = rule("licon.1") + 2 * rule("licon.5c")
+    return _tap_strip(canvas, polarity, min(diffusion.left, rail_metal.left), max(diffusion.right, rail_metal.right),
+                      tap_top - height)
 
-    canvas.pin("met1", gate_metal, "G")
-    canvas.pin("met1", rail_metal, "S")
-    canvas.pin("met2", drain_bus, "D")
-    ports = ["D", "G", "S", "B"]
-    terminals = {"D": [("met2", drain_bus)] + [("met1", box) for box in drain_strips],
-                 "G": [("met1", gate_metal)], "S": [("met1", rail_metal)]}
-    if tap == "row":
-        canvas.pin("met1", body[0], "B")
-        terminals["B"] = [("met1", body[0])]
-    elif tap == "ring":
-        kind = "substrate" if polarity == "n" else "nwell"
-        outer = guard.surround(canvas, kind, "B", well="fill")
-        terminals["B"] = [("met1", outer)]
 
-    # one kit device a finger, as extraction gives it: the kit scales its corner shift of
-    # threshold by the instance width, so a single instance with W = fingers x w and nf
-    # differs from the drawn fingers at ss and ff
-    model = DEVICES[device_name]["model"]
-    lines = [device(f"XM{finger}", ["D", "G", "S", "B"], model, W=number(w), L=number(l), nf=1)
-             for finger in range(1, fingers + 1)]
-    spice = subcircuit(name, ports, lines, comment=f"{device_name}, {fingers} fingers, generated by cedprim.mos")
-    return Primitive(name=name, layout=canvas.layout, cell=canvas.cell, spice=spice, ports=ports,
-                     terminals=terminals, devices=[(model, w, l, 1)] * fingers)
+def _far_tap_row(canvas, polarity, row, near_tap):
+    """A second tap row above the gate bar, for fingers that the rail-side row cannot reach."""
+    rule = canvas.rule
+    opposite = "n" if polarity == "p" else "p"
+    contact_to_edge = rule("licon.5c")
+    bottom = max(row["bar"].top + rule("poly.4"),
+                 row["diffusion"].top + rule("difftap.3"),
+                 row["diffusion"].top + row["endcap"] + rule("poly.4"),
+                 row["gate_licon_top"] + rule(POLY_CONTACT_TO_DIFF[opposite]),
+                 row["gate_npc"].top + rule("licon.13") - contact_to_edge,
+                 row["gate_li"].top + rule("li.3") - contact_to_edge,
+                 row["gate_metal"].top + rule("m1.2") + rule("m1.4") - contact_to_edge)
+    bottom = _ceil_grid(bottom, canvas.grid)
+    return _tap_strip(canvas, polarity, near_tap.left, near_tap.right, bottom)[1]
+
+
+def _tap_strip(canvas, polarity, left, right, bottom):
+    rule = canvas.rule
+    height = rule("licon.1") + 2 * rule("licon.5c")
+    strip = canvas.rect("tap", Box(left, bottom, right, bottom + height))
+    canvas.rect("psdm" if polarity == "n" else "nsdm", strip.grown(rule("nsd.5a")))
+    cuts = canvas.cut_array("licon", strip, rule("licon.7"), rule("licon.5c"))
+    li = canvas.rect("li", Box(cuts[0].left - rule("li.5"), cuts[0].bottom, cuts[-1].right + rule("li.5"), cuts[0].top))
+    metal = canvas.rect("met1", li.grown(rule("m1.4")))
+    canvas.cut_array("mcon", metal, rule("m1.5"), rule("m1.4"))
+    return [metal, strip]
+
+
+def _stack(canvas, row, tap, rows):
+    """Copy the drawn row upwards, mirrored every other time; returns the transformation of each row.
+
+    Row 1 is row 0 mirrored about the centre line of the gate bar, and row 2 is row 1 mirrored
+    about the centre line of its tap row, so the shared bars and tap rows fall on top of each
+    other shape for shape. Both centre lines lie on the grid's half step at worst, which the
+    mirror doubles back onto the grid.
+    """
+    bar = row["bar"]
+    twice_gate = bar.bottom + bar.top
+    period = twice_gate - (tap.bottom + tap.top)
+    transforms = []
+    for index in range(rows):
+        if index % 2:
+            transforms.append(kdb.Trans(kdb.Trans.M0, kdb.Vector(0, twice_gate + (index - 1) // 2 * period)))
+        else:
+            transforms.append(kdb.Trans(kdb.Vector(0, index // 2 * period)))
+    layout, cell = canvas.layout, canvas.cell
+    for layer_index in layout.layer_indexes():
+        original = kdb.Region(cell.shapes(layer_index))
+        original.merged_semantics = False
+        for trans in transforms[1:]:
+            cell.shapes(layer_index).insert(original.transformed(trans))
+    return transforms
+
+
+def _straps(canvas, row, transforms):
+    """Join the rows: met3 straps on the rails and drain buses, met4 plates over them, a met2 gate strap."""
+    rule = canvas.rule
+    grid = canvas.grid
+    rails = [_moved(row["rail_metal"], trans) for trans in transforms]
+    buses = [_moved(row["drain_bus"], trans) for trans in transforms]
+    gates = [_moved(row["gate_metal"], trans) for trans in transforms[::2]]
+
+    # alternate source and drain straps over the drain bus
+    span_left, span_right = row["drain_bus"].left, row["drain_bus"].right
+    pairs = max(1, int((span_right - span_left) // canvas.tech.nm(STRAP_PAIR_PITCH)))
+    slot = (span_right - span_left) // (2 * pairs)
+    width = min(canvas.tech.nm(STRAP_MAX_WIDTH), slot - rule("m3.2")) // grid * grid
+    if width < rule("via2.1a") + 2 * rule("m3.4") + rule("via3.5"):
+        raise ValueError("rows: the drain bus is too short for a source and a drain strap")
+    bottom = min(box.bottom for box in rails + buses) - rule("m3.4")
+    top = max(box.top for box in rails + buses) + rule("m3.4")
+    middle = (bottom + top) // 2 // grid * grid
+    half_gap = _ceil_grid(rule("m4.5ab") / 2, grid)
+    source_plate = canvas.rect("met4", Box(span_left, bottom, span_right, middle - half_gap))
+    drain_plate = canvas.rect("met4", Box(span_left, middle + half_gap, span_right, top))
+    for index in range(2 * pairs):
+        center = span_left + slot * index + slot // 2
+        left = (center - width // 2) // grid * grid
+        strap = canvas.rect("met3", Box(left, bottom, left + width, top))
+        if index % 2 == 0:
+            for rail in rails:
+                landing = Box(strap.left, rail.bottom, strap.right, rail.top)
+                canvas.cut_array("via1", landing, rule("via.5a"), rule("via.4a"))
+                canvas.rect("met2", landing)
+                canvas.cut_array("via2", landing, rule("via2.4a"), rule("via2.4"))
+            plate = source_plate
+        else:
+            for bus in buses:
+                canvas.cut_array("via2", Box(strap.left, bus.bottom, strap.right, bus.top), rule("via2.4a"), rule("via2.4"))
+            plate = drain_plate
+        canvas.cut_array("via3", Box(strap.left, plate.bottom, strap.right, plate.top), rule("via3.4"), rule("via3.5"))
+
+    # gate bars joined by a met2 strap left of everything in the row
+    pins = {"S": ("met4", source_plate), "D": ("met4", drain_plate), "G": ("met1", gates[0])}
+    if len(gates) > 1:
+        region = kdb.Region(canvas.cell.begin_shapes_rec(canvas.index("met1")))
+        strap_right = region.bbox().left - rule("m1.2")
+        strap_left = strap_right - rule("via.1a") - 2 * rule("via.5a")
+        landing_height = rule("via.1a") + 2 * rule("via.4a")
+        landings = []
+        for box in gates:
+            canvas.rect("met1", Box(strap_left, box.bottom, box.left, box.top))
+            low = (box.bottom + box.top - landing_height) // 2 // grid * grid
+            landings.append(canvas.rect("met1", Box(strap_left, low, strap_right, low + landing_height)))
+            canvas.cut_array("via1", landings[-1], rule("via.5a"), rule("via.4a"))
+        strap = canvas.rect("met2", Box(strap_left, landings[0].bottom, strap_right, landings[-1].top))
+        pins["G"] = ("met2", strap)
+    return pins
+
+
+def _moved(box, trans):
+    moved = trans * box.to_klayout()
+    return Box(moved.left, moved.bottom, moved.right, moved.top)
+
+
+def _bounding(boxes):
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
 
 
 def _mirrored(box):
     return Box(box.left, -box.top, box.right, -box.bottom)
-
-
-def _tap_row(canvas, polarity, diffusion, lowest, rail_metal, rail_li_bottom, poly_contact):
-    """Tap row below everything drawn so far; returns its met1 box and its tap box."""
-    rule = canvas.rule
-    contact = rule("licon.1")
-    tap_top = min(lowest - rule("poly.4"), diffusion.bottom - rule("difftap.3"))
-    if poly_contact is not None:
-        tap_top = min(tap_top, poly_contact - rule(POLY_CONTACT_TO_DIFF["n" if polarity == "p" else "p"]))
-    # the row's met1 and li sit level with its contacts
-    tap_top = min(tap_top, rail_metal.bottom - rule("m1.2") - rule("m1.4") + rule("licon.5c"))
-    tap_top = min(tap_top, rail_li_bottom - rule("li.3") + rule("licon.5c"))
-    tap_top = -_ceil_grid(-tap_top, canvas.grid)
-    height = contact + 2 * rule("licon.5c")
-    row = canvas.rect("tap", Box(min(diffusion.left, rail_metal.left), tap_top - height,
-                                 max(diffusion.right, rail_metal.right), tap_top))
-    canvas.rect("psdm" if polarity == "n" else "nsdm", row.grown(rule("nsd.5a")))
-    cuts = canvas.cut_array("licon", row, rule("licon.7"), rule("licon.5c"))
-    li = canvas.rect("li", Box(cuts[0].left - rule("li.5"), cuts[0].bottom, cuts[-1].right + rule("li.5"), cuts[0].top))
-    metal = canvas.rect("met1", li.grown(rule("m1.4")))
-    canvas.cut_array("mcon", metal, rule("m1.5"), rule("m1.4"))
-    return [metal, row]

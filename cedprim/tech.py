@@ -28,6 +28,7 @@ LAYERS = {
     "met4": (71, 20),
     "via4": (71, 44),
     "met5": (72, 20),
+    "lvtn": (125, 44),
     "capm": (89, 44),
     "cap2m": (97, 44),
     "prbndry": (235, 4),
@@ -55,6 +56,12 @@ RULES = {
     "difftap.10": 0.18,         # nwell enclosure of n-tap
     "difftap.11": 0.13,         # p-tap to nwell spacing
     "dnwell.2": 3.0,            # deep nwell width (Magic numbering)
+    "LU.2": 15.0,               # n-diffusion to p-tap distance, at most (Magic)
+    "LU.3": 15.0,               # p-diffusion to n-tap distance, at most (Magic)
+    # low-threshold implant
+    "lvtn.1a": 0.38,            # lvtn width
+    "lvtn.2": 0.38,             # lvtn spacing
+    "lvtn.4b": 0.18,            # lvtn enclosure of gate
     # diffusion and tap
     "difftap.1": 0.15,          # diffusion width
     "difftap.3": 0.27,          # diffusion and tap spacing
@@ -125,6 +132,7 @@ RULES = {
     "m4.1": 0.3,
     "m4.2": 0.3,
     "m4.3": 0.065,              # met4 enclosure of via3
+    "m4.5ab": 0.4,              # met4 spacing where either wire is over 3 um wide
     "via4.1": 0.8,
     "via4.2": 0.8,
     "via4.4": 0.19,             # met4 enclosure of via4
@@ -140,6 +148,8 @@ POLY_CONTACT_TO_DIFF = {"n": "licon.14", "p": "licon.9"}
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "min_w": 0.42, "max_w": 100.0, "min_l": 0.35,
+                      "max_l": 20.0, "implant": "lvtn"},
 }
 
 
@@ -163,10 +173,18 @@ class Technology:
 
 
 def technology(kit="sky130A", pdk_root=None):
-    """The technology of one installed kit; any other name is refused."""
+    """The technology of one kit installed under PDK_ROOT; any other name is refused."""
     if kit not in KITS:
         raise ValueError(f"kit: {kit!r} is not supported, allowed: {', '.join(KITS)}")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    folder = pdk_root or os.environ.get("PDK_ROOT")
+    if not folder:
+        raise ValueError("PDK_ROOT is not set: it must name the folder that holds the sky130A kit")
+    root = Path(folder) / kit
     if not (root / "libs.tech").is_dir():
-        raise ValueError(f"kit: {kit!r} is not installed under {root.parent}")
+        raise ValueError(f"PDK_ROOT: {kit!r} is not installed under {folder}")
     return Technology(kit=kit, root=root)
+
+
+def model_library(kit="sky130A", pdk_root=None):
+    """The kit's combined ngspice model library."""
+    return technology(kit, pdk_root).root / "libs.tech" / "combined" / "sky130.lib.spice"

@@ -2,8 +2,8 @@
 
 import klayout.db as kdb
 
-DRAWING = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+DRAWING = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 
 def load(path):
@@ -45,6 +45,9 @@ def gate_channels(layout, cell, gate_label="G"):
     metal, point = labels[gate_label][0]
     probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
     gate_metal = region(layout, cell, DRAWING[metal]).interacting(probe)
+    if metal == "met2":
+        via1 = region(layout, cell, (68, 44)).interacting(gate_metal)
+        gate_metal = region(layout, cell, DRAWING["met1"]).interacting(via1)
     mcon = region(layout, cell, (67, 44)).interacting(gate_metal)
     li = region(layout, cell, DRAWING["li"]).interacting(mcon)
     licon = region(layout, cell, (66, 44)).interacting(li)

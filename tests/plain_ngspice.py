@@ -4,7 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
-LIBRARY = Path("/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+from cedprim.tech import model_library
+
 TEMPERATURE = {"tt": 27, "ss": 85, "ff": -40}
 
 
@@ -17,7 +18,7 @@ def run(folder, body, corner="tt"):
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / "plain.sp"
-    deck.write_text("\n".join([f"* plain run at {corner}", f".lib {LIBRARY} {corner}",
+    deck.write_text("\n".join([f"* plain run at {corner}", f".lib {model_library()} {corner}",
                                f".temp {TEMPERATURE[corner]}", body, ".end", ""]))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     if result.returncode:

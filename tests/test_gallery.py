@@ -1,6 +1,9 @@
 import subprocess
 
-from cedprim import gallery
+import pytest
+
+from cedprim import gallery, mos
+from cedprim.tech import DEVICES
 
 
 def test_committed_config_and_deck_are_the_generated_ones(root):
@@ -11,22 +14,35 @@ def test_committed_config_and_deck_are_the_generated_ones(root):
 def test_gallery_covers_the_required_sets():
     rows = gallery.MOS
     for device in ("nfet_01v8", "pfet_01v8"):
-        mine = [row for row in rows if row[0] == device]
-        assert any(row[1] == 0.42 and row[2] == 0.15 for row in mine)
-        assert {0.15, 0.5, 1.0} <= {row[2] for row in mine}
-        assert {1, 2, 8} <= {row[3] for row in mine}
-        assert {0, 1, 2} <= {row[4] for row in mine}
-        assert {"top", "bottom"} <= {row[5] for row in mine}
-        assert {"row", "ring"} <= {row[6] for row in mine}
+        mine = [row for row in rows if row.device == device]
+        assert any(row.w == 0.42 and row.l == 0.15 for row in mine)
+        assert {0.15, 0.5, 1.0} <= {row.l for row in mine}
+        assert {1, 2, 8} <= {row.fingers for row in mine}
+        assert {0, 1, 2} <= {row.dummies for row in mine}
     assert {kind for _, kind, _ in gallery.GUARDED} == {"substrate", "nwell"}
     assert len(gallery.entries()) >= 16
 
 
+@pytest.mark.parametrize("device", sorted(DEVICES))
+def test_gallery_holds_both_ends_of_every_range(device):
+    mine = [row for row in gallery.MOS if row.device == device]
+    ends = {
+        "w": (DEVICES[device]["min_w"], mos.LIMITS["w"]),
+        "l": (DEVICES[device]["min_l"], min(mos.LIMITS["l"], DEVICES[device]["max_l"])),
+        "fingers": mos.LIMITS["fingers"], "dummies": mos.LIMITS["dummies"],
+        "source_columns": mos.LIMITS["columns"], "drain_columns": mos.LIMITS["columns"],
+        "rows": mos.LIMITS["rows"], "gate": mos.GATE_SIDES, "tap": mos.TAPS,
+    }
+    for parameter, values in ends.items():
+        held = {getattr(row, parameter) for row in mine}
+        assert set(values) <= held, f"{device}: {parameter} at {sorted(set(values) - held)} is not in the gallery"
+
+
 def test_every_gallery_cell_ties_its_body():
-    for device, w, l, fingers, dummies, gate, tap in gallery.MOS:
-        assert tap in ("row", "ring")
+    for row in gallery.MOS:
+        assert row.tap in ("row", "ring")
     for parameters, kind, well in gallery.GUARDED:
-        assert parameters[6] in ("row", "ring")
+        assert parameters.tap in ("row", "ring")
 
 
 def test_fault_patches_say_so_and_apply(root, tmp_path):

@@ -1,10 +1,11 @@
 import itertools
 
+import klayout.db as kdb
 import pytest
 
-from cedprim import mos
-from cedprim.tech import technology
-from layout_reading import gate_channels, load, on_metal, port_labels
+from cedprim import gallery, mos
+from cedprim.tech import DEVICES, technology
+from layout_reading import gate_channels, load, on_metal, port_labels, region
 
 # one parameter just past each limit
 PAST_LIMITS = [
@@ -13,6 +14,8 @@ PAST_LIMITS = [
     ({"w": 0.421}, "w"),
     ({"l": 0.145}, "l"),
     ({"l": 20.005}, "l"),
+    ({"device_name": "pfet_01v8_lvt", "l": 0.345}, "l"),
+    ({"device_name": "pfet_01v8_lvt", "l": 20.005}, "l"),
     ({"fingers": 0}, "fingers"),
     ({"fingers": 65}, "fingers"),
     ({"dummies": -1}, "dummies"),
@@ -21,9 +24,13 @@ PAST_LIMITS = [
     ({"source_columns": 5}, "source_columns"),
     ({"drain_columns": 0}, "drain_columns"),
     ({"drain_columns": 5}, "drain_columns"),
+    ({"rows": 0, "fingers": 4}, "rows"),
+    ({"rows": 17, "fingers": 4}, "rows"),
+    ({"rows": 2, "fingers": 3}, "rows"),
     ({"fingers": 2.0}, "fingers"),
     ({"gate": "left"}, "gate"),
     ({"tap": "both"}, "tap"),
+    ({"tap": "none"}, "tap"),
     ({"device_name": "nfet_05v0_nvt"}, "device"),
 ]
 
@@ -34,15 +41,19 @@ def test_parameter_past_limit_raises(change, parameter):
         mos.mos(**change)
 
 
-@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("device", sorted(DEVICES))
 def test_limits_themselves_are_accepted(device):
-    mos.mos(device, w=0.42, l=0.15, fingers=1, dummies=4, source_columns=4, drain_columns=4)
+    low = DEVICES[device]["min_l"]
+    mos.mos(device, w=0.42, l=low, fingers=1, dummies=4, source_columns=4, drain_columns=4)
     mos.mos(device, w=20.0, l=20.0, fingers=1, dummies=0, source_columns=1, drain_columns=1)
+    mos.mos(device, w=0.42, l=low, fingers=4, rows=16)
 
 
 def test_range_is_named_in_the_message():
     with pytest.raises(ValueError, match=r"0\.42 to 20\.0 um"):
         mos.mos(w=0.4)
+    with pytest.raises(ValueError, match=r"0\.35 to 20\.0 um"):
+        mos.mos("pfet_01v8_lvt", l=0.3)
 
 
 def test_wrong_kit_is_refused():
@@ -52,10 +63,60 @@ def test_wrong_kit_is_refused():
         technology("nokit")
 
 
+def _tap_strips(primitive):
+    tap = kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(65, 44)))
+    return [polygon.bbox() for polygon in tap.merged().each()]
+
+
+def _reached(primitive, distance=14.5):
+    """Whether every diffusion point lies within distance um, box-wise, of a tap contact."""
+    layout, cell = primitive.layout, primitive.cell
+    diffusion = kdb.Region(cell.begin_shapes_rec(layout.layer(65, 20))).merged()
+    contacts = kdb.Region(cell.begin_shapes_rec(layout.layer(66, 44))) & \
+        kdb.Region(cell.begin_shapes_rec(layout.layer(65, 44)))
+    return (diffusion - contacts.sized(round(distance * 1000))).is_empty()
+
+
+def test_wide_fingers_get_a_tap_row_on_both_sides():
+    counts = {}
+    for step in range(260, 291):
+        primitive = mos.mos("nfet_01v8", w=step * 0.05, l=0.5, fingers=2)
+        counts[step * 0.05] = len(_tap_strips(primitive))
+        assert _reached(primitive), primitive.name
+    assert counts[13.0] == 1 and counts[14.5] == 2
+    for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
+        primitive = mos.mos(device, w=20.0, l=0.5, fingers=2)
+        assert _reached(primitive), primitive.name
+
+
+def test_rows_of_wide_fingers_are_refused():
+    with pytest.raises(ValueError, match=r"^rows: fingers wider than (\S+) um") as refused:
+        mos.mos("nfet_01v8", w=14.5, l=0.5, fingers=4, rows=2)
+    limit = float(str(refused.value).split()[4])
+    assert 13.0 < limit < 14.5
+    mos.mos("nfet_01v8", w=13.0, l=0.5, fingers=4, rows=2)
+    for step in range(260, 291):
+        try:
+            primitive = mos.mos("nfet_01v8", w=step * 0.05, l=0.5, fingers=4, rows=2)
+        except ValueError as error:
+            assert str(error).startswith("rows:")
+            continue
+        assert _reached(primitive), primitive.name
+
+
+def test_an_open_body_is_drawn_only_through_the_composite_entry():
+    device = mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2)
+    assert not _tap_strips(device)
+    assert "B" not in device.terminals
+    with pytest.raises(ValueError, match="^tap: 'none' leaves the body open"):
+        mos.mos("pfet_01v8", tap="none")
+
+
 def test_parameter_sets_never_share_a_name():
     names = {}
-    grid = itertools.product(["nfet_01v8", "pfet_01v8"], [0.42, 0.5, 1.0, 10.0], [0.15, 0.5, 1.0, 1.5],
-                             [1, 2, 8, 10], [0, 1, 2], ["top", "bottom"], ["none", "row", "ring"], [1, 2], [1, 2])
+    grid = itertools.product(["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"], [0.42, 0.5, 1.0, 10.0],
+                             [0.15, 0.5, 1.0, 1.5], [1, 2, 8, 10], [0, 1, 2], ["top", "bottom"],
+                             ["none", "row", "ring"], [1, 2], [1, 2], [1, 2, 16])
     for parameters in grid:
         name = mos.mos_name(*parameters)
         assert names.setdefault(name, parameters) == parameters, f"{name} for {parameters} and {names[name]}"
@@ -78,6 +139,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(gallery_cells, gallery_
 
 
 def test_subcircuit_sizes_equal_the_drawing(gallery_cells, gallery_files):
+    rows = {row[0]: row for row in gallery.entries()}
     for cell in gallery_cells:
         layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
         active, others = gate_channels(layout, top)
@@ -87,9 +149,33 @@ def test_subcircuit_sizes_equal_the_drawing(gallery_cells, gallery_files):
         written = sorted((float(words[6][2:]), float(words[7][2:])) for words in lines)
         assert drawn == written, cell.name
         assert all(words[6].startswith("W=") and words[7].startswith("L=") and words[8] == "nf=1" for words in lines)
-        assert len(lines) == len(cell.devices) == int(cell.name.split("_f")[1].split("_")[0]), cell.name
+        assert len(lines) == len(cell.devices) == rows[cell.name][4], cell.name
+        stack = int(cell.name.split("_r")[1].split("_")[0]) if "_r" in cell.name else 1
         name_dummies = int(cell.name.split("_d")[1].split("_")[0])
-        assert len(others) == 2 * name_dummies, cell.name
+        assert len(others) == 2 * name_dummies * stack, cell.name
+
+
+def test_low_threshold_devices_carry_their_implant_over_every_gate(gallery_cells):
+    for cell in gallery_cells:
+        layout = cell.layout
+        gates = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(66, 20))) & \
+            kdb.Region(cell.cell.begin_shapes_rec(layout.layer(65, 20)))
+        implant = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(125, 44)))
+        if "_lvt_" in cell.name:
+            assert (gates - implant).is_empty(), cell.name
+            assert " sky130_fd_pr__pfet_01v8_lvt " in cell.spice
+        else:
+            assert implant.is_empty(), cell.name
+
+
+def test_rows_join_sources_and_drains_on_met4(gallery_cells, gallery_files):
+    stacked = [cell for cell in gallery_cells if "_r" in cell.name.split("_t")[-1]]
+    assert len(stacked) >= 4
+    for cell in stacked:
+        layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
+        labels = port_labels(layout, top)
+        assert labels["S"][0][0] == labels["D"][0][0] == "met4", cell.name
+        assert labels["G"][0][0] == "met2", cell.name
 
 
 def test_odd_fingers_hang_right_dummies_on_the_drain():

@@ -1,18 +1,24 @@
-"""Drive of a device with 5 um fingers at L = 0.15 um after extraction, in the ff corner."""
+"""Drive of wide and large minimum-length nfets after extraction, in the ff corner."""
 
 import plain_ngspice
+import pytest
 
 from cedprim import mos
 
-CELL = "nfet_01v8_w5_l0p15_f8_d2_gt_trow"
+# (miss name, parameters, kit finger width, kit devices)
+CASES = [
+    ("drive_wide_finger", dict(device_name="nfet_01v8", w=5.0, l=0.15, fingers=8, dummies=2), 5.0, 8),
+    ("drive_rows_min_length", dict(device_name="nfet_01v8", w=1.0, l=0.15, fingers=60, dummies=2, rows=4), 1.0, 240),
+]
 
 
-def test_wide_fingers_keep_95_percent_drive(root, tmp_path, known_miss):
-    device = mos.mos("nfet_01v8", w=5.0, l=0.15, fingers=8, dummies=2)
-    assert device.name == CELL
-    (root / "build" / "cases" / "gds").mkdir(parents=True, exist_ok=True)
-    (root / "build" / "cases" / "spice").mkdir(parents=True, exist_ok=True)
-    device.write_gds(root / "build" / "cases" / "gds" / f"{CELL}.gds")
-    device.write_spice(root / "build" / "cases" / "spice" / f"{CELL}.spice")
-    ratio = plain_ngspice.extracted_drive(root, tmp_path, "tests/cases/wide_finger.toml", CELL, 5.0, 0.15, 8, "ff")
-    known_miss("drive_wide_finger", ratio >= 95.0, f"{CELL} keeps {ratio:.2f} % of the kit device's drive at ff")
+@pytest.mark.parametrize("miss, parameters, finger, count", CASES, ids=[case[0] for case in CASES])
+def test_large_devices_keep_95_percent_drive(root, tmp_path, known_miss, miss, parameters, finger, count):
+    device = mos.mos(**parameters)
+    for folder in ("gds", "spice"):
+        (root / "build" / "cases" / folder).mkdir(parents=True, exist_ok=True)
+    device.write_gds(root / "build" / "cases" / "gds" / f"{device.name}.gds")
+    device.write_spice(root / "build" / "cases" / "spice" / f"{device.name}.spice")
+    ratio = plain_ngspice.extracted_drive(root, tmp_path, "tests/cases/wide_finger.toml", device.name, finger,
+                                          parameters["l"], count, "ff")
+    known_miss(miss, ratio >= 95.0, f"{device.name} keeps {ratio:.2f} % of the kit devices' drive at ff")

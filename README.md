@@ -21,7 +21,7 @@ is copied into the project:
 | `signoff` | the project's sign-off: the kit's DRC, LVS, Magic extraction, benches at the locked corners, faults |
 | ngspice 45 | benches and the tests' second simulations |
 | Magic 8.3, netgen, KLayout 0.30 | called by `signoff` |
-| the sky130A kit under `$PDK_ROOT` | layers, rules and models |
+| the sky130A kit under `$PDK_ROOT` | layers, rules and models; `PDK_ROOT` must be set, and nothing falls back to a fixed folder |
 | Python 3.11 | klayout, gdstk, numpy, scipy, sympy, jinja2 and pytest, installed by `make` from pyproject.toml |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
