@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it. The table keeps each of their findings (R1 to R8), the cases of a second
-review of the plan (S1 to S5), and the faults that we found in the plan while building the
-primitives (P1 and P2). Where the part is not built yet, the row of signoff/pending that stands
-for it is named, and it holds the rule that the part must follow.
+review of the plan (S1 to S5), the faults found in the plan while building the primitives (P1,
+P2 and Q1), and the findings of the review of the revised LNA (L1 to L5). Where the part is not
+built yet, the row of signoff/pending that stands for it is named, and it holds the rule that
+the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +133,66 @@ for it is named, and it holds the rule that the part must follow.
    * - P2
      - The plan let finger width follow the layout. After extraction, 5 um fingers at
        L = 0.15 um keep 91.3 % of the bare devices' drain current at ff, against the
-       library's 95 %, and more contact columns did not recover it in a sweep outside the
-       project.
+       library's 95 %. The loss is in the source wiring, and no drawing tried recovered it,
+       nor a 240 um device in rows of 1 um fingers (94.2 %).
      - medium
-     - Two contact columns on every source strip, and fingers of 1 um or less at minimum
-       length, in the gallery and in the blocks.
-     - the drive row of signoff/primitives.toml; tests/test_wide_finger.py, listed as
-       cedprim:miss:drive_wide_finger
+     - Two contact columns on every source strip, fingers of 1 um or less at minimum length
+       in the gallery, and large devices as rows of narrow fingers, which the LNA will use.
+     - the drive row of signoff/primitives.toml; doc/drive_study.py and its table in
+       doc/primitives.rst; tests/test_wide_finger.py, listed as
+       cedprim:miss:drive_wide_finger and cedprim:miss:drive_rows_min_length
+   * - Q1
+     - The MOS generator accepted parameter sets that fail on their own. An nfet with one
+       20 um finger and a tap row fails LU.2, and a pfet with tap none fails nwell.4 and LU.3
+       and has no labelled body port, so LVS and extraction stop.
+     - medium
+     - Fingers beyond a tap row's reach get a second tap row, tap none is drawn only through
+       the composite entry ``mos.body_open``, and every other set that cannot be drawn is
+       refused with an error naming the parameter. Both ends of every range are in the
+       gallery.
+     - the drc and lvs checks of signoff/primitives.toml on the gallery; tests/test_mos.py
+       and tests/test_gallery.py
+   * - L1
+     - The LVT mirror leaks with its gate at VDD, 0.2 uA at ss, 85 C to 12 uA at ff, 85 C into
+       each output in power-down. The outputs drift towards VDD, and at EN M3 must remove
+       0.4 V on 10 nF before M5 saturates, so the wake takes over 1.5 us.
+     - high
+     - A pfet_01v8 switch in M5's drain opens in power-down. The off bench reports the pin and
+       output voltages, and the off and wake benches run at the 85 C crossings.
+     - not built yet: cedprim:lna:mirror_leakage
+   * - L2
+     - Wake-up must move charge that nothing is sized to move. A pin 100 mV above its level
+       is 1 nC that only M2 removes (1.7 us), and the bias lines behind 200 kohm and 10 pF
+       (2 us) need about 40 pC on the first wake.
+     - high
+     - The keeper level comes from the pin target's replica within a stated error, M2 is
+       boosted during restart, the gates of M1 and M3 are held at bias in power-down, and a
+       bias driver is sized for the first wake.
+     - not built yet: cedprim:lna:wake_charge
+   * - L3
+     - The supply current budget does not close. The probe drew 7.24 mA with ideal
+       references, and a V/R reference on high-po rises 17 % at low passives, which is
+       8.07 mA in the branches alone at the locked ff corner.
+     - high
+     - A reference that does not follow the resistor's spread, a tt target of 8 mA divided by
+       the measured spread, and the NF study re-run at that current.
+     - not built yet: cedprim:lna:reference_spread, lna:spec:idd*
+   * - L4
+     - The headroom row left out M1c and named the wrong corner. At ss, 85 C, 1.62 V the stack
+       needs 0.97 V by the row's rule against 0.77 V available, and the pin level's window is
+       about 0.14 V.
+     - medium
+     - All four stacked devices in the row, each with a floor of max(VDSAT, 0.1 V) plus a
+       margin, at both ss temperatures, the pin target from an M2 replica and M1c's gate from
+       a stacked replica.
+     - not built yet: cedprim:lna:headroom
+   * - L5
+     - The input capacitance budget assumed a matched conductance. At the probe's 19.1 mS,
+       S11 reaches -10 dB at 2.35 pF, not 3.2 pF, so about 0.5 pF is left before junctions,
+       switches, wiring and MIM plates, and the Cc/10 fault may move NF by only 0.4 to 0.5 dB
+       against 0.94 dB of margin.
+     - medium
+     - The budget at the design's own conductance with every parasitic listed, MIM bottom
+       plates on the gate side, and the Cc/10 fault's effect predicted after extraction,
+       never caught by lowering the bias resistors.
+     - not built yet: cedprim:lna:input_capacitance, cedprim:fault:coupling_caps_tenth

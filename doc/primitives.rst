@@ -10,12 +10,13 @@ unit.
 Multi-finger devices
 --------------------
 
-``cedprim.mos.mos`` draws an nfet_01v8 or pfet_01v8 as upright fingers on one diffusion
-strip. The gate fingers join a contacted poly bar on one side, and the sources run through li
-and met1 to a rail on the other side. Each drain strip carries a column of via1 up to a met2
-bus that lies across the diffusion, so the drain crosses the source metal without a detour.
-With ``gate="bottom"`` the whole cell is mirrored, which puts the gate bar below and the rail
-and tap above.
+``cedprim.mos.mos`` draws an nfet_01v8, pfet_01v8 or pfet_01v8_lvt as upright fingers on one
+diffusion strip. The gate fingers join a contacted poly bar on one side, and the sources run
+through li and met1 to a rail on the other side. Each drain strip carries a column of via1 up
+to a met2 bus that lies across the diffusion, so the drain crosses the source metal without a
+detour. With ``gate="bottom"`` the whole cell is mirrored, which puts the gate bar below and
+the rail and tap above. The LVT device gets the lvtn implant over its diffusion, 0.18 um
+beyond every gate (lvtn.4b).
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -24,16 +25,16 @@ and tap above.
      - range
      - default
    * - device
-     - nfet_01v8, pfet_01v8
+     - nfet_01v8, pfet_01v8, pfet_01v8_lvt
      - nfet_01v8
    * - w (finger width)
      - 0.42 to 20 um, on the 5 nm grid
      - 0.42
    * - l
-     - 0.15 to 20 um, on the 5 nm grid
+     - 0.15 to 20 um (pfet_01v8_lvt from 0.35 um), on the 5 nm grid
      - 0.15
    * - fingers
-     - 1 to 64
+     - 1 to 64 a row
      - 1
    * - dummies (a side)
      - 0 to 4
@@ -42,33 +43,68 @@ and tap above.
      - top, bottom
      - top
    * - tap
-     - none, row, ring
+     - row, ring
      - row
    * - source_columns, drain_columns
      - 1 to 4 contact columns a strip
      - 2, 1
+   * - rows
+     - 1 to 16, at least four fingers a row above 1
+     - 1
 
 A parameter outside its range raises ``ValueError`` with the parameter's name and range, and
-a kit other than sky130A is refused. The cell name is built from every parameter, so two
-parameter sets never share a name (``nfet_01v8_w1_l0p15_f8_d2_gt_trow``, with ``_c31`` added
-when the contact columns differ from the defaults).
+a kit other than sky130A is refused. The kit is found under ``PDK_ROOT`` only. An unset
+variable, or a folder without sky130A, stops with an error that names ``PDK_ROOT``. The cell
+name is built from every parameter, so two parameter sets never share a name
+(``nfet_01v8_w1_l0p15_f8_d2_gt_trow``, with ``_c31`` added when the contact columns differ
+from the defaults and ``_r4`` for four rows).
+
+Every parameter set that ``mos`` accepts gives a cell that is DRC and LVS clean on its own.
+The gallery holds every parameter at both ends of its range (below), so sign-off checks that
+on every landing. These sets are refused rather than drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter set
+     - why
+   * - ``tap="none"``
+     - the body port has nothing to be labelled on, and a pfet's n-well has no tap (nwell.4,
+       LU.3). ``mos.body_open`` draws a single row without a tap for the pairs and mirrors,
+       which tie the body themselves.
+   * - rows above 1 with fewer than four fingers a row
+     - the drain bus is too short for a source strap and a drain strap beside each other
+   * - rows above 1 with fingers wider than about 13.9 um
+     - a row reaches a tap row on one side only, and the far end of the finger would lie
+       further than 15 um from it (LU.2, LU.3)
+
+A single row with fingers wider than about 13.9 um gets a second tap row above the gate bar,
+so that no diffusion lies more than 14.5 um from a tap contact. The body port is labelled on
+the row below the rail, and the second row joins it through the substrate or the n-well.
 
 .. list-table:: Ports
    :header-rows: 1
 
    * - port
-     - layer
+     - layer (one row)
+     - layer (rows)
      - drawn as
    * - D
      - met2
-     - bus over the diffusion, via1 on every drain strip
+     - met4
+     - bus over each row's diffusion, via1 on every drain strip; with rows, met3 straps up to
+       a met4 plate over the upper half
    * - G
      - met1
-     - bar over the contacted poly bar
+     - met2
+     - bar over the contacted poly bar; with rows, a met2 strap left of the cell joins the bars
    * - S
      - met1
-     - rail beside the diffusion, joined to every source strip in li and met1
+     - met4
+     - rail beside the diffusion, joined to every source strip in li and met1; with rows, met3
+       straps up to a met4 plate over the lower half
    * - B
+     - met1
      - met1
      - tap row beyond the rail, or the closed ring
 
@@ -78,8 +114,18 @@ so LVS drops them as shorted devices. With an even finger count both ends are so
 odd count the right end is a drain and its dummies hang on the drain, which adds their
 junction capacitance to it. Use even finger counts where the drain node matters.
 
-``tap="none"`` leaves the body open, for a device placed inside a larger ring. Every gallery
-cell ties its body through a row or a ring, because it is signed off on its own.
+Rows
+~~~~
+
+A large device is drawn as several rows of the same fingers (``rows``). Row 1 is row 0
+mirrored about the centre line of its gate bar, and row 2 is row 1 mirrored about the centre
+line of its tap row, so two rows share every gate bar and every tap row and the stack repeats
+every two rows. The rails of a stack are two contacts tall. Source and drain straps in met3
+alternate over the drain bus, one pair about every 2.4 um. A source strap lands on every rail
+through via1 and via2, a drain strap on every drain bus through via2, and each strap reaches
+its met4 plate through via3. The gate bars are joined by a met2 strap to the left of the cell.
+Each row keeps a tap row within reach of its fingers, so the stack needs no ring, although a
+ring can be added.
 
 Contacts and drive
 ~~~~~~~~~~~~~~~~~~
@@ -90,16 +136,44 @@ device loses against the bare kit device, which the library's binding row holds 
 more at VGS = VDS = 0.9 V over the gallery and the three corners. A source strip between two
 fingers carries the current of both, and a source resistance degenerates the device while a
 drain resistance in saturation barely matters. Source strips therefore hold two contact
-columns by default and drain strips one, which keeps the drain capacitance low. In a sweep
-run while the generator was written, and not kept in the project, one column on every strip
-left the eight-finger nfets at 92.8 % (0.42 um fingers) and 94.3 % (1 um fingers) in the ff
-corner, and a third or fourth column added no more than 0.8 %.
+columns by default and drain strips one, which keeps the drain capacitance low. Each finger
+takes its current mostly through the column beside it, so a minimum-length nfet finger of
+1 um sees about 80 ohm of source wiring in the extracted netlist, and loses about 3.5 % of its
+drive at ff on that alone.
 
-The worst gallery cells are the minimum-length nfets with eight fingers, at 95.4 % in the ff
-corner (table below). Wider fingers lose more: 5 um fingers at L = 0.15 um keep 91.3 % at ff
-(``tests/test_wide_finger.py`` on commit d5a6cc4), and in the same sweep a third or fourth contact column did
-not recover it. That case is listed as the miss ``cedprim:miss:drive_wide_finger``. At
-minimum length we use fingers of 1 um or less, which also keeps the gate resistance low.
+Wide fingers and large devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At minimum length, wide nfet fingers and large nfets lose more than the 5 % that the drive row
+allows, in the ff corner. The study below (``doc/drive_study.py``) extracts each drawing with
+``signoff extract`` and simulates it against bare kit devices. For the eight 5 um fingers it
+first sets the wire resistors of all but some nets to nothing, which shows where the current
+is lost. The whole loss is in the wiring, and almost all of it on the source side. The drain
+wiring costs about 1 %, and the gate and body wiring and the junction areas and perimeters
+that Magic writes (AS, AD, PS, PD) cost nothing at DC. In the extracted netlist each finger's
+source is a single node, joined to the contacts through the resistor network, so a 5 um finger
+gains little from its fourteen contacts in a row, and a third or fourth contact column helps
+by about 1 %.
+
+For the same 40 um as 1 um fingers the loss falls, and it falls further in rows, but no
+drawing reached 95 % at ff. At 240 um, the size of the LNA's input device, three drawings of
+the straps of a stack were tried, and the best keeps 94.2 % at ff. The generator keeps the last
+of them. Both cases stay listed as misses (``cedprim:miss:drive_wide_finger`` and
+``cedprim:miss:drive_rows_min_length``, ``tests/test_wide_finger.py``), and the gallery rule
+stays. At minimum length the gallery holds nfets of 1 um fingers and under, up to eight
+fingers in one row, and it holds rows of the LNA's sizes at L = 0.5 um (nfet, 240 um) and 0.35 um (pfet_01v8_lvt,
+144 um), where they keep more than 96 %.
+
+.. include:: drive_study.rst
+
+The LNA will use rows of 1 um fingers for its large devices. In the drive test they keep more
+of the drive than 5 um fingers of the same width (table above), and their gates are shorter.
+A 5 um finger at L = 0.15 um is 33 squares of poly (about 1.6 kohm at 48 ohm/sq) against 7 for
+a 1 um finger, and gate resistance adds thermal noise, which the noise-cancelling LNA cannot
+spare at its input device and its cancelling device. At the LNA's currents, a few
+microamperes a finger, the source wiring costs far less than in the drive test.
+The price is the number of kit devices in the extracted netlist, which sets the simulation
+time of the LNA's benches.
 
 One kit device a finger
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -140,10 +214,18 @@ Gallery and sign-off
 ``cedprim/gallery.py`` holds the parameter sets that are signed off on their own: nfets and
 pfets at minimum width and length, at L = 0.5 and 1 um, with 1, 2 and 8 fingers, 0, 1 and 2
 dummies a side, gate bars on both sides, tap rows and rings, and one device of each kind inside
-the other kind of guard ring. ``make`` writes them to ``build/gds/primitives`` and
-``build/spice/primitives``. The same list generates ``signoff/primitives.toml`` and the drive
-bench ``benches/drive.sp`` (``make generate``), and a test checks that both committed files
-equal the generator's output.
+the other kind of guard ring. Every parameter of every device also stands at both ends of its
+range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
+dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
+there). Two stacks of rows at the LNA's sizes complete the list, 50 cells in all. ``make``
+writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
+``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
+test checks that both committed files equal the generator's output.
+
+The ends cost sign-off time. On this machine (8 cores), ``signoff run signoff/primitives.toml``
+took 8.6 s of wall time and 34 s of processor time (user and system) for the 18 cells of
+commit 84afbb5, and 26.5 s and 114 s for the 50 cells of commit f020977. On CI's two cores the
+processor time sets the pace, so expect about a minute.
 
 The drive bench places every gallery cell beside the bare kit devices, one a finger, at
 VGS = VDS = 0.9 V, and its post script ``benches/drive.py`` prints the lowest ratio of drain
