@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all install gallery generate test signoff check clean
+.PHONY: all install gallery generate test check-centroid signoff check clean
 
 GALLERY := build/gds/primitives/.built
 
@@ -29,14 +29,20 @@ gallery: install
 generate:
 	$(PYTHON) -m cedprim.gallery config --output signoff/primitives.toml
 	$(PYTHON) -m cedprim.gallery deck --output benches/drive.sp
+	$(PYTHON) -m cedprim.gallery mirror --output benches/mirror.sp
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# own layout checks on every built cell that ships
+check-centroid: all
+	$(PYTHON) -m cedprim.checks.centroid --gallery build/gds/primitives
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test
+	$(MAKE) check-centroid
 	$(MAKE) signoff
 
 clean:

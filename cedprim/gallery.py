@@ -5,7 +5,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-from cedprim import guard, mos
+from cedprim import guard, mirror, mos, pair
 from cedprim.tech import DEVICES
 
 DEVICES_MODEL = {name: values["model"] for name, values in DEVICES.items()}
@@ -62,6 +62,51 @@ GUARDED = [
 ]
 
 
+Pair = namedtuple("Pair", "device w l unit_fingers units pattern dummies tap")
+Mirror = namedtuple("Mirror", "device w l unit_fingers ratios dummies tap")
+
+# matched primitives at three sizes: the smallest legal unit, a typical unit, and the size of
+# the LNA's cross-coupled current source M2 (16 fingers of 1.4/0.7 um a side) and its mirror
+# M4, M5 (30 and 145 um of pfet_01v8_lvt at 0.35 um, here 32 and 160 um as 1 um fingers)
+PAIRS = []
+for device in ("nfet_01v8", "pfet_01v8"):
+    for pattern in pair.PATTERNS:
+        smallest_units = 1 if pattern == "interdigitated" else 2
+        PAIRS += [
+            Pair(device, 0.93, 0.15, 2, smallest_units, pattern, 0, "row"),
+            Pair(device, 2.0, 0.5, 4, 2, pattern, 1, "row"),
+            Pair(device, 1.4, 0.7, 8, 2, pattern, 2, "row"),
+        ]
+MIRRORS = [
+    Mirror("nfet_01v8", 0.93, 0.15, 2, (1, 1), 0, "row"),
+    Mirror("pfet_01v8", 0.93, 0.15, 2, (1, 1), 0, "row"),
+    Mirror("nfet_01v8", 2.0, 0.5, 2, (1, 4), 1, "row"),
+    Mirror("pfet_01v8", 2.0, 0.5, 2, (1, 2, 4), 1, "ring"),
+    Mirror("nfet_01v8", 1.0, 0.5, 16, (2, 10), 2, "row"),
+    Mirror("pfet_01v8_lvt", 1.0, 0.35, 16, (2, 10), 2, "row"),
+]
+
+# the 1:4 mirror that the mirror bench measures
+MIRROR_BENCH = MIRRORS[2]
+
+
+def pair_cell_name(cell):
+    return pair.pair_name(*cell)
+
+
+def mirror_cell_name(cell):
+    return mirror.mirror_name(*cell)
+
+
+def matched_entries():
+    """(name, kind, ports) of every pair and mirror of the gallery."""
+    rows = [(pair_cell_name(cell), f"pair_{cell.pattern}", list(pair.PORTS)) for cell in PAIRS]
+    for cell in MIRRORS:
+        outputs = [f"D{index}" for index in range(1, len(cell.ratios))]
+        rows.append((mirror_cell_name(cell), "mirror", ["DREF"] + outputs + ["S", "B"]))
+    return rows
+
+
 def _name(cell):
     return mos.mos_name(*cell)
 
@@ -89,6 +134,8 @@ def build(kit="sky130A"):
     cells = [mos.mos(*cell, kit=kit) for cell in MOS]
     for cell, kind, well in GUARDED:
         cells.append(guard.around(mos.mos(*cell, kit=kit), kind, well=well, kit=kit))
+    cells += [pair.pair(*cell, kit=kit) for cell in PAIRS]
+    cells += [mirror.mirror(*cell, kit=kit) for cell in MIRRORS]
     return cells
 
 
@@ -145,8 +192,34 @@ def drive_deck():
     return "\n".join(lines)
 
 
+def mirror_deck():
+    """The mirror bench: the 1:4 mirror fed 20 uA, its output held at 0.9 V."""
+    cell = MIRROR_BENCH
+    ratio = cell.ratios[1] / cell.ratios[0]
+    feed = ["Iref vp dref 20u", f"Xmirror dref out 0 0 {mirror_cell_name(cell)}", "Vout out 0 0.9"]
+    if not cell.device.startswith("n"):
+        feed = ["Iref dref 0 20u", f"Xmirror dref out vp vp {mirror_cell_name(cell)}", "Vout out 0 {vdd-0.9}"]
+    lines = [
+        f"* mirror: ratio error of the {cell.ratios[0]}:{cell.ratios[1]} mirror after extraction, output at 0.9 V",
+        f"* {GENERATED.format(what='mirror')}",
+        "Vsupply vp 0 {vdd}",
+        *feed,
+        "",
+        ".control",
+        "op",
+        f"let error = 100 * (abs(i(Vout)) / ({ratio:g} * 20e-6) - 1)",
+        "let magnitude = abs(error)",
+        'echo "mirror signed error $&error %"',
+        'echo "ratio_error_pct = $&magnitude"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def signoff_config():
-    names = mos_cell_names()
+    names = mos_cell_names() + [row[0] for row in matched_entries()]
     cells = "".join(f'    "{name}",\n' for name in names)
     return f"""# {GENERATED.format(what='config')}
 include = "signoff/primitives.limits.toml"
@@ -162,6 +235,19 @@ parasitics = "rc"
 name = "drive"
 deck = "benches/drive.sp"
 post = "python3 benches/drive.py"
+
+[[bench]]
+name = "mirror"
+deck = "benches/mirror.sp"
+
+# our own row: systematic ratio error of the gallery's 1:4 mirror after extraction
+[[spec]]
+name = "mirror_ratio"
+figure = "mirror.ratio_error_pct"
+max = 2
+unit = "%"
+stretch = true
+about = "output current of the 1:4 mirror {mirror_cell_name(MIRROR_BENCH)} at 0.9 V over four times its 20 uA reference, error in percent"
 
 [[fault]]
 name = "drain_gate_short"
@@ -179,7 +265,7 @@ fails = "drc"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build the primitive gallery and the files made from its list")
-    parser.add_argument("what", choices=["build", "config", "deck"])
+    parser.add_argument("what", choices=["build", "config", "deck", "mirror"])
     parser.add_argument("--gds", default="build/gds/primitives")
     parser.add_argument("--spice", default="build/spice/primitives")
     parser.add_argument("--kit", default="sky130A")
@@ -190,7 +276,7 @@ def main(argv=None):
         write(cells, args.gds, args.spice)
         print(f"{len(cells)} gallery cells in {args.gds}")
         return 0
-    text = signoff_config() if args.what == "config" else drive_deck()
+    text = {"config": signoff_config, "deck": drive_deck, "mirror": mirror_deck}[args.what]()
     if args.output:
         Path(args.output).write_text(text)
     else:

@@ -135,22 +135,10 @@ def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, 
         transforms = _stack(canvas, row, body[1], rows)
     diffusions = [_moved(row["diffusion"], trans) for trans in transforms]
 
-    # wells and threshold implant, drawn once over the whole stack
     taps = [_moved(body[1], trans) for trans in transforms] if body else []
     if far_tap is not None:
         taps.append(far_tap)
-    if polarity == "p" and tap != "ring":
-        well = _bounding([box.grown(rule("difftap.8")) for box in diffusions]
-                         + [box.grown(rule("difftap.10")) for box in taps])
-        canvas.rect("nwell", well)
-    # two rows that share a gate bar share their implants too, which would be too close apart
-    implant = DEVICES[device_name].get("implant")
-    for index in range(0, len(diffusions), 2):
-        pair = _bounding(diffusions[index:index + 2])
-        if rows > 1:
-            canvas.rect("nsdm" if polarity == "n" else "psdm", pair.grown(rule("nsd.5a")))
-        if implant:
-            canvas.rect(implant, pair.grown(rule("lvtn.4b")))
+    _wells(canvas, device_name, diffusions, taps, tap, shared_bars=rows > 1)
 
     if rows > 1:
         pins = _straps(canvas, row, transforms)
@@ -191,8 +179,36 @@ def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, 
                      terminals=terminals, devices=[(model, w, l, 1)] * count)
 
 
-def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, rail_contacts=1):
-    """One row of fingers with its gate bar above and source rail below; returns its key boxes."""
+def _wells(canvas, device_name, diffusions, taps, tap, shared_bars):
+    """The n-well of a pfet, drawn once over every row and tap, and the threshold implant.
+
+    Two rows that share a gate bar share their implants too, since apart they would sit
+    closer than the implant spacing.
+    """
+    rule = canvas.rule
+    polarity = "n" if device_name.startswith("n") else "p"
+    if polarity == "p" and tap != "ring":
+        well = _bounding([box.grown(rule("difftap.8")) for box in diffusions]
+                         + [box.grown(rule("difftap.10")) for box in taps])
+        canvas.rect("nwell", well)
+    implant = DEVICES[device_name].get("implant")
+    step = 2 if shared_bars else 1
+    for index in range(0, len(diffusions), step):
+        group = _bounding(diffusions[index:index + step])
+        if shared_bars:
+            canvas.rect("nsdm" if polarity == "n" else "psdm", group.grown(rule("nsd.5a")))
+        if implant:
+            canvas.rect(implant, group.grown(rule("lvtn.4b")))
+
+
+def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, rail_contacts=1,
+         gate_groups=None, drain_groups=None):
+    """One row of fingers with its gate bar above and source rail below; returns its key boxes.
+
+    For the matched primitives, gate_groups gives each finger's gate net, and a run of fingers
+    on one net gets a bar of its own; drain_groups gives each drain strip's net, and each net
+    gets a met2 bus of its own, in a slot of the strip's height, over the whole row.
+    """
     rule = canvas.rule
     gates = fingers + 2 * dummies
     contact, contact_space = rule("licon.1"), rule("licon.2")
@@ -238,15 +254,29 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     gate_contact_top = gate_contact_bottom + contact
     pad = _ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
     active = gate_boxes[first:last]
-    bar = canvas.rect("poly", Box(active[0].left - pad, gate_contact_bottom - rule("licon.8a"),
-                                  active[-1].right + pad, gate_contact_top + rule("licon.8a")))
-    gate_licons = canvas.cut_array("licon", bar, rule("licon.8"), rule("licon.8a"))
-    gate_li = canvas.rect("li", Box(gate_licons[0].left - rule("li.5"), gate_contact_bottom,
-                                    gate_licons[-1].right + rule("li.5"), gate_contact_top))
-    gate_npc = canvas.rect("npc", Box(gate_licons[0].left - rule("licon.15"), gate_contact_bottom - rule("licon.15"),
-                                      gate_licons[-1].right + rule("licon.15"), gate_contact_top + rule("licon.15")))
-    gate_metal = canvas.rect("met1", gate_li.grown(rule("m1.4")))
-    canvas.cut_array("mcon", gate_metal, rule("m1.5"), rule("m1.4"))
+    gate_groups = list(gate_groups) if gate_groups is not None else [0] * fingers
+    runs = []
+    for index, group in enumerate(gate_groups):
+        if runs and runs[-1][0] == group:
+            runs[-1][2] = index
+        else:
+            runs.append([group, index, index])
+    bars = []
+    for group, start, stop in runs:
+        bar = canvas.rect("poly", Box(active[start].left - pad, gate_contact_bottom - rule("licon.8a"),
+                                      active[stop].right + pad, gate_contact_top + rule("licon.8a")))
+        gate_licons = canvas.cut_array("licon", bar, rule("licon.8"), rule("licon.8a"))
+        gate_li = canvas.rect("li", Box(gate_licons[0].left - rule("li.5"), gate_contact_bottom,
+                                        gate_licons[-1].right + rule("li.5"), gate_contact_top))
+        gate_metal = canvas.rect("met1", gate_li.grown(rule("m1.4")))
+        canvas.cut_array("mcon", gate_metal, rule("m1.5"), rule("m1.4"))
+        bars.append({"group": group, "poly": bar, "li": gate_li, "metal": gate_metal, "licons": gate_licons})
+    # one npc over every bar, since separate ones would sit closer than npc.2
+    gate_npc = canvas.rect("npc", Box(bars[0]["licons"][0].left - rule("licon.15"),
+                                      gate_contact_bottom - rule("licon.15"),
+                                      bars[-1]["licons"][-1].right + rule("licon.15"),
+                                      gate_contact_top + rule("licon.15")))
+    bar, gate_li, gate_metal = bars[0]["poly"], bars[0]["li"], bars[0]["metal"]
     endcap = rule("poly.8")
     for box in active:
         canvas.rect("poly", Box(box.left, -endcap, box.right, bar.top))
@@ -280,6 +310,23 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
                 for strip in tied:
                     strip["down"] = True
 
+    # drain slots: one met2 bus height a net, stacked down from the top of the strips
+    drain_count = sum(1 for strip in strips if strip["role"] == "D")
+    drain_groups = list(drain_groups) if drain_groups is not None else [0] * drain_count
+    nets = sorted(set(drain_groups))
+    slots = {}
+    if len(nets) > 1:
+        bus_height = rule("via.1a") + 2 * rule("m2.5")
+        needed = len(nets) * bus_height + (len(nets) - 1) * rule("m2.2")
+        if needed > li_top - li_bottom:
+            pitch = contact + contact_space
+            contact_rows = -(-(needed - 2 * rule("li.5") + contact_space) // pitch)
+            smallest = contact_rows * pitch - contact_space + 2 * rule("licon.5a")
+            raise ValueError(f"w: {len(nets)} drain nets need fingers of at least {smallest * canvas.tech.dbu:g} um")
+        for order, net in enumerate(nets):
+            top = li_top - order * (bus_height + rule("m2.2"))
+            slots[net] = (top - bus_height, top)
+
     # source, drain and dummy strips in li; active strips in met1 too
     metal_extra = (2 * rule("via.4a") + rule("via.1a") - contact) // 2
     drain_strips, drain_vias = [], []
@@ -292,8 +339,14 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
         metal = canvas.rect("met1", Box(strip["left"] - metal_extra, lowest if strip["net"] == "S" else li_bottom,
                                         strip["right"] + metal_extra, li_top))
         if strip["net"] == "D":
+            group = drain_groups[len(drain_strips)]
             drain_strips.append(metal)
-            drain_vias += canvas.cut_array("via1", metal, rule("via.4a"), rule("via.5a"))
+            if slots:
+                low, high = slots[group]
+                cuts = canvas.cut_array("via1", Box(metal.left, low, metal.right, high), rule("via.4a"), rule("via.5a"))
+            else:
+                cuts = canvas.cut_array("via1", metal, rule("via.4a"), rule("via.5a"))
+            drain_vias.append((group, cuts))
 
     # source rail in li and met1
     sources = [strip for strip in strips if strip["net"] == "S"]
@@ -304,13 +357,17 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     canvas.cut_array("mcon", Box(max(rail_li.left, rail_metal.left + rule("m1.4")), rail_bottom,
                                  min(rail_li.right, rail_metal.right - rule("m1.4")), rail_top))
 
-    # drain bus in met2 over the diffusion
-    drain_bus = canvas.rect("met2", Box(drain_strips[0].left, min(cut.bottom for cut in drain_vias) - rule("m2.5"),
-                                        drain_strips[-1].right, max(cut.top for cut in drain_vias) + rule("m2.5")))
+    # drain buses in met2 over the diffusion, each over the whole row
+    buses = {}
+    for net in nets:
+        cuts = [cut for group, group_cuts in drain_vias if group == net for cut in group_cuts]
+        buses[net] = canvas.rect("met2", Box(drain_strips[0].left, min(cut.bottom for cut in cuts) - rule("m2.5"),
+                                             drain_strips[-1].right, max(cut.top for cut in cuts) + rule("m2.5")))
     return {"diffusion": diffusion, "bar": bar, "gate_li": gate_li, "gate_npc": gate_npc,
             "gate_licon_top": gate_contact_top, "gate_metal": gate_metal, "rail_metal": rail_metal,
             "rail_bottom": rail_bottom, "lowest": lowest, "poly_contact_bottom": poly_contact_bottom,
-            "drain_bus": drain_bus, "drain_strips": drain_strips, "width": width, "endcap": endcap}
+            "drain_bus": buses[nets[0]], "drain_buses": buses, "bars": bars,
+            "drain_strips": drain_strips, "width": width, "endcap": endcap}
 
 
 def _tap_row(canvas, polarity, row):

@@ -12,20 +12,24 @@ from cedprim import gallery  # noqa: E402
 
 def _run(folder, verdict="PASS", skip=None):
     names = [row[0] for row in gallery.entries()]
-    figures = {f"{name}.area_um2": 1.0 for name in names}
+    figures = {f"{name}.area_um2": 1.0 for name in names + [row[0] for row in gallery.matched_entries()]}
     (folder / "report.json").write_text(json.dumps({"version": "x", "verdict": verdict, "not_run": [],
                                                    "figures": figures}))
     for corner in gallery_table.CORNERS:
         log = folder / "spec" / "drive" / corner / "post.log"
         log.parent.mkdir(parents=True)
         log.write_text("".join(f"drive ratio {name} 97.000 %\n" for name in names if name != skip))
+        mirror = folder / "spec" / "mirror" / corner / "run.log"
+        mirror.parent.mkdir(parents=True)
+        mirror.write_text("mirror signed error -1.25 %\nratio_error_pct = 1.25\n")
     return folder
 
 
 def test_a_passed_run_gives_every_cell(tmp_path):
-    report, ratios = gallery_table.read_run(_run(tmp_path))
-    text = gallery_table.table(report, ratios, "abc")
-    assert all(row[0] in text for row in gallery.entries())
+    report, ratios, errors = gallery_table.read_run(_run(tmp_path))
+    text = gallery_table.table(report, ratios, errors, "abc")
+    assert all(row[0] in text for row in gallery.entries() + gallery.matched_entries())
+    assert "-1.25 % at tt" in text
 
 
 def test_a_failed_run_is_refused(tmp_path):
@@ -40,6 +44,13 @@ def test_a_missing_report_is_refused(tmp_path):
 
 def test_a_cell_missing_from_the_run_is_refused(tmp_path):
     name = gallery.entries()[3][0]
-    report, ratios = gallery_table.read_run(_run(tmp_path, skip=name))
+    report, ratios, errors = gallery_table.read_run(_run(tmp_path, skip=name))
     with pytest.raises(gallery_table.TableError, match=name):
-        gallery_table.table(report, ratios, "abc")
+        gallery_table.table(report, ratios, errors, "abc")
+
+
+def test_a_missing_mirror_figure_is_refused(tmp_path):
+    run = _run(tmp_path)
+    (run / "spec" / "mirror" / "ss" / "run.log").write_text("ngspice stopped\n")
+    with pytest.raises(gallery_table.TableError, match="ss"):
+        gallery_table.read_run(run)

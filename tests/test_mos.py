@@ -140,7 +140,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(gallery_cells, gallery_
 
 def test_subcircuit_sizes_equal_the_drawing(gallery_cells, gallery_files):
     rows = {row[0]: row for row in gallery.entries()}
-    for cell in gallery_cells:
+    for cell in (cell for cell in gallery_cells if cell.name in rows):
         layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
         active, others = gate_channels(layout, top)
         dbu = layout.dbu
