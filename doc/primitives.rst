@@ -1,5 +1,5 @@
-Primitive library: devices and guard rings
-==========================================
+Primitive library: devices, pairs, mirrors and guard rings
+=========================================================
 
 Every primitive is a Python function that draws one cell in a klayout.db layout and writes
 its SPICE subcircuit beside it. Layer numbers and rule values live only in
@@ -190,6 +190,116 @@ Note that the kit's models need ngspice's HSPICE mode (``set ngbehavior=hsa`` in
 ``.spiceinit``), which sign-off sets. Without it a multi-finger instance reads far off, so
 every plain ngspice run in the tests sets it as well (``tests/plain_ngspice.py``).
 
+Differential pairs
+------------------
+
+``cedprim.pair.pair`` draws two matched devices, a and b, whose sources share a tail. Each
+device is made of ``units`` units of ``unit_fingers`` fingers (an even count, so that a unit
+starts and ends on the tail), and the units stand on one diffusion in one of three patterns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pattern
+     - order of the units
+     - centroids
+   * - interdigitated
+     - ABAB... in one row
+     - one unit pitch apart, by the pattern
+   * - centroid
+     - ABBA repeated in one row
+     - on each other
+   * - quad
+     - ABAB... over BABA..., two rows about a shared tap row
+     - on each other, in both directions
+
+Each run of units of one device has its own contacted gate bar. Above the bars run two met2
+gate buses, GA below GB, and every bar has a met1 riser up to the top of both, with its via1
+on its own bus, so both gates see the same wiring. The drains have one met2 bus each over the
+diffusion, DA in the upper slot of the strips and DB in the lower one, and both run over the
+whole row. Two slots need fingers of at least 0.93 um, and a narrower finger is refused with
+that figure. The tail is the source rail below the diffusion, as in a single device, and
+dummy fingers at both ends hang on the tail. The quad's second row is drawn with a and b
+swapped and mirrored about the tap row, its rail is bridged to the first in met2 about every
+2 um, and met3 straps join the gate and drain buses of both rows at the sides (GA and DA on
+the left, DB and GB on the right).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - DA, DB
+     - met2 (met3 in the quad)
+     - drains
+   * - GA, GB
+     - met2 (met3 in the quad)
+     - gates
+   * - T
+     - met1
+     - shared source
+   * - B
+     - met1
+     - body, the tap row or the ring
+
+.. figure:: pictures/pair_interdigitated.png
+
+   Interdigitated pair, two units of four 2/0.5 um nfet fingers a side.
+
+.. figure:: pictures/pair_centroid.png
+
+   Common-centroid pair of the same units. The two middle units of b share one gate bar.
+
+.. figure:: pictures/pair_quad.png
+
+   Quad of the same units, with the met3 straps at the sides.
+
+The LNA's cross-coupled current source M2 is such a pair with its tail on VSS, and the gallery
+holds a quad at its size (16 fingers of 1.4/0.7 um a side). The LNA's input devices M1 share
+no tail, since each source is an input pin, so the pair generator does not draw their quad;
+the LNA layout will need a pair with split sources.
+
+Current mirrors
+---------------
+
+``cedprim.mirror.mirror`` draws a reference and one to three outputs from one unit, with an
+integer ratio list such as ``(1, 4)`` or ``(1, 2, 4)``. The reference is diode-connected. All
+units share one gate bar and one source rail, and each drain net has a met2 bus over the whole
+row in a slot of its own, the reference's nearest the gate bar, from where one met2 strap ties
+it to the bar. The units stand in a mirror-symmetric order, so every group has its centroid in
+the middle of the row. A symmetric row holds at most one group with an odd count, so with two
+odd counts every count is doubled, which keeps the ratios: ``(1, 1)`` is drawn ABBA and
+``(1, 4)`` as OORO O... with the reference in the middle.
+
+.. figure:: pictures/mirror.png
+
+   1:4 nfet mirror of 2/0.5 um fingers, two a unit, as the mirror bench measures it.
+
+The ports are DREF (the reference's drain and the common gate), D1 to D3, S and B. The
+mirror bench (``benches/mirror.sp``, generated from the gallery like the drive bench) feeds
+the gallery's 1:4 nfet mirror 20 uA and holds its output at 0.9 V. Our own row
+``mirror_ratio`` in ``signoff/primitives.toml`` prints the ratio error at the three corners and
+is a stretch row, so it gates nothing, with a bound of 2 %. Most of the error is the mirror's
+own: the reference sits at VDS = 0.76 V and the output at 0.9 V. ``tests/test_mirror_bench.py``
+runs the schematic subcircuit of the same mirror in plain ngspice and requires the bench's
+signed error to agree within 0.3 %. At tt they gave +1.50 % after extraction and +1.46 % on
+the schematic (``tests/test_mirror_bench.py`` on commit bf66139). The three corners are in the
+gallery table below.
+
+Common-centroid check
+---------------------
+
+``cedprim/checks/centroid.py`` reads a GDS with klayout.db, extracts the MOS channels and
+their nets, drops the shorted dummies, and groups the devices by gate net (a pair's GA and GB)
+or by drain net (a mirror's DREF and D1 to D3, the source being the net that every device
+shares). It reports each group's centroid from the drawn gates, weighted by gate area, and
+fails a cell whose groups lie more than one grid step (5 nm) apart, or that cannot be read,
+holds no matched device, or lacks a named group. ``make check-centroid`` runs it on every
+common-centroid cell of the built gallery and ``make check`` runs that target, so an edit that
+breaks a pattern fails CI although DRC and LVS stay clean. Interdigitated pairs are listed by
+the check as not checked, because their pattern is not common-centroid.
+
 Guard rings
 -----------
 
@@ -217,7 +327,8 @@ dummies a side, gate bars on both sides, tap rows and rings, and one device of e
 the other kind of guard ring. Every parameter of every device also stands at both ends of its
 range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
 dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
-there). Two stacks of rows at the LNA's sizes complete the list, 50 cells in all. ``make``
+there). Two stacks of rows at the LNA's sizes complete the devices, 50 cells, and the pairs and
+mirrors at three sizes each bring the gallery to 74 cells. ``make``
 writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.
