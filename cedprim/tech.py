@@ -29,6 +29,8 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "lvtn": (125, 44),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
     "capm": (89, 44),
     "cap2m": (97, 44),
     "prbndry": (235, 4),
@@ -139,6 +141,32 @@ RULES = {
     "m5.1": 1.6,
     "m5.2": 1.6,
     "m5.3": 0.31,               # met5 enclosure of via4
+    # MIM capacitor between met4 and met5
+    "cap2m.1": 1.0,             # cap2m width
+    "cap2m.2a": 0.84,           # cap2m spacing
+    "cap2m.2b": 1.2,            # spacing of separate met4 bottom plates
+    "cap2m.3": 0.14,            # met4 enclosure of cap2m
+    "cap2m.4": 0.2,             # cap2m enclosure of via4
+    "cap2m.5": 0.2,             # cap2m spacing to via4 outside it
+    "cap2m.8": 0.14,            # cap2m spacing to via3 (Magic: 0.08 plus via3.4)
+    "cap2m.11": 1.34,           # cap2m spacing to unrelated met4 (Magic; KLayout asks 0.5)
+    # p+ poly resistor
+    "rpm.1a": 1.27,             # rpm width
+    "rpm.2": 0.84,              # rpm spacing
+    "rpm.3": 0.2,               # rpm enclosure of poly
+    "licon.1b": 0.19,           # poly resistor contact width
+    "licon.1c": 2.0,            # poly resistor contact length
+    "xpc.1": 2.16,              # contact head past the resistor body (Magic, licon.1c + li.5)
+    "polyres.1": 0.08,          # resistor marker past the body into each head (Magic)
+    "npc.xpc": 0.095,           # npc enclosure of the resistor and its heads (Magic)
+    "psd.xpc": 0.11,            # psdm enclosure of the resistor and its heads
+    "poly.9": 0.48,             # poly resistor spacing to other poly and diffusion
+    # deep n-well
+    "dnwell.3": 6.3,            # deep nwell spacing (Magic numbering)
+    "nwell.5a": 0.4,            # nwell past the deep nwell edge, outside
+    "nwell.5b": 1.03,           # nwell past the deep nwell edge, inside (nwell.6 in KLayout)
+    "nwell.7": 4.5,             # deep nwell spacing to unrelated nwell
+    "LU.2.1": 15.0,             # n-diffusion to p-tap distance in deep nwell, at most (Magic)
 }
 
 # licon on poly keeps this distance from diffusion of either type
