@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all install gallery generate test check-centroid signoff check clean
+.PHONY: all install gallery generate test check-centroid check-guard signoff check clean
 
 GALLERY := build/gds/primitives/.built
 
@@ -38,11 +38,15 @@ test: all
 check-centroid: all
 	$(PYTHON) -m cedprim.checks.centroid --gallery build/gds/primitives
 
+check-guard: all
+	$(PYTHON) -m cedprim.checks.guard --gallery build/gds/primitives
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test
 	$(MAKE) check-centroid
+	$(MAKE) check-guard
 	$(MAKE) signoff
 
 clean:

@@ -107,6 +107,13 @@ def matched_entries():
     return rows
 
 
+# deep n-well pockets, each holding an nfet whose body is the pocket's ground
+POCKETS = [
+    Device("nfet_01v8", 1.0, 0.15, 2, 1, "top", "none"),
+    Device("nfet_01v8", 2.0, 0.5, 8, 2, "top", "none"),
+]
+
+
 def _name(cell):
     return mos.mos_name(*cell)
 
@@ -122,6 +129,10 @@ def entries():
         count = cell.fingers * cell.rows
         rows.append((name, cell.device, round(cell.w * count, 4), cell.l, count,
                      ["D", "G", "S", "B", "VSUB" if kind == "substrate" else "VNW"]))
+    for cell in POCKETS:
+        count = cell.fingers * cell.rows
+        rows.append((_name(cell) + "_pocket", cell.device, round(cell.w * count, 4), cell.l, count,
+                     ["D", "G", "S", "VSS", "VDD", "VSUB"]))
     return rows
 
 
@@ -129,11 +140,20 @@ def mos_cell_names():
     return [row[0] for row in entries()]
 
 
+def cell_names():
+    """Every cell of the gallery, in the order built."""
+    return mos_cell_names() + [row[0] for row in matched_entries()]
+
+
 def build(kit="sky130A"):
     """Every gallery cell, each in a layout of its own."""
     cells = [mos.mos(*cell, kit=kit) for cell in MOS]
     for cell, kind, well in GUARDED:
         cells.append(guard.around(mos.mos(*cell, kit=kit), kind, well=well, kit=kit))
+    for cell in POCKETS:
+        device = mos.body_open(cell.device, w=cell.w, l=cell.l, fingers=cell.fingers, dummies=cell.dummies,
+                               gate=cell.gate, kit=kit)
+        cells.append(guard.pocketed(device, kit=kit))
     cells += [pair.pair(*cell, kit=kit) for cell in PAIRS]
     cells += [mirror.mirror(*cell, kit=kit) for cell in MIRRORS]
     return cells
@@ -171,7 +191,7 @@ def drive_deck():
             gate, source, drain_level = "gn", "0", "{bias}"
         else:
             gate, source, drain_level = "gp", "vp", "{vdd-bias}"
-        extra = {"VSUB": "0", "VNW": "vp"}
+        extra = {"VSUB": "0", "VNW": "vp", "VDD": "vp"}
         nodes = [f"d{index}", gate, source, source] + [extra[port] for port in ports[4:]]
         lines += [
             "",
@@ -219,7 +239,7 @@ def mirror_deck():
 
 
 def signoff_config():
-    names = mos_cell_names() + [row[0] for row in matched_entries()]
+    names = cell_names()
     cells = "".join(f'    "{name}",\n' for name in names)
     return f"""# {GENERATED.format(what='config')}
 include = "signoff/primitives.limits.toml"
@@ -260,6 +280,14 @@ name = "spacing_cut"
 patch = "tests/faults/spacing_cut.patch"
 build = "make gallery"
 fails = "drc"
+
+# extraction has no substrate model and cannot see a missing ring, so our own check must
+[[fault]]
+name = "guard_ring_removed"
+patch = "tests/faults/guard_ring_removed.patch"
+build = "make gallery"
+command = "make check-guard"
+says = "has no p+ substrate ring around it"
 """
 
 

@@ -1,4 +1,4 @@
-"""Closed tap rings: the p+ substrate ring and the n-well ring."""
+"""Closed tap rings, the p+ substrate ring and the n-well ring, and the deep n-well pocket."""
 
 import klayout.db as kdb
 
@@ -9,6 +9,9 @@ from cedprim.tech import technology
 
 KINDS = ("substrate", "nwell")
 WELLS = ("ring", "fill")
+
+# an n-tap ring whose well the caller draws, as the pocket does
+NO_WELL = "none"
 
 # Contacts of a ring are spread evenly along each side, so that neighbours are never
 # further apart, centre to centre, than twice the minimum contact pitch (um).
@@ -63,16 +66,16 @@ def clearance_box(canvas, kind, well="ring"):
     return box
 
 
-def _check(kind, well):
+def _check(kind, well, wells=WELLS):
     if kind not in KINDS:
         raise ValueError(f"kind: {kind!r}, allowed: {', '.join(KINDS)}")
-    if well not in WELLS:
-        raise ValueError(f"well: {well!r}, allowed: {', '.join(WELLS)}")
+    if well not in wells:
+        raise ValueError(f"well: {well!r}, allowed: {', '.join(wells)}")
 
 
 def ring(canvas, inner, kind, net, well="ring"):
     """Draw a closed tap ring whose inner tap edge is the box inner; returns the outer tap box."""
-    _check(kind, well)
+    _check(kind, well, WELLS + (NO_WELL,))
     tech = canvas.tech
     width = ring_width(tech)
     outer = inner.grown(width)
@@ -89,7 +92,7 @@ def ring(canvas, inner, kind, net, well="ring"):
     for side in sides.values():
         canvas.rect("tap", side)
         canvas.rect(implant, side.grown(enclosure))
-    if kind == "nwell":
+    if kind == "nwell" and well != NO_WELL:
         grow = tech.rule("difftap.10")
         if well == "fill":
             canvas.rect("nwell", outer.grown(grow))
@@ -168,3 +171,72 @@ def around(primitive, kind, net=None, well="ring", kit="sky130A"):
     terminals[net] = [("met1", outer)]
     return Primitive(name=name, layout=primitive.layout, cell=primitive.cell, spice=spice, ports=ports,
                      terminals=terminals, devices=list(primitive.devices))
+
+
+def pocket(canvas, supply="VDD", ground="VSS", substrate="VSUB"):
+    """Put everything in the canvas into a deep n-well pocket; returns the outer ring's outer tap box.
+
+    Inside out: a p+ ring on the pocket's ground, which ties the isolated p-well, the deep
+    n-well, an n-well ring over the deep n-well's edge with its n+ tap ring on the supply,
+    and a p+ substrate ring outside.
+    """
+    tech = canvas.tech
+    rule = tech.rule
+    inner = surround(canvas, "substrate", ground)
+
+    # the well ring reaches nwell.5b inside the deep n-well's edge and nwell.5a outside
+    well_inner = inner.grown(rule("difftap.11"))
+    deep = well_inner.grown(rule("nwell.5b"))
+    width = rule("dnwell.2")
+    if deep.width < width or deep.height < width:
+        grow_x = max(0, width - deep.width + 1) // 2 // canvas.grid * canvas.grid + canvas.grid
+        grow_y = max(0, width - deep.height + 1) // 2 // canvas.grid * canvas.grid + canvas.grid
+        deep = deep.grown(grow_x if deep.width < width else 0, grow_y if deep.height < width else 0)
+        well_inner = deep.grown(-rule("nwell.5b"))
+    canvas.rect("dnwell", deep)
+    well_outer = deep.grown(rule("nwell.5a"))
+    for side in (Box(well_outer.left, well_outer.bottom, well_outer.right, well_inner.bottom),
+                 Box(well_outer.left, well_inner.top, well_outer.right, well_outer.top),
+                 Box(well_outer.left, well_inner.bottom, well_inner.left, well_inner.top),
+                 Box(well_inner.right, well_inner.bottom, well_outer.right, well_inner.top)):
+        canvas.rect("nwell", side)
+
+    # n+ ring in the middle of the well ring
+    band = (well_inner.left - well_outer.left - ring_width(tech)) // 2 // canvas.grid * canvas.grid
+    ring(canvas, well_inner.grown(band), "nwell", supply, well=NO_WELL)
+
+    outer_inner = well_outer.grown(rule("difftap.11"))
+    return ring(canvas, outer_inner, "substrate", substrate)
+
+
+def pocketed(primitive, body="B", supply="VDD", ground="VSS", substrate="VSUB", kit="sky130A"):
+    """A primitive whose body port is left open, put into a pocket; its body becomes the pocket's ground."""
+    tech = technology(kit)
+    for net in (supply, ground, substrate):
+        if net in primitive.ports and net != body:
+            raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
+    if body not in primitive.ports:
+        raise ValueError(f"body: {primitive.name} has no port {body!r}")
+    if body in primitive.terminals:
+        raise ValueError(f"body: {primitive.name} ties its body itself; draw it with its body open")
+    canvas = Canvas.wrap(tech, primitive)
+    outer = pocket(canvas, supply, ground, substrate)
+    name = f"{primitive.name}_pocket"
+    primitive.cell.name = name
+    ports = [ground if port == body else port for port in primitive.ports] + [supply, substrate]
+    lines = []
+    for line in primitive.spice.splitlines():
+        words = line.split()
+        if words and words[0] == "*":
+            line = f"{line}, in a deep n-well pocket by cedprim.guard"
+        elif words and words[0] == ".subckt":
+            line = f".subckt {name} {' '.join(ports)}"
+        elif words and words[0] == ".ends":
+            line = f".ends {name}"
+        elif words and words[0][0] in "XxMm" and body in words[1:5]:
+            line = " ".join(ground if word == body else word for word in words)
+        lines.append(line)
+    terminals = {port: boxes for port, boxes in primitive.terminals.items()}
+    terminals[substrate] = [("met1", outer)]
+    return Primitive(name=name, layout=primitive.layout, cell=primitive.cell, spice="\n".join(lines) + "\n",
+                     ports=ports, terminals=terminals, devices=list(primitive.devices))

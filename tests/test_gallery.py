@@ -47,7 +47,7 @@ def test_every_gallery_cell_ties_its_body():
 
 def test_fault_patches_say_so_and_apply(root, tmp_path):
     patches = sorted((root / "tests" / "faults").glob("*.patch"))
-    assert {patch.stem for patch in patches} == {"drain_gate_short", "spacing_cut"}
+    assert {patch.stem for patch in patches} == {"drain_gate_short", "spacing_cut", "guard_ring_removed"}
     config = (root / "signoff" / "primitives.toml").read_text()
     for patch in patches:
         assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
