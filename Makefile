@@ -30,6 +30,7 @@ generate:
 	$(PYTHON) -m cedprim.gallery config --output signoff/primitives.toml
 	$(PYTHON) -m cedprim.gallery deck --output benches/drive.sp
 	$(PYTHON) -m cedprim.gallery mirror --output benches/mirror.sp
+	$(PYTHON) -m cedprim.gallery passives --output benches/passives.sp
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -15,6 +15,16 @@ CUTS = {
 }
 
 
+def name_number(value_um):
+    """A length in um as it appears in a cell name: 0.42 gives 0p42, 1.0 gives 1."""
+    return f"{value_um:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def ceil_grid(value, grid):
+    """value in database units rounded up to the grid."""
+    return int(-(-value // grid) * grid)
+
+
 class Box:
     """An axis-aligned box in database units."""
 

@@ -5,7 +5,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-from cedprim import guard, mirror, mos, pair
+from cedprim import guard, hipo, mim, mirror, mos, pair
 from cedprim.tech import DEVICES
 
 DEVICES_MODEL = {name: values["model"] for name, values in DEVICES.items()}
@@ -114,6 +114,35 @@ POCKETS = [
 ]
 
 
+Capacitor = namedtuple("Capacitor", "w l rows columns dummies")
+String = namedtuple("String", "length segments dummies")
+
+# MIM arrays of 1x1, 2x2 and 4x4 units of two sizes, and the ends of the unit's range
+CAPACITORS = [Capacitor(side, side, count, count, False) for side in (5.0, 10.0) for count in (1, 2, 4)]
+CAPACITORS += [Capacitor(10.0, 10.0, 2, 2, True), Capacitor(1.2, 1.2, 8, 8, True), Capacitor(30.0, 30.0, 1, 1, False)]
+
+# resistor strings of 1, 4 and 8 segments of two lengths, and the ends of the length's range
+STRINGS = [String(length, count, True) for length in (2.0, 10.0) for count in (1, 4, 8)]
+STRINGS += [String(0.5, 32, True), String(100.0, 1, False)]
+
+# the cells that the passives bench measures
+PASSIVES_BENCH = (Capacitor(10.0, 10.0, 4, 4, False), String(10.0, 8, True))
+
+
+def capacitor_name(cell):
+    return mim.mim_name(*cell)
+
+
+def string_name(cell):
+    return hipo.hipo_name(*cell)
+
+
+def passive_entries():
+    """(name, kind, ports) of every MIM array and resistor string of the gallery."""
+    return [(capacitor_name(cell), "mim_array", list(mim.PORTS)) for cell in CAPACITORS] + \
+        [(string_name(cell), "hipo_string", list(hipo.PORTS)) for cell in STRINGS]
+
+
 def _name(cell):
     return mos.mos_name(*cell)
 
@@ -142,7 +171,7 @@ def mos_cell_names():
 
 def cell_names():
     """Every cell of the gallery, in the order built."""
-    return mos_cell_names() + [row[0] for row in matched_entries()]
+    return mos_cell_names() + [row[0] for row in matched_entries()] + [row[0] for row in passive_entries()]
 
 
 def build(kit="sky130A"):
@@ -156,6 +185,8 @@ def build(kit="sky130A"):
         cells.append(guard.pocketed(device, kit=kit))
     cells += [pair.pair(*cell, kit=kit) for cell in PAIRS]
     cells += [mirror.mirror(*cell, kit=kit) for cell in MIRRORS]
+    cells += [mim.mim_array(*cell, kit=kit) for cell in CAPACITORS]
+    cells += [hipo.hipo_string(*cell, kit=kit) for cell in STRINGS]
     return cells
 
 
@@ -238,6 +269,31 @@ def mirror_deck():
     return "\n".join(lines)
 
 
+def passives_deck():
+    """The passives bench: the MIM array's capacitance at 1 MHz and the string's resistance at DC."""
+    capacitor, string = PASSIVES_BENCH
+    lines = [
+        "* passives: capacitance of a MIM array and resistance of a p+ poly string after extraction",
+        f"* {GENERATED.format(what='passives')}",
+        "Vtop top 0 dc 0 ac 1",
+        f"Xcapacitor top 0 {capacitor_name(capacitor)}",
+        "Vend a 0 0.1",
+        f"Xstring a 0 0 {string_name(string)}",
+        "",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let picofarad = 1e12 * abs(imag(i(Vtop))) / (2 * pi * 1e6)",
+        'echo "mim_capacitance_pf = $&picofarad"',
+        "op",
+        "let kiloohm = 0.1 / abs(i(Vend)) / 1000",
+        'echo "string_resistance_kohm = $&kiloohm"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def signoff_config():
     names = cell_names()
     cells = "".join(f'    "{name}",\n' for name in names)
@@ -269,6 +325,29 @@ unit = "%"
 stretch = true
 about = "output current of the 1:4 mirror {mirror_cell_name(MIRROR_BENCH)} at 0.9 V over four times its 20 uA reference, error in percent"
 
+[[bench]]
+name = "passives"
+deck = "benches/passives.sp"
+
+# our own rows: the passives after extraction, within the kit's corner spread and a margin
+[[spec]]
+name = "mim_capacitance"
+figure = "passives.mim_capacitance_pf"
+min = 2.7
+max = 4.1
+unit = "pF"
+stretch = true
+about = "capacitance of {capacitor_name(PASSIVES_BENCH[0])} between its plates at 1 MHz"
+
+[[spec]]
+name = "string_resistance"
+figure = "passives.string_resistance_kohm"
+min = 34
+max = 52
+unit = "kohm"
+stretch = true
+about = "resistance of {string_name(PASSIVES_BENCH[1])} at DC"
+
 [[fault]]
 name = "drain_gate_short"
 patch = "tests/faults/drain_gate_short.patch"
@@ -293,7 +372,7 @@ says = "has no p+ substrate ring around it"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build the primitive gallery and the files made from its list")
-    parser.add_argument("what", choices=["build", "config", "deck", "mirror"])
+    parser.add_argument("what", choices=["build", "config", "deck", "mirror", "passives"])
     parser.add_argument("--gds", default="build/gds/primitives")
     parser.add_argument("--spice", default="build/spice/primitives")
     parser.add_argument("--kit", default="sky130A")
@@ -304,7 +383,8 @@ def main(argv=None):
         write(cells, args.gds, args.spice)
         print(f"{len(cells)} gallery cells in {args.gds}")
         return 0
-    text = {"config": signoff_config, "deck": drive_deck, "mirror": mirror_deck}[args.what]()
+    text = {"config": signoff_config, "deck": drive_deck, "mirror": mirror_deck,
+            "passives": passives_deck}[args.what]()
     if args.output:
         Path(args.output).write_text(text)
     else:

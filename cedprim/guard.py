@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from cedprim.draw import Box, Canvas
+from cedprim.draw import Box, Canvas, name_number
 from cedprim.primitive import Primitive
 from cedprim.spice import subcircuit
 from cedprim.tech import technology
@@ -131,9 +131,6 @@ def surround(canvas, kind, net, well="ring"):
     return ring(canvas, inner, kind, net, well)
 
 
-def _um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-
 
 def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", kit="sky130A"):
     """A ring on its own, around an empty box of width by height um."""
@@ -143,7 +140,7 @@ def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", k
         if not 1.0 <= value <= 1000.0:
             raise ValueError(f"{label}: {value} um is outside 1 to 1000 um")
     net = net or ("VSUB" if kind == "substrate" else "VNW")
-    name = f"guard_{kind}_{well}_{_um(width)}x{_um(height)}"
+    name = f"guard_{kind}_{well}_{name_number(width)}x{name_number(height)}"
     canvas = Canvas(tech, name)
     inner = Box(0, 0, tech.nm(width), tech.nm(height))
     ring(canvas, inner, kind, net, well)

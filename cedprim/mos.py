@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from cedprim import guard
-from cedprim.draw import Box, Canvas
+from cedprim.draw import Box, Canvas, ceil_grid, name_number
 from cedprim.primitive import Primitive
 from cedprim.spice import device, number, subcircuit
 from cedprim.tech import DEVICES, POLY_CONTACT_TO_DIFF, technology
@@ -26,16 +26,10 @@ STRAP_MAX_WIDTH = 1.5
 RAIL_CONTACTS = 2
 
 
-def _um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-
-
-def _ceil_grid(value, grid):
-    return int(-(-value // grid) * grid)
 
 
 def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1, rows=1):
-    name = f"{device_name}_w{_um(w)}_l{_um(l)}_f{fingers}_d{dummies}_g{gate[0]}_t{tap}"
+    name = f"{device_name}_w{name_number(w)}_l{name_number(l)}_f{fingers}_d{dummies}_g{gate[0]}_t{tap}"
     if (source_columns, drain_columns) != (2, 1):
         name += f"_c{source_columns}{drain_columns}"
     if rows != 1:
@@ -252,7 +246,7 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     poly_contact_gap = rule(POLY_CONTACT_TO_DIFF[polarity])
     gate_contact_bottom = max(width + poly_contact_gap, li_top + rule("li.3"))
     gate_contact_top = gate_contact_bottom + contact
-    pad = _ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
+    pad = ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
     active = gate_boxes[first:last]
     gate_groups = list(gate_groups) if gate_groups is not None else [0] * fingers
     runs = []
@@ -380,7 +374,7 @@ def _tap_row(canvas, polarity, row):
     # the row's met1 and li sit level with its contacts
     tap_top = min(tap_top, rail_metal.bottom - rule("m1.2") - rule("m1.4") + rule("licon.5c"))
     tap_top = min(tap_top, row["rail_bottom"] - rule("li.3") + rule("licon.5c"))
-    tap_top = -_ceil_grid(-tap_top, canvas.grid)
+    tap_top = -ceil_grid(-tap_top, canvas.grid)
     height = rule("licon.1") + 2 * rule("licon.5c")
     return _tap_strip(canvas, polarity, min(diffusion.left, rail_metal.left), max(diffusion.right, rail_metal.right),
                       tap_top - height)
@@ -398,7 +392,7 @@ def _far_tap_row(canvas, polarity, row, near_tap):
                  row["gate_npc"].top + rule("licon.13") - contact_to_edge,
                  row["gate_li"].top + rule("li.3") - contact_to_edge,
                  row["gate_metal"].top + rule("m1.2") + rule("m1.4") - contact_to_edge)
-    bottom = _ceil_grid(bottom, canvas.grid)
+    bottom = ceil_grid(bottom, canvas.grid)
     return _tap_strip(canvas, polarity, near_tap.left, near_tap.right, bottom)[1]
 
 
@@ -458,7 +452,7 @@ def _straps(canvas, row, transforms):
     bottom = min(box.bottom for box in rails + buses) - rule("m3.4")
     top = max(box.top for box in rails + buses) + rule("m3.4")
     middle = (bottom + top) // 2 // grid * grid
-    half_gap = _ceil_grid(rule("m4.5ab") / 2, grid)
+    half_gap = ceil_grid(rule("m4.5ab") / 2, grid)
     source_plate = canvas.rect("met4", Box(span_left, bottom, span_right, middle - half_gap))
     drain_plate = canvas.rect("met4", Box(span_left, middle + half_gap, span_right, top))
     for index in range(2 * pairs):

@@ -141,6 +141,7 @@ RULES = {
     "m5.1": 1.6,
     "m5.2": 1.6,
     "m5.3": 0.31,               # met5 enclosure of via4
+    "m5.4": 4.0,                # met5 area (um2)
     # MIM capacitor between met4 and met5
     "cap2m.1": 1.0,             # cap2m width
     "cap2m.2a": 0.84,           # cap2m spacing

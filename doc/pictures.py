@@ -9,14 +9,15 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cedprim import gallery  # noqa: E402
+from cedprim import gallery, mos  # noqa: E402
 
 # layer: fill colour, drawn hatched
 STYLE = {
     (64, 20): (0x9e9e9e, True), (65, 20): (0x2e9e2e, False), (65, 44): (0x2a9a9a, False),
     (66, 20): (0xd62020, False), (67, 20): (0x9f7fe0, False), (68, 20): (0x3060f0, True),
     (69, 20): (0xe060c0, True), (70, 20): (0x30c0c0, True), (71, 20): (0xc0c020, True),
-    (125, 44): (0xf0a000, True),
+    (125, 44): (0xf0a000, True), (64, 18): (0x6a4a8a, True), (72, 20): (0x60a0ff, True),
+    (97, 44): (0xff8040, False), (71, 44): (0x202020, False), (86, 20): (0xa0a0a0, True),
 }
 
 
@@ -30,6 +31,9 @@ def pictures():
         ("pair_centroid", pair_named("centroid")),
         ("pair_quad", pair_named("quad")),
         ("mirror", gallery.mirror_cell_name(gallery.MIRROR_BENCH)),
+        ("mim_array", gallery.capacitor_name(gallery.Capacitor(10.0, 10.0, 2, 2, True))),
+        ("hipo_string", gallery.string_name(gallery.String(2.0, 4, True))),
+        ("pocket", mos.mos_name(*gallery.POCKETS[0]) + "_pocket"),
     ]
 
 

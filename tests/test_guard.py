@@ -77,3 +77,29 @@ def test_a_cut_ring_is_seen_as_open(tmp_path):
     ring.write_gds(tmp_path / "open.gds")
     layout, top = load(tmp_path / "open.gds")
     assert not [polygon for polygon in region(layout, top, (65, 44)).each() if polygon.holes()]
+
+
+def test_a_pocket_takes_a_device_with_its_body_open():
+    with pytest.raises(ValueError, match="^body:.*ties its body itself"):
+        guard.pocketed(mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2))
+    with pytest.raises(ValueError, match="^body:.*no port 'W'"):
+        guard.pocketed(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2), body="W")
+    with pytest.raises(ValueError, match="^net: 'S'"):
+        guard.pocketed(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2), supply="S")
+    pocket = guard.pocketed(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2))
+    assert pocket.ports == ["D", "G", "S", "VSS", "VDD", "VSUB"]
+    assert pocket.spice.count(" D G S VSS sky130_fd_pr__nfet_01v8 ") == 2
+
+
+def test_the_pocket_keeps_the_deep_nwell_rules(gallery_cells):
+    tech = technology()
+    for cell in (cell for cell in gallery_cells if cell.name.endswith("_pocket")):
+        layout = cell.layout
+        deep = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(64, 18))).merged()
+        well = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(64, 20))).merged()
+        assert deep.count() == 1 and deep.bbox().width() >= tech.rule("dnwell.2")
+        box = deep.bbox()
+        band = kdb.Region(box.enlarged(tech.rule("nwell.5a"), tech.rule("nwell.5a"))) - \
+            kdb.Region(box.enlarged(-tech.rule("nwell.5b"), -tech.rule("nwell.5b")))
+        assert (band - well).is_empty(), cell.name
+        assert well.count() == 1 and well.each().__next__().holes() == 1, cell.name

@@ -169,7 +169,8 @@ def test_low_threshold_devices_carry_their_implant_over_every_gate(gallery_cells
 
 
 def test_rows_join_sources_and_drains_on_met4(gallery_cells, gallery_files):
-    stacked = [cell for cell in gallery_cells if "_r" in cell.name.split("_t")[-1]]
+    names = {mos.mos_name(*row) for row in gallery.MOS if row.rows > 1}
+    stacked = [cell for cell in gallery_cells if cell.name in names]
     assert len(stacked) >= 4
     for cell in stacked:
         layout, top = load(gallery_files / "gds" / f"{cell.name}.gds")
