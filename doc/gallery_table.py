@@ -44,6 +44,16 @@ def read_run(run):
         if not match:
             raise TableError(f"the mirror log for {corner} prints no error")
         errors[corner] = float(match[1])
+        log = run / "spec" / "passives" / corner / "run.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise TableError(f"no passives log for {corner}: {error}") from None
+        for name in ("mim_capacitance_pf", "string_resistance_kohm"):
+            match = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if not match:
+                raise TableError(f"the passives log for {corner} prints no {name}")
+            errors[f"{name}.{corner}"] = float(match[1])
     return report, ratios, errors
 
 
@@ -89,11 +99,19 @@ def table(report, ratios, errors, commit):
         "     - kind",
         "     - area (um2)",
     ]
-    for name, kind, ports in gallery.matched_entries():
+    for name, kind, ports in gallery.matched_entries() + gallery.passive_entries():
         area = report["figures"].get(f"{name}.area_um2")
         if area is None:
             raise TableError(f"the run has no area for {name}")
         lines += [f"   * - {name}", f"     - {kind.replace('_', ' ')}", f"     - {area:.2f}"]
+    capacitor, string = gallery.PASSIVES_BENCH
+    lines += [
+        "",
+        f"The passives bench measured {gallery.capacitor_name(capacitor)} at "
+        + ", ".join(f"{errors['mim_capacitance_pf.' + corner]:.3f} pF at {corner}" for corner in CORNERS)
+        + f", and {gallery.string_name(string)} at "
+        + ", ".join(f"{errors['string_resistance_kohm.' + corner]:.2f} kohm at {corner}" for corner in CORNERS) + ".",
+    ]
     return "\n".join(lines) + "\n"
 
 
