@@ -110,8 +110,9 @@ the part must follow.
      - medium
      - make check runs the guard-ring and centroid checks on the built, unpatched gallery and
        LNA layouts, and fails when either fails.
-     - make check-centroid on every common-centroid gallery cell, run by make check; not built
-       yet: cedprim:check:guard:shipped, and the LNA's part of cedprim:check:centroid:shipped
+     - make check-centroid and make check-guard on the built gallery, both run by make check;
+       the LNA's part is not built yet: cedprim:check:guard:shipped,
+       cedprim:check:centroid:shipped
    * - S5
      - Only the source resistors were noiseless in the noise bench, so the two 100 ohm loads,
        which stand for the mixer, counted as the LNA's noise. At a gain of 3.0 from the source

@@ -1,5 +1,5 @@
-Primitive library: devices, pairs, mirrors and guard rings
-=========================================================
+Primitive library: devices, pairs, mirrors, passives and guard rings
+====================================================================
 
 Every primitive is a Python function that draws one cell in a klayout.db layout and writes
 its SPICE subcircuit beside it. Layer numbers and rule values live only in
@@ -300,6 +300,92 @@ common-centroid cell of the built gallery and ``make check`` runs that target, s
 breaks a pattern fails CI although DRC and LVS stay clean. Interdigitated pairs are listed by
 the check as not checked, because their pattern is not common-centroid.
 
+MIM arrays
+----------
+
+``cedprim.mim.mim_array`` draws rows x columns units of sky130_fd_pr__cap_mim_m3_2, each a
+cap2m rectangle of w x l um over one met4 bottom plate, with a packed via4 array up to a met5
+plate over the unit. Met5 straps join the unit plates along every row and up the middle column,
+so met5 lies over the bottom plate between units only at the straps. The bottom plate reaches
+0.94 um past every cap2m, which keeps a neighbour's met4 at its own legal spacing outside Magic's
+1.34 um rule (cap2m.11). The ports are TOP (met5) and BOT (met4), the top plate first in the
+subcircuit, which holds one kit device a unit.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - w, l (unit, um)
+     - 1.2 to 30, on the 5 nm grid; a unit under 1.2 um leaves no room for the via4 to its top
+       plate (via4.1 with cap2m.4 on each side)
+   * - rows, columns
+     - 1 to 8
+   * - dummies
+     - a ring of dummy units, each with its top plate tied to the bottom plate
+
+With dummies, the ring leaves out the unit below the middle column, and a met5 strap takes TOP
+out to the array's lower edge there, since met5 is the top metal and a closed ring would leave
+TOP no way out. A lone unit's plate is grown to the met5 area rule (m5.4).
+
+.. figure:: pictures/mim_array.png
+
+   2x2 array of 10 um units in a dummy ring, met5 hatched over the cap2m.
+
+Resistor strings
+----------------
+
+``cedprim.hipo.hipo_string`` draws ``segments`` equal sky130_fd_pr__res_high_po_0p69 segments
+side by side, 0.21 um apart (poly.2), joined in series by met1 at alternate ends, with a dummy
+segment at each end whose heads are strapped together and tied to the substrate ring. Each
+segment's body is ``length`` um of 0.69 um poly between two contact heads of 2.16 um, each with
+one 0.19 x 2.0 um contact slot (licon.1b, licon.1c). One rpm, psdm and npc cover the whole
+string, and a closed p+ ring surrounds it. The resistor marker reaches 0.08 um into each head,
+as the kit draws it, so Magic extracts l as the body plus 0.16 um, and the subcircuit writes the
+same l. The ports are A and B (the ends, met1) and SUB (the ring). Body lengths run from 0.5 to
+100 um and strings from 1 to 32 segments.
+
+.. figure:: pictures/hipo_string.png
+
+   Four segments of 2 um between two dummies, in the substrate ring.
+
+Passives bench
+~~~~~~~~~~~~~~
+
+The passives bench (``benches/passives.sp``, generated from the gallery) measures the 4x4
+array of 10 um units between its plates at 1 MHz and the string of eight 10 um segments at DC
+with the supply across it, both after extraction, and our own stretch rows ``mim_capacitance`` and ``string_resistance``
+in ``signoff/primitives.toml`` print them at the three corners. ``tests/test_passives_bench.py``
+compares each corner with a hand calculation from the kit's model parameters, read from the
+kit's parameter files: Ca (w + dw)(l + dw) a unit for the capacitor, and for each segment the
+head, 345.8 ohm over (weff + 0.156 um), plus the body, rsh (l + 0.247 um)/weff with its
+temperature coefficients from 30 C. The resistance must agree within 1 % and the capacitance
+may lie up to 8 % above the hand figure, since the array adds its plate wiring.
+
+.. list-table:: ``tests/test_passives_bench.py`` on commit 8a9d1d3
+   :header-rows: 1
+
+   * - corner
+     - C, bench (pF)
+     - C, by hand (pF)
+     - R, bench (kohm)
+     - R, by hand (kohm)
+   * - tt
+     - 3.453
+     - 3.297
+     - 42.67
+     - 42.49
+   * - ss
+     - 3.901
+     - 3.745
+     - 49.23
+     - 49.05
+   * - ff
+     - 3.036
+     - 2.879
+     - 36.08
+     - 35.90
+
 Guard rings
 -----------
 
@@ -318,6 +404,62 @@ n-diffusion inside keeps difftap.9 from that inner well edge. ``guard.around`` a
 a finished primitive as one more port (VSUB or VNW), and ``guard.guard_ring`` draws a ring on
 its own around an empty box.
 
+Deep n-well pocket
+~~~~~~~~~~~~~~~~~~
+
+``guard.pocket`` puts everything that a cell holds into an isolated p-well. From the inside
+out it draws a p+ ring on the pocket's ground (VSS), which ties the isolated p-well, the deep
+n-well, an n-well ring over the deep n-well's edge with an n+ tap ring on the supply (VDD), and
+a p+ substrate ring outside on its own ground (VSUB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - distance
+     - value
+     - rule
+   * - inner p+ ring to the n-well ring
+     - 0.13 um
+     - difftap.11
+   * - n-well ring inside the deep n-well's edge
+     - 1.03 um
+     - nwell.5b (Magic), nwell.6 (KLayout)
+   * - n-well ring outside the deep n-well's edge
+     - 0.4 um
+     - nwell.5a
+   * - n-well ring to the p+ substrate ring
+     - 0.13 um
+     - difftap.11
+   * - deep n-well width, at least
+     - 3 um
+     - dnwell.2
+
+``guard.pocketed`` takes a primitive drawn with its body open (``mos.body_open``), puts it in
+a pocket and renames its body port to VSS, so the subcircuit reads ``D G S VSS VDD VSUB``.
+Magic extracts the isolated p-well as its own net, apart from the substrate, so LVS shows the
+device's body on VSS, and the gallery holds two such pockets. Note that extraction writes no
+junction diodes for the p-well to deep n-well and deep n-well to substrate junctions, so
+neither their capacitance nor their leakage reaches the benches. The pocket also takes no
+part in the drive figure beyond its device, whose body the bench ties to its source.
+
+Guard-ring check
+----------------
+
+Sign-off's extraction has no substrate model, so a missing or broken ring changes no netlist
+and no bench. ``cedprim/checks/guard.py`` reads a GDS with klayout.db and checks every tap
+shape: a straight row, or one closed rectangular loop whose neighbouring contacts lie no
+further apart, centre to centre, than the 0.68 um that ``guard.ring`` promises. Any other tap
+shape, such as a ring with a gap, fails. For every deep n-well it checks that an n-well covers
+the band from 1.03 um inside its edge to 0.4 um outside, that an n+ tap loop lies in that band
+around the pocket, that a p+ loop lies inside, and that a p+ loop surrounds the whole n-well
+ring. A cell that cannot be read, has more than one top cell or is empty fails too.
+``make check-guard`` runs it on every gallery cell, and ``make check`` runs that target.
+
+The fault ``guard_ring_removed`` (``tests/faults/guard_ring_removed.patch``) draws every pocket
+without its p+ substrate ring. Its entry in ``signoff/primitives.toml`` builds the gallery from
+the patched copy and runs ``make check-guard``, which must fail with "has no p+ substrate ring
+around it". The LNA's pocket will get the same fault when its layout exists.
+
 Gallery and sign-off
 --------------------
 
@@ -328,8 +470,8 @@ the other kind of guard ring. Every parameter of every device also stands at bot
 range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
 dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
 there). Two stacks of rows at the LNA's sizes complete the devices, 50 cells, and the pairs and
-mirrors at three sizes each bring the gallery to 74 cells. ``make``
-writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
+mirrors at three sizes each bring the gallery to 74 cells, and the MIM arrays, strings and
+pockets to 93. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.
 
