@@ -4,11 +4,11 @@ export PYTHONPATH := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all install gallery generate test check-centroid check-guard signoff check clean
+.PHONY: all install gallery generate size test check-centroid check-guard signoff check clean
 
 GALLERY := build/gds/primitives/.built
 
-all: install $(GALLERY)
+all: install $(GALLERY) build/spice/lna.spice
 
 install: build/.installed
 
@@ -24,6 +24,13 @@ $(GALLERY): build/.installed $(wildcard cedprim/*.py)
 gallery: install
 	$(PYTHON) -m cedprim.gallery build
 	@touch $(GALLERY)
+
+build/spice/lna.spice: build/.installed design/lna/lna.spice.j2 design/lna/reference.spice.j2 design/lna/sizes.toml design/lna/schematic.py
+	$(PYTHON) -m design.lna.schematic --output $@
+
+# the LNA's sizes from its operating point, committed; takes a few minutes
+size: install
+	$(PYTHON) -m design.lna.sizing --output design/lna/sizes.toml
 
 # files made from the gallery list, committed
 generate:
