@@ -24,7 +24,10 @@ the part must follow.
      - high
      - The sum rule fixes I1, N and the degree of cancellation before any width. M3 is
        cascoded, and the sizing model holds gmb, Cgs and Cgd.
-     - not built yet: cedprim:lna:sizing, lna:spec:nf*, lna:spec:gain*, lna:spec:s11*
+     - tests/test_lna_sizing.py derives the closed forms and checks the sum rule on a hand
+       case; tests/test_lna_budgets.py evaluates it at tt (51.1 against 76.0 per volt, so the
+       design cancels part of M1's noise); the ac and noise rows hold on the schematic at three
+       corners (signoff run signoff/lna.toml); after extraction: lna:spec:nf*, gain*, s11*
    * - R2
      - In power-down nothing holds INP and INN, so the 10 nF coupling capacitors discharge and
        the first wake settles in 2 to 3 us; a re-wake after 200 ns hides it.
@@ -46,22 +49,26 @@ the part must follow.
      - high
      - Headroom is budgeted at ss, -40 C, 1.62 V and current at ss, 85 C with low passives.
        The crossings run the op and ac benches, and a miss becomes a crossing_* row.
-     - not built yet: cedprim:lna:crossings, lna:spec:crossing_*
+     - tests/test_lna_budgets.py checks the headroom at ss, 85 C and ss, -40 C, both at
+       1.62 V (ss, 85 C misses by 13 mV: cedprim:miss:headroom_ss) and the supply at the three
+       corners at 1.8 V; the crossing runs are not built yet: cedprim:lna:crossings
    * - R5
      - The mirror pole fT4/(1 + N) sits near 0.32 GHz at L = 0.5 um and ss, leaving about
        8 dB of gain at 882 MHz, and 42 % of M1's noise survives cancellation there.
      - high
      - The mirror length is bound by fT4 of at least (1 + N) 1.73 GHz, with a roll-off line in
        the budget, and cancellation is checked at both band edges.
-     - not built yet: lna:spec:gain*, lna:spec:nf*, cedprim:lna:sizing
+     - tests/test_lna_budgets.py: mirror pole 0.92 GHz at ss, cancellation at 882 MHz kept at
+       0.301 against 0.280 at 100 MHz; the 16 dB gain budget misses at ss (15.5 dB,
+       cedprim:miss:gain_budget_ss) while the 14 dB row holds on the schematic
    * - R6
      - A resistor with temp=16.85 in ngspice gave noise at 317 K, so the NF bench read 0.2 to
        0.4 dB high.
      - medium
      - Source resistors are noiseless and NF = 10 log(1 + Sn/(4 k T0 75 ohm)) with T0 = 290 K.
        The expected value of its hand check is corrected by S1.
-     - tests/test_review_cases.py for the formula; the NF script is not built yet:
-       cedprim:lna:nf_expression:termination_check
+     - tests/test_review_cases.py for the formula; benches/lna_noise.py with its hand check in
+       tests/test_lna_benches.py (see S1)
    * - R7
      - The wake bench took the final amplitude from the end of its own run, so a 20 % deficit
        with a 2 us time constant, which settles in 1.22 us, read 0.49 us.
@@ -85,7 +92,8 @@ the part must follow.
      - high
      - Expect 3.09 dB at 27 C and 3.49 dB at 85 C, each within 0.05 dB, and keep T0 = 290 K.
      - tests/cases/nf_termination.sp gave 3.086 dB and 3.493 dB (tests/test_review_cases.py);
-       the script is not built yet: cedprim:lna:nf_expression:termination_check
+       benches/lna_noise.py behind a matched termination read 3.0858 dB at 27 C and
+       3.4929 dB at 85 C (tests/test_lna_benches.py), and a script that divides by T fails it
    * - S2
      - After EN falls with the detector's DFF or the last tap high, the first sample after
        re-enable is stale. It counts as the first request for more delay, the forced count-up
@@ -121,8 +129,9 @@ the part must follow.
      - The noise bench sets noisy=0 on both loads, and the sympy noise factor leaves them
        out. The 5 dB limit stays.
      - tests/cases/nf_load_noise.sp gave 0.296 against 0.296 by hand
-       (tests/test_review_cases.py); the bench is not built yet:
-       cedprim:lna:nf_expression:noiseless_load
+       (tests/test_review_cases.py); benches/lna_noise.sp sets noisy=0 on both loads, and a
+       stand-in whose gain falls by 10 dB over the band keeps a flat 3.09 dB
+       (tests/test_lna_benches.py); the sizing model has no load noise source
    * - P1
      - The plan's subcircuits use one kit device with W as the total width and nf fingers.
        The kit scales its corner shift of threshold by instance width, so eight 0.42 um
@@ -178,7 +187,10 @@ the part must follow.
      - high
      - A reference that does not follow the resistor's spread, a tt target of 8 mA divided by
        the measured spread, and the NF study re-run at that current.
-     - not built yet: cedprim:lna:reference_spread, lna:spec:idd*
+     - design/lna/reference.spice.j2, a weak-inversion beta multiplier whose current moves
+       0.3 % over the locked corners at 1.8 V (tests/test_reference.py); tests/test_lna_budgets.py
+       checks the supply at tt, ss and ff at 1.8 V against 8 mA over the spread (7.65, 7.69,
+       7.57 mA); the idd row on the schematic; after extraction: lna:spec:idd*
    * - L4
      - The headroom row left out M1c and named the wrong corner. At ss, 85 C, 1.62 V the stack
        needs 0.97 V by the row's rule against 0.77 V available, and the pin level's window is
@@ -187,7 +199,9 @@ the part must follow.
      - All four stacked devices in the row, each with a floor of max(VDSAT, 0.1 V) plus a
        margin, at both ss temperatures, the pin target from an M2 replica and M1c's gate from
        a stacked replica.
-     - not built yet: cedprim:lna:headroom
+     - tests/test_lna_budgets.py at ss, 85 C and ss, -40 C, both at 1.62 V, with a 28 mV pin
+       swing and a 10 mV margin over each floor; ss, 85 C misses by 13 mV on M2 and 8 mV on M1c
+       and stays listed as cedprim:miss:headroom_ss
    * - L5
      - The input capacitance budget assumed a matched conductance. At the probe's 19.1 mS,
        S11 reaches -10 dB at 2.35 pF, not 3.2 pF, so about 0.5 pF is left before junctions,
@@ -197,4 +211,7 @@ the part must follow.
      - The budget at the design's own conductance with every parasitic listed, MIM bottom
        plates on the gate side, and the Cc/10 fault's effect predicted after extraction,
        never caught by lowering the bias resistors.
-     - not built yet: cedprim:lna:input_capacitance, cedprim:fault:coupling_caps_tenth
+     - tests/test_lna_budgets.py compares the schematic's differential input capacitance at
+       882 MHz with the limit at its own conductance at tt, ss and ff (worst 1.07 pF at ss);
+       MIM top plates face the pins in the template; the wiring and plates come after
+       extraction; the fault is not built yet: cedprim:fault:coupling_caps_tenth

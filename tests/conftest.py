@@ -45,3 +45,10 @@ def known_miss():
             assert listed, f"{detail}; not listed as cedprim:miss:{name}"
             print(f"listed miss {name}: {detail}")
     return judge
+
+
+@pytest.fixture(scope="session")
+def lna_runs():
+    """Operating points, model studies and one-frequency runs of the committed LNA sizes."""
+    from tests import lna_runs
+    return lna_runs.run_all()

@@ -576,3 +576,69 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# budgets of the plan, as functions of figures
+
+PIN_SWING = 0.028          # pin amplitude at the upper IIP3 tone level
+HEADROOM_MARGIN = 0.010
+HEADROOM_FLOOR = 0.1
+SUPPLY_LIMIT_MA = 8.0
+GAIN_BUDGET_DB = 16.0
+S11_LIMIT_DB = -10.0
+
+
+def capacitance_limit(conductance, freq=882e6, s11_db=S11_LIMIT_DB, reference=75.0):
+    """The differential input capacitance at which S11 reaches its limit, at the design's own conductance."""
+    if conductance <= 0:
+        raise ValueError(f"conductance: {conductance} S is not positive")
+    gamma = 10 ** (s11_db / 20)
+    g = conductance * reference
+    # |(1 - y)/(1 + y)| = gamma with y = g + jb, solved for b
+    discriminant = gamma ** 2 * (1 + g) ** 2 - (1 - g) ** 2
+    if discriminant < 0:
+        return 0.0
+    b_squared = discriminant / (1 - gamma ** 2)
+    return math.sqrt(b_squared) / reference / (2 * math.pi * freq)
+
+
+def headroom(op, vdd):
+    """The four stacked devices' drain-source voltages against their floors, and what is left of VDD.
+
+    Each floor is max(VDSAT, 0.1 V) plus the pin swing and the stated margin.
+    """
+    rows = {}
+    for name in ("m2", "m1", "m1c", "m4"):
+        vds = abs(op[f"{name}.vds"])
+        floor = max(abs(op[f"{name}.vdsat"]), HEADROOM_FLOOR) + PIN_SWING + HEADROOM_MARGIN
+        rows[name] = (vds, floor, vds - floor)
+    stack = sum(abs(op[f"{name}.vds"]) for name in ("m2", "m1", "m1c", "m4"))
+    return rows, vdd - stack
+
+
+def mirror_pole(values):
+    """gm4 over the capacitance at the diode node: the mirror's pole, which the gain at 882 MHz must clear."""
+    node = (values["cgs_m4"] + values["cgs_m5"] + values["cgd_m5"] + values["cdb_m4"] + values["cdb_m1c"])
+    return values["gm_m4"] / (2 * math.pi * node)
+
+
+def simulated(sizes, point, folder, freq, reference_folders=()):
+    """The schematic's own ac and .noise figures at one frequency: differential admittance and NF."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "lna.spice"
+    netlist.write_text(schematic.render(sizes, reference_folders))
+    bench = BENCH.replace("Cinp srcp inp 10n", "Cinp srcp probep 10n\nVprobep probep inp 0")
+    bench = bench.replace("Cinn srcn inn 10n", "Cinn srcn proben 10n\nVproben proben inn 0")
+    lines = [f".include {netlist}", bench, ".control", f"ac lin 1 {freq:g} {freq:g}",
+             "let y = (i(Vprobep) - i(Vproben)) / 2 / v(inp, inn)",
+             "let conductance = real(y)", "let susceptance = imag(y)",
+             "let gain = db(v(outp, outn) / v(inp, inn))",
+             'echo "conductance = $&conductance"', 'echo "susceptance = $&susceptance"', 'echo "gain = $&gain"',
+             f"noise v(outp, outn) Vsrc lin 1 {freq:g} {freq:g}", "setplot noise1",
+             f"let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * {BOLTZMANN} * {T0_KELVIN} * {2 * SOURCE_HALF}))",
+             'echo "nf = $&nf"', ".endc"]
+    text = ngspice.run(folder, "\n".join(lines), point, title="lna at one frequency")
+    conductance, susceptance = ngspice.printed(text, "conductance"), ngspice.printed(text, "susceptance")
+    return {"conductance": conductance, "capacitance": susceptance / (2 * math.pi * freq),
+            "gain_db": ngspice.printed(text, "gain"), "nf_db": ngspice.printed(text, "nf")}

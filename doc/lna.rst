@@ -1,0 +1,223 @@
+Noise-cancelling common-gate LNA
+================================
+
+The LNA is a fully differential common-gate stage whose noise is partly cancelled by a
+common-source path, after the wideband DTV front-end paper (Im and Nam, "A Wideband Digital TV
+Receiver Front-End With Noise and Distortion Cancellation", sections III and VI). This note
+describes the schematic of ``design/lna/lna.spice.j2``, sized by ``design/lna/sizing.py`` into
+``design/lna/sizes.toml``. The layout is not drawn yet, so every figure below is on the
+schematic.
+
+Circuit
+-------
+
+Each half has a common-gate device M1 whose source is the input pin. Its gate is driven from
+the opposite pin through Cc1 (10 pF), so it sees twice the pin swing, and it is biased through a
+215 kohm high-po string. M1c cascodes M1 into the LVT diode M4, which M5 mirrors with
+N = 120/30 = 4 into the output. M2 is the current source from the pin to ground, with its gate
+cross-coupled from the opposite pin through Cc2 (4 pF), as in section III-B of the paper. The
+noise-cancelling path is M3, cascoded by M3c, with its gate on the same-side pin through Cc3
+(4 pF). The signal reaches the output through both paths with the same sign, while M1's drain
+noise reaches it with opposite signs.
+
+.. list-table:: Devices of one half (``design/lna/sizes.toml``)
+   :header-rows: 1
+
+   * - device
+     - kind
+     - fingers of W/L (um)
+     - role
+   * - M1
+     - nfet_01v8
+     - 288 of 1/0.15
+     - common gate, source on the pin
+   * - M1c
+     - nfet_01v8
+     - 160 of 1/0.15
+     - cascode of M1
+   * - M2
+     - nfet_01v8
+     - 16 of 1.4/0.7
+     - cross-coupled current source
+   * - M4, M5
+     - pfet_01v8_lvt
+     - 30 and 120 of 1/0.35
+     - current mirror, N = 4
+   * - M3, M3c
+     - nfet_01v8
+     - 500 and 150 of 1/0.15
+     - noise-cancelling path and its cascode
+   * - trim
+     - pfet_01v8
+     - 12 of 1/0.5
+     - common-mode trim current into the output
+
+Every MOS device is written as one kit instance a finger, with the junction areas that the
+MOS generator draws (drain 0.14 W um2, source 0.31 W um2 on two contact columns, 0.14 W um2 for
+M1's source on one column, so that the pin carries less junction). Fingers are 1 um wide at
+minimum length, as the primitives note requires until wide fingers keep their drive. The
+capacitors are arrays of sky130_fd_pr__cap_mim_m3_2 units with the top plate on the pin side,
+and the resistors are strings of sky130_fd_pr__res_high_po_0p69 segments.
+
+Bias
+----
+
+``lna_reference`` is a self-biased beta multiplier with its pair in weak inversion, so its
+current is n VT ln(8)/R. The high-po string's resistance rises with temperature about as VT
+does, so the current stays within 0.3 % over the locked corners at 1.8 V (9.98 uA at tt,
+``python3 -m design.lna.reference_study``). Its start-up and the EN switches are part of it.
+The LNA mirrors its NBIAS into a wide PMOS diode at low overdrive (PB), which feeds every
+replica branch:
+
+* The pin level is set by a loop on a replica of M1, M1c and M2 at 1/16 of their width. A
+  PMOS-input OTA holds the replica's pin node at the target VPIN by M2's gate, and the main M2
+  gates follow through 215 kohm. VPIN is 5 uA of PTAT current in a high-po string, so it rises
+  with M2's saturation voltage over temperature.
+* M1c's gate comes from a stacked replica: an M1c finger at L = 0.5 um on an M2 replica finger,
+  which sits at the pin level, so that M1 keeps about 0.15 V across it.
+* M3 is biased from its own replica (10 fingers with a cascode finger, wide-swing style) at
+  1/50 of its width, carrying N I1 plus 4 % for the trim. The replica's drain sits at M3's own
+  drain voltage, because at L = 0.15 um M3's current would otherwise move by half with drain
+  voltage.
+* The output common mode is sensed by two 90 kohm strings and held at VDD/2 by an NMOS-input
+  OTA that drives the trim PMOS at each output. The trim can add from nothing to about 0.35 mA,
+  so it corrects in both directions. A halved M3 sinks half its current and the trim runs out of
+  range, which is how the width fault of LNA II will show.
+
+EN switches the reference, so that every mirror and both loops lose their current. The restart
+switches, keepers, power-on precharge and the mirror's drain switch come in LNA III, and until
+then the LNA draws 3.9 to 6.5 uA with EN low (the ioff row is open).
+
+Sizing
+------
+
+``design/lna/sizing.py`` writes the nodal model of both halves in sympy: the source and load of
+the benches, Cc1, Cc2 and Cc3, the bias strings, the common-mode sense strings, and gm, gmb,
+gds, Cgs, Cgd and the junctions of every device. Numbers come from an ngspice operating point
+of the schematic, one finger of each device times its fingers. The capacitances are read from
+one-finger AC runs at each device's operating point, because the operating point's own figures
+leave out the overlaps. Each device's drain noise comes from a one-finger .noise run at its own
+operating point and frequency, so channel and flicker noise are both in it. The load's noise is
+left out, as in the noise bench.
+
+At mid-band, with the coupling capacitors shorted and gds and gmb set to zero, the model's
+closed forms are
+
+* pin conductance 2 gm1 - gm2, since M2's cross-coupled gate takes conductance away,
+* gain (2 gm1 N + gm3)/gL from pin to output,
+* full cancellation of M1's noise at gm3 = N (Gs - gm2), with Gs = 1/37.5 S.
+
+These are the sum rule of the plan, g/I1 + g3/I3 = 2 Gs/I1, with g = 2 gm1 + gmb1 as M1's own
+current per volt at the pin and g3 = gm3. At tt the design gives 51.1 per volt on the left
+against 76.0 on the right (I1 = 0.70 mA, I3 = 2.99 mA), so the current cannot buy matching and
+full cancellation together, as the review found. We therefore cancel part of M1's noise. The
+degree of cancellation is the share of M1's output noise that the M3 path removes, and the
+study chose 0.33 at tt and 100 MHz. A wider M3 cancels more but adds its own channel and flicker
+noise, which already make the largest share, and adds pin capacitance.
+
+``make size`` starts from the study's choices (I1 = 0.72 mA from the replica current, M1 288
+fingers, N = 4, M3 500 fingers) and moves M3 in steps of 10 fingers until the model's
+cancellation at tt and 100 MHz is the chosen one within 2 %. The committed sizes reached 0.328
+on the first step.
+
+The choices came from sweeps of I1, N, M1 and M3 widths on the schematic at tt, ss and ff. S11
+at 882 MHz and ss set the current: the input conductance rises with I1 and not with M1's width
+(M1 is in weak inversion), so I1 went from 0.56 to 0.72 mA with N down from 4.8 to 4, which
+kept the supply near 7.6 mA. At that split the conductance is 20 mS a side at ss, below the
+26.7 mS of a match, and S11 holds with 1 dB to spare because the pin capacitance (1.07 pF
+differential) is small.
+
+Budgets
+-------
+
+``tests/test_lna_budgets.py`` checks the budgets of the plan on the committed sizes. The figures
+are from its run on the commit that added this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - budget
+     - rule
+     - figure
+   * - supply
+     - at most 8 mA divided by the spread over the locked corners at 1.8 V
+     - 7.65, 7.69 and 7.57 mA at tt, ss and ff; spread 1.006, so 7.95 mA allowed at tt
+   * - input capacitance
+     - under the limit at 882 MHz for the design's own conductance (S11 = -10 dB)
+     - 1.03, 1.07 and 1.05 pF differential at tt, ss and ff, against limits of 1.43, 1.26 and
+       1.54 pF at their conductances of 11.3, 10.0 and 12.5 mS
+   * - headroom
+     - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V
+     - holds at ss, -40 C; misses at ss, 85 C by 13 mV on M2 and 8 mV on M1c, with 17 mV of the
+       supply left (listed as cedprim:miss:headroom_ss)
+   * - mirror pole
+     - above 882 MHz at ss
+     - 0.92 GHz at ss, 1.10 GHz at tt
+   * - gain
+     - at least 16 dB at the band edges at ss
+     - 15.5 dB at 882 MHz in the model (listed as cedprim:miss:gain_budget_ss); the
+       specification's 14 dB holds
+   * - cancellation at 882 MHz
+     - at least 80 % of its 100 MHz value at ss
+     - 0.301 against 0.280
+
+The headroom miss is the window of review L4: at ss, 85 C the PTAT pin target lets M2 keep
+25 mV over its saturation voltage, and the cascode reference leaves M1c 0.13 V. A wider M2
+would lower its saturation voltage at the cost of pin capacitance, which S11 can spare, and is
+the first thing to try in LNA II.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/lna.toml`` on the schematic holds the gain, s11, nf and idd rows at tt,
+ss and ff ("met on the schematic"). The noise figure at the two band edges, read from the same
+run's noise bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NF at 54 MHz (dB)
+     - NF at 882 MHz (dB)
+     - gain at 54 / 882 MHz (dB)
+     - worst S11 (dB)
+     - supply (mA)
+   * - tt
+     - 3.86
+     - 3.74
+     - 20.25 / 17.48
+     - -12.37
+     - 7.65
+   * - ss
+     - 4.27
+     - 4.84
+     - 18.74 / 15.20
+     - -10.99
+     - 7.69 at 1.8 V
+   * - ff
+     - 3.53
+     - 2.82
+     - 21.47 / 19.28
+     - -13.06
+     - 7.57 at 1.8 V
+
+NF is worst at ss and 882 MHz, 0.16 dB under the limit, where the mirror pole (0.92 GHz) and
+the pin capacitance take back part of the cancellation. At 54 MHz and ss the model splits
+F - 1 = 1.61 into M3 (36 %, channel and flicker), M1 (21 %), M2 (17 %), the diode M4 (16 %),
+M5 (5 %), M3c (4 %) and the bias strings (under 1 %).
+
+The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
+noise figure from the model at the schematic's operating point with .noise of the schematic at
+tt and 100 MHz: 3.36 dB against 3.45 dB, well within 1 dB. The same test prints the comparison
+at both band edges and all three corners as figures.
+
+Benches
+-------
+
+The op, off, ac and noise benches (``benches/lna_*.sp``) use the test conditions of the plan: a
+75 ohm differential source in two noiseless halves, 10 nF coupling, and each output into 10 nF,
+100 ohm (noiseless) and 0.3 pF. ``benches/lna_ac.py`` and ``benches/lna_noise.py`` compute the
+figures over 54 to 882 MHz, with 882 MHz run on its own because a decade sweep need not land on
+it. ``tests/test_lna_benches.py`` checks them on stand-ins: 75 ohm gives S11 under -40 dB,
+150 ohm gives -9.54 dB, and a noiseless amplifier behind a matched termination reads 3.09 dB at
+27 C and 3.49 dB at 85 C with T0 = 290 K kept.
