@@ -41,10 +41,9 @@ def test_supply_current_at_the_locked_corners(lna_runs):
     currents = {"tt": lna_runs[("study", "tt")]["idd_ma"]}
     currents["ss"] = -lna_runs[("op", "ss", 1.8)]["idd"] * 1e3
     currents["ff"] = -lna_runs[("op", "ff", 1.8)]["idd"] * 1e3
-    spread = max(currents.values()) / currents["tt"]
-    print(f"supply at 1.8 V: {currents}, spread {spread:.4f}")
-    assert currents["tt"] <= sizing.SUPPLY_LIMIT_MA / spread
-    assert max(currents.values()) <= sizing.SUPPLY_LIMIT_MA
+    allowed, met = sizing.supply_budget(currents)
+    print(f"supply at 1.8 V: {currents}, {allowed:.3f} mA allowed at tt")
+    assert met
 
 
 def test_gain_and_cancellation_at_the_upper_edge(lna_runs, known_miss):

@@ -130,3 +130,29 @@ def test_toml_writer_reads_back():
 def test_cs_path_refuses_a_width_off_the_replica_grid():
     with pytest.raises(ValueError, match="m3_fingers"):
         sizing.set_cs_path(sizing.initial_sizes(), 505)
+
+
+@pytest.mark.parametrize("currents", [{"tt": 7.9, "ss": 8.05, "ff": 7.6}, {"tt": 7.9, "ss": 7.6, "ff": 8.05}])
+def test_supply_budget_takes_the_greatest_corner(currents):
+    allowed, met = sizing.supply_budget(currents)
+    assert allowed == pytest.approx(8 * 7.9 / 8.05)
+    assert not met
+    allowed, met = sizing.supply_budget({"tt": 7.9, "ss": 7.9 * 8 / 7.99, "ff": 7.0})
+    assert met
+
+
+def test_supply_budget_just_past_the_limit():
+    assert sizing.supply_budget({"tt": 7.99, "ss": 7.99, "ff": 7.99})[1]
+    assert not sizing.supply_budget({"tt": 8.01, "ss": 8.01, "ff": 8.01})[1]
+
+
+@pytest.mark.parametrize("currents", [{"ss": 7.0}, {"tt": 0.0, "ss": 7.0}, {"tt": 7.0, "ss": float("nan")}])
+def test_supply_budget_refuses_missing_or_garbled_figures(currents):
+    with pytest.raises(ValueError, match="currents"):
+        sizing.supply_budget(currents)
+
+
+def test_mirror_pole_by_hand():
+    values = {"gm_m4": 2.5e-3, "cgs_m4": 60e-15, "cgs_m5": 240e-15, "cgd_m5": 50e-15, "cdb_m4": 20e-15,
+              "cdb_m1c": 30e-15}
+    assert sizing.mirror_pole(values) == pytest.approx(2.5e-3 / (2 * math.pi * 400e-15))

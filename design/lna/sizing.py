@@ -616,6 +616,15 @@ def headroom(op, vdd):
     return rows, vdd - stack
 
 
+def supply_budget(currents, reference="tt"):
+    """The supply current allowed at the reference corner, 8 mA over the spread, and whether all hold."""
+    if reference not in currents or any(not value > 0 for value in currents.values()):
+        raise ValueError(f"currents: need a positive figure at {reference} and every corner, got {currents}")
+    spread = max(currents.values()) / currents[reference]
+    allowed = SUPPLY_LIMIT_MA / spread
+    return allowed, currents[reference] <= allowed and max(currents.values()) <= SUPPLY_LIMIT_MA
+
+
 def mirror_pole(values):
     """gm4 over the capacitance at the diode node: the mirror's pole, which the gain at 882 MHz must clear."""
     node = (values["cgs_m4"] + values["cgs_m5"] + values["cgd_m5"] + values["cdb_m4"] + values["cdb_m1c"])

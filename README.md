@@ -33,11 +33,13 @@ of every run. Read `signoff help` for what each check does.
 | path | content |
 |---|---|
 | cedprim/ | the primitive library: tech.py (layers and rules), draw.py, mos.py, guard.py, spice.py, gallery.py |
+| design/lna/ | the LNA: its schematic template, bias reference, sizing model and loop, and the committed sizes |
 | benches/ | ngspice decks that `signoff` runs, and their post scripts |
 | signoff/ | the sign-off configurations, the locked limits (copied, never edited) and the open list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest; tests/cases holds inputs that we write, tests/fixtures files taken from elsewhere, tests/faults the planted-bug patches |
 
-Other targets: `make gallery` rebuilds the primitive gallery, and `make generate` rewrites the
+Other targets: `make size` reruns the LNA's sizing loop and rewrites design/lna/sizes.toml
+(commit the result), `make gallery` rebuilds the primitive gallery, and `make generate` rewrites the
 files made from the gallery list (signoff/primitives.toml and benches/drive.sp), which are
 committed and checked against the generator by the tests.
