@@ -211,6 +211,42 @@ noise figure from the model at the schematic's operating point with .noise of th
 tt and 100 MHz: 3.36 dB against 3.45 dB, well within 1 dB. The same test prints the comparison
 at both band edges and all three corners as figures.
 
+Sizing faults
+-------------
+
+Two faults of the plan test the sizing, each a patch of ``design/lna/sizes.toml`` in
+``tests/faults`` with a ``[[fault]]`` entry in ``signoff/lna.toml``. Before they were entered,
+``python3 -m design.lna.fault_study`` predicted their effect on the schematic at both band edges
+(ac and .noise at 54 and 882 MHz, on commit d1ac741):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizes, corner
+     - gain at 54 / 882 MHz (dB)
+     - NF at 54 / 882 MHz (dB)
+     - S11 at 882 MHz (dB)
+   * - as designed, tt / ss / ff
+     - 20.25 / 17.48, 18.74 / 15.20, 21.47 / 19.28
+     - 3.86 / 3.74, 4.27 / 4.84, 3.53 / 2.82
+     - -12.37, -10.99, -13.06
+   * - Cc1 and Cc2 at one tenth, tt / ss / ff
+     - 18.87 / 16.25, 17.47 / 14.16, 19.93 / 17.86
+     - 4.36 / 4.00, 4.75 / 5.10, 4.07 / 3.04
+     - -10.94, -9.69, -11.82
+   * - M3 at half its fingers, tt / ss / ff
+     - 12.78 / 9.77, 11.44 / 7.65, 14.31 / 11.96
+     - 5.15 / 5.26, 5.60 / 6.78, 4.76 / 3.88
+     - -13.55, -11.92, -14.44
+
+Cutting the coupling capacitors to a tenth moves NF by 0.3 to 0.5 dB, as review L5 expected, and
+fails the nf row only at ss and 882 MHz, by 0.10 dB. The margin there is thin, so the catch is
+thin too. After extraction the nf margin will shrink further, and a fault that no longer
+fails will be listed as a miss; the bias resistors stay at 215 kohm either way. Halving M3
+fails the gain row by 4 to 6 dB at every corner: the replica still sets M3's density, so M3 sinks
+half of N I1, the trim runs out of range and the outputs rise until M5 leaves saturation (review
+R3). ``signoff run signoff/lna.toml --only faults`` caught both on the schematic.
+
 Benches
 -------
 
