@@ -217,7 +217,7 @@ Sizing faults
 Two faults of the plan test the sizing, each a patch of ``design/lna/sizes.toml`` in
 ``tests/faults`` with a ``[[fault]]`` entry in ``signoff/lna.toml``. Before they were entered,
 ``python3 -m design.lna.fault_study`` predicted their effect on the schematic at both band edges
-(ac and .noise at 54 and 882 MHz, on commit d1ac741):
+(ac and .noise at 54 and 882 MHz, on the sizes committed in d1ac741, which this commit keeps):
 
 .. list-table::
    :header-rows: 1
