@@ -41,7 +41,9 @@ the part must follow.
      - high
      - M3 is biased from a replica, and the loop trims a small PMOS current of limited range.
        The fault entry names spec:gain, and the sizing study predicts each fault's effect.
-     - not built yet: cedprim:fault:cancel_width_half, lna:faults:*
+     - the cancel_width_half fault of signoff/lna.toml (fails = "spec:gain"), caught on the
+       schematic with the gain 4 to 6 dB under the limit at every corner; its prediction is in
+       doc/lna.rst (Sizing faults)
    * - R4
      - The worst corners were misnamed. The PMOS diode's VSG peaks at ss, -40 C, leaving
        0.32 V of a 1.62 V supply for a stack that needs 0.5 V, and a constant-gm reference at
@@ -214,4 +216,5 @@ the part must follow.
      - tests/test_lna_budgets.py compares the schematic's differential input capacitance at
        882 MHz with the limit at its own conductance at tt, ss and ff (worst 1.07 pF at ss);
        MIM top plates face the pins in the template; the wiring and plates come after
-       extraction; the fault is not built yet: cedprim:fault:coupling_caps_tenth
+       extraction; the coupling_caps_tenth fault moves NF by 0.3 to 0.5 dB and fails the nf row
+       on the schematic only at ss and 882 MHz, by 0.10 dB (doc/lna.rst, Sizing faults)

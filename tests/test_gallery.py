@@ -47,9 +47,11 @@ def test_every_gallery_cell_ties_its_body():
 
 def test_fault_patches_say_so_and_apply(root, tmp_path):
     patches = sorted((root / "tests" / "faults").glob("*.patch"))
-    assert {patch.stem for patch in patches} == {"drain_gate_short", "spacing_cut", "guard_ring_removed"}
-    config = (root / "signoff" / "primitives.toml").read_text()
+    owners = {"drain_gate_short": "primitives", "spacing_cut": "primitives", "guard_ring_removed": "primitives",
+              "coupling_caps_tenth": "lna", "cancel_width_half": "lna"}
+    assert {patch.stem for patch in patches} == set(owners)
     for patch in patches:
+        config = (root / "signoff" / f"{owners[patch.stem]}.toml").read_text()
         assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
         assert f'patch = "tests/faults/{patch.name}"' in config
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=root,
