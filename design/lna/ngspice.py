@@ -41,26 +41,20 @@ def header(point):
     """Model lines as sign-off writes them: process, resistor and capacitor corners, temperature, supply."""
     libs = technology().root / "libs.tech" / "combined"
     continuous = libs / "continuous"
-    rescap = point.rescap
+    # the kit names its typical resistor and capacitor files "nom" in one folder and "typical" in the other
+    parameters = "nom" if point.rescap == "typical" else point.rescap
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {continuous / f'parameters_fet_{point.process}.spice'}"]
-    if rescap == "typical":
-        lines += [f".include {continuous / 'parameters_res_nom.spice'}",
-                  f".include {continuous / 'parameters_cap_nom.spice'}"]
-    else:
-        lines += [f".include {continuous / f'parameters_res_{rescap}.spice'}",
-                  f".include {continuous / f'parameters_cap_{rescap}.spice'}"]
+             f".include {continuous / f'parameters_fet_{point.process}.spice'}",
+             f".include {continuous / f'parameters_res_{parameters}.spice'}",
+             f".include {continuous / f'parameters_cap_{parameters}.spice'}"]
     for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {continuous / f'models_{kind}.spice'}")
+    rescap = f"res_{point.rescap}__cap_{point.rescap}"
     lines += [f".include {libs / 'corners' / f'{point.process}.spice'}",
-              f".include {libs / 'corners' / point.process / 'specialized_cells.spice'}"]
-    if rescap == "typical":
-        lines += [f".include {libs / 'rescap' / 'res_typical__cap_typical.spice'}",
-                  f".include {libs / 'rescap' / 'res_typical__cap_typical__lin.spice'}"]
-    else:
-        lines += [f".include {libs / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
-                  f".include {libs / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}"]
+              f".include {libs / 'corners' / point.process / 'specialized_cells.spice'}",
+              f".include {libs / 'rescap' / f'{rescap}.spice'}",
+              f".include {libs / 'rescap' / f'{rescap}__lin.spice'}"]
     lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}"]
     missing = [line.split()[1] for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
     if missing:

@@ -245,22 +245,13 @@ class Model:
 
 QUANTITIES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "vdsat", "cgs", "cgd", "cgb", "capbd", "capbs")
 
-BENCH = """Vsrc emfp emfn dc 0 ac 1
-Ecentre emfn 0 emfp emfn -0.5
-Rsrcp emfp srcp 37.5 noisy=0
-Rsrcn emfn srcn 37.5 noisy=0
-Cinp srcp inp 10n
-Cinn srcn inn 10n
-Vsupply vdd 0 {vdd}
-Venable en 0 {vdd}
-Xdut inp inn outp outn en vdd 0 0 lna
-Coutp outp loadp 10n
-Coutn outn loadn 10n
-Rloadp loadp 0 100 noisy=0
-Rloadn loadn 0 100 noisy=0
-Cloadp loadp 0 0.3p
-Cloadn loadn 0 0.3p
-"""
+BENCH_DECK = ROOT / "benches" / "lna_ac.sp"
+
+
+def bench_circuit():
+    """The benches' test conditions: the ac deck's lines between its title and its control block."""
+    lines = BENCH_DECK.read_text().splitlines()[1:]
+    return "\n".join(lines[:lines.index(".control")])
 
 NODE_VOLTAGES = ("inp", "outp", "xdut.vb1", "xdut.vc1", "xdut.vg2", "xdut.vb3", "xdut.vc3", "xdut.vcmfb",
                  "xdut.vpin", "xdut.xhalfp.x1", "xdut.xhalfp.d1", "xdut.xhalfp.x3")
@@ -276,7 +267,7 @@ def operating_point(sizes, point, folder, reference_folders=()):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "lna.spice"
     netlist.write_text(schematic.render(sizes, reference_folders))
-    lines = [f".include {netlist}", BENCH, ".control", "op", 'echo "idd = $&i(Vsupply)"']
+    lines = [f".include {netlist}", bench_circuit(), ".control", "op", 'echo "idd = $&i(Vsupply)"']
     for device in DEVICES:
         for quantity in QUANTITIES:
             lines.append(f'echo "{device}.{quantity} = $&{device_path(device, sizes)}[{quantity}]"')
@@ -637,9 +628,7 @@ def simulated(sizes, point, folder, freq, reference_folders=()):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "lna.spice"
     netlist.write_text(schematic.render(sizes, reference_folders))
-    bench = BENCH.replace("Cinp srcp inp 10n", "Cinp srcp probep 10n\nVprobep probep inp 0")
-    bench = bench.replace("Cinn srcn inn 10n", "Cinn srcn proben 10n\nVproben proben inn 0")
-    lines = [f".include {netlist}", bench, ".control", f"ac lin 1 {freq:g} {freq:g}",
+    lines = [f".include {netlist}", bench_circuit(), ".control", f"ac lin 1 {freq:g} {freq:g}",
              "let y = (i(Vprobep) - i(Vproben)) / 2 / v(inp, inn)",
              "let conductance = real(y)", "let susceptance = imag(y)",
              "let gain = db(v(outp, outn) / v(inp, inn))",
