@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all install gallery generate size test check-centroid check-guard signoff check clean
+.PHONY: all install gallery generate size crossings test check-centroid check-guard signoff check clean
 
 GALLERY := build/gds/primitives/.built
 
@@ -31,6 +31,10 @@ build/spice/lna.spice: build/.installed design/lna/lna.spice.j2 design/lna/refer
 # the LNA's sizes from its operating point, committed; takes a few minutes
 size: install
 	$(PYTHON) -m design.lna.sizing --output design/lna/sizes.toml
+
+# the LNA at the crossings, outside CI; writes doc/lna_crossings.rst, committed
+crossings: all
+	$(PYTHON) -m design.lna.crossings
 
 # files made from the gallery list, committed
 generate:

@@ -1,0 +1,38 @@
+"""Reading signoff sim's output for make crossings."""
+
+import pytest
+
+from design.lna import crossings
+
+
+def text(root):
+    return (root / "tests" / "cases" / "lna_crossing_output.txt").read_text()
+
+
+def test_rows_and_figures_are_read(root):
+    rows, benches = crossings.parse(text(root), "ss_cold")
+    assert rows["gain"]["value"] == pytest.approx(14.2083)
+    assert rows["ioff"]["status"].startswith("missed")
+    assert benches["op"]["vinp_v"] == "0.30945"
+
+
+def test_a_missing_row_fails(root):
+    cut = "\n".join(line for line in text(root).splitlines() if not line.startswith("row s11"))
+    with pytest.raises(crossings.CrossingError, match="s11"):
+        crossings.parse(cut, "ss_cold")
+
+
+def test_another_corner_is_not_taken(root):
+    with pytest.raises(crossings.CrossingError, match="printed no"):
+        crossings.parse(text(root), "ff_hot")
+
+
+def test_garbled_value_fails(root):
+    garbled = text(root).replace("14.2083 dB", "fourteen dB")
+    with pytest.raises(crossings.CrossingError, match="gain"):
+        crossings.parse(garbled, "ss_cold")
+
+
+def test_every_crossing_of_the_plan_is_listed():
+    names = {corner["name"] for corner in crossings.crossing_corners()}
+    assert names == {"ss_cold", "ff_hot", "ss_low_passives", "ff_high_passives", "sf", "fs"}
