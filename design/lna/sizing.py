@@ -435,7 +435,7 @@ CHOICE = {
     "m5_fingers": 120,
     "m3_fingers": 500,
     "trim_share": 0.04,
-    "cancellation": 0.33,
+    "cancellation": 0.375,
 }
 
 
@@ -457,7 +457,7 @@ def initial_sizes(choice=CHOICE):
         "m1c_match": device("nfet_01v8", 1.0, 0.15, 160 // PIN_REPLICA_RATIO),
         "m2_replica": device("nfet_01v8", 1.4, 0.7, 1),
         "m1c_replica": device("nfet_01v8", 1.0, 0.5, 1),
-        "m3c_replica": device("nfet_01v8", 1.0, 2.0, 1),
+        "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
             "sink": device("nfet_01v8", 1.0, 1.0, 2),
             "diode": device("pfet_01v8", 1.0, 1.0, 8),
