@@ -449,14 +449,14 @@ def initial_sizes(choice=CHOICE):
     sizes = {
         "m1": device("nfet_01v8", 1.0, 0.15, choice["m1_fingers"], 1),
         "m1c": device("nfet_01v8", 1.0, 0.15, 160),
-        "m2": device("nfet_01v8", 2.1, 0.7, PIN_REPLICA_RATIO),
+        "m2": device("nfet_01v8", 1.75, 0.7, PIN_REPLICA_RATIO),
         "m4": device("pfet_01v8_lvt", 1.0, 0.35, choice["m4_fingers"]),
         "m5": device("pfet_01v8_lvt", 1.0, 0.35, choice["m5_fingers"]),
         "trim": device("pfet_01v8", 1.0, 0.5, 12),
         "m1_replica": device("nfet_01v8", 1.0, 0.15, choice["m1_fingers"] // PIN_REPLICA_RATIO, 1),
         "m1c_match": device("nfet_01v8", 1.0, 0.15, 160 // PIN_REPLICA_RATIO),
-        "m2_replica": device("nfet_01v8", 2.1, 0.7, 1),
-        "m1c_replica": device("nfet_01v8", 1.0, 0.5, 1),
+        "m2_replica": device("nfet_01v8", 1.75, 0.7, 1),
+        "m1c_replica": device("nfet_01v8", 1.0, 0.45, 1),
         "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
             "sink": device("nfet_01v8", 1.0, 1.0, 2),
@@ -478,7 +478,7 @@ def initial_sizes(choice=CHOICE):
         "rb1": {"length": 90.0, "segments": 5},
         "rb2": {"length": 90.0, "segments": 5},
         "rb3": {"length": 90.0, "segments": 5},
-        "rpin": {"length": 70.0, "segments": 2},
+        "rpin": {"length": 75.0, "segments": 2},
         "rsense": {"length": 95.0, "segments": 2},
         "rdivider": {"length": 95.0, "segments": 4},
     }
