@@ -52,17 +52,19 @@ the part must follow.
      - Headroom is budgeted at ss, -40 C, 1.62 V and current at ss, 85 C with low passives.
        The crossings run the op and ac benches, and a miss becomes a crossing_* row.
      - tests/test_lna_budgets.py checks the headroom at ss, 85 C and ss, -40 C, both at
-       1.62 V (ss, 85 C misses by 13 mV: cedprim:miss:headroom_ss) and the supply at the three
-       corners at 1.8 V; the crossing runs are not built yet: cedprim:lna:crossings
+       1.62 V (both hold since M2 was widened; doc/lna.rst, Budgets) and the supply at the three
+       corners at 1.8 V; make crossings runs the op, off and ac benches at the six crossings
+       into doc/lna_crossings.rst, where the supply misses at both 85 C crossings with low
+       passives (cedprim:miss:crossing_idd)
    * - R5
      - The mirror pole fT4/(1 + N) sits near 0.32 GHz at L = 0.5 um and ss, leaving about
        8 dB of gain at 882 MHz, and 42 % of M1's noise survives cancellation there.
      - high
      - The mirror length is bound by fT4 of at least (1 + N) 1.73 GHz, with a roll-off line in
        the budget, and cancellation is checked at both band edges.
-     - tests/test_lna_budgets.py: mirror pole 0.92 GHz at ss, cancellation at 882 MHz kept at
-       0.301 against 0.280 at 100 MHz; the 16 dB gain budget misses at ss (15.5 dB,
-       cedprim:miss:gain_budget_ss) while the 14 dB row holds on the schematic
+     - tests/test_lna_budgets.py on 23ab7d4: mirror pole 0.92 GHz at ss, cancellation at
+       882 MHz 0.359 against 0.349 at 100 MHz, and the 16 dB gain budget at ss holds (16.37 dB
+       in the model, 16.01 dB in the ac bench)
    * - R6
      - A resistor with temp=16.85 in ngspice gave noise at 317 K, so the NF bench read 0.2 to
        0.4 dB high.
@@ -202,8 +204,8 @@ the part must follow.
        margin, at both ss temperatures, the pin target from an M2 replica and M1c's gate from
        a stacked replica.
      - tests/test_lna_budgets.py at ss, 85 C and ss, -40 C, both at 1.62 V, with a 28 mV pin
-       swing and a 10 mV margin over each floor; ss, 85 C misses by 13 mV on M2 and 8 mV on M1c
-       and stays listed as cedprim:miss:headroom_ss
+       swing and a 10 mV margin over each floor; both hold on 23ab7d4 (16 and 12 mV of the
+       supply left), after M2 was widened and the pin target lowered (doc/lna.rst, Budgets)
    * - L5
      - The input capacitance budget assumed a matched conductance. At the probe's 19.1 mS,
        S11 reaches -10 dB at 2.35 pF, not 3.2 pF, so about 0.5 pF is left before junctions,

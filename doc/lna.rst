@@ -37,7 +37,7 @@ noise reaches it with opposite signs.
      - cascode of M1
    * - M2
      - nfet_01v8
-     - 16 of 1.4/0.7
+     - 16 of 1.75/0.7
      - cross-coupled current source
    * - M4, M5
      - pfet_01v8_lvt
@@ -73,8 +73,11 @@ replica branch:
   PMOS-input OTA holds the replica's pin node at the target VPIN by M2's gate, and the main M2
   gates follow through 215 kohm. VPIN is 5 uA of PTAT current in a high-po string, so it rises
   with M2's saturation voltage over temperature.
-* M1c's gate comes from a stacked replica: an M1c finger at L = 0.5 um on an M2 replica finger,
-  which sits at the pin level, so that M1 keeps about 0.15 V across it.
+* M1c's gate comes from a stacked replica: an M1c finger at L = 0.45 um on an M2 replica
+  finger, which sits at the pin level, so that M1 keeps about 0.16 V across it at ss, 85 C.
+* M3c's gate comes from a diode-connected finger at L = 4 um, whose gate voltage exceeds M3c's
+  by about 0.3 V, so that M3 keeps 0.30 V across it at ss (0.12 V with the 2 um finger of the
+  first sizing, which put M3 at the edge of triode and cost 1 dB of IIP3).
 * M3 is biased from its own replica (10 fingers with a cascode finger, wide-swing style) at
   1/50 of its width, carrying N I1 plus 4 % for the trim. The replica's drain sits at M3's own
   drain voltage, because at L = 0.15 um M3's current would otherwise move by half with drain
@@ -108,30 +111,32 @@ closed forms are
 * full cancellation of M1's noise at gm3 = N (Gs - gm2), with Gs = 1/37.5 S.
 
 These are the sum rule of the plan, g/I1 + g3/I3 = 2 Gs/I1, with g = 2 gm1 + gmb1 as M1's own
-current per volt at the pin and g3 = gm3. At tt the design gives 51.1 per volt on the left
-against 76.0 on the right (I1 = 0.70 mA, I3 = 2.99 mA), so the current cannot buy matching and
+current per volt at the pin and g3 = gm3. At tt the design gives 51.7 per volt on the left
+against 75.9 on the right (I1 = 0.70 mA, I3 = 2.98 mA, commit 23ab7d4), so the current cannot buy matching and
 full cancellation together, as the review found. We therefore cancel part of M1's noise. The
 degree of cancellation is the share of M1's output noise that the M3 path removes, and the
-study chose 0.33 at tt and 100 MHz. A wider M3 cancels more but adds its own channel and flicker
+study chose 0.39 at tt and 100 MHz. A wider M3 cancels more but adds its own channel and flicker
 noise, which already make the largest share, and adds pin capacitance.
 
 ``make size`` starts from the study's choices (I1 = 0.72 mA from the replica current, M1 288
 fingers, N = 4, M3 500 fingers) and moves M3 in steps of 10 fingers until the model's
-cancellation at tt and 100 MHz is the chosen one within 2 %. The committed sizes reached 0.328
-on the first step.
+cancellation at tt and 100 MHz is the chosen one within 2 %. The committed sizes reached 0.384
+on the first step. In weak inversion M3's transconductance follows its current rather than its
+width, so this lever is weak, and the degree of cancellation is mostly set by N I1.
 
 The choices came from sweeps of I1, N, M1 and M3 widths on the schematic at tt, ss and ff. S11
 at 882 MHz and ss set the current: the input conductance rises with I1 and not with M1's width
 (M1 is in weak inversion), so I1 went from 0.56 to 0.72 mA with N down from 4.8 to 4, which
 kept the supply near 7.6 mA. At that split the conductance is 20 mS a side at ss, below the
 26.7 mS of a match, and S11 holds with 1 dB to spare because the pin capacitance (1.07 pF
-differential) is small.
+differential) is small. The two-tone bench then moved M3's drain up and widened M2, which
+the Linearity section below records.
 
 Budgets
 -------
 
 ``tests/test_lna_budgets.py`` checks the budgets of the plan on the committed sizes. The figures
-are from its run on the commit that added this note.
+are from its run on commit 23ab7d4.
 
 .. list-table::
    :header-rows: 1
@@ -141,37 +146,38 @@ are from its run on the commit that added this note.
      - figure
    * - supply
      - at most 8 mA divided by the spread over the locked corners at 1.8 V
-     - 7.65, 7.69 and 7.57 mA at tt, ss and ff; spread 1.006, so 7.95 mA allowed at tt
+     - 7.63, 7.68 and 7.56 mA at tt, ss and ff; 7.95 mA allowed at tt
    * - input capacitance
      - under the limit at 882 MHz for the design's own conductance (S11 = -10 dB)
-     - 1.03, 1.07 and 1.05 pF differential at tt, ss and ff, against limits of 1.43, 1.26 and
-       1.54 pF at their conductances of 11.3, 10.0 and 12.5 mS
+     - 1.038, 1.063 and 1.055 pF differential at tt, ss and ff, against limits of 1.402, 1.246
+       and 1.523 pF at their conductances of 11.1, 10.0 and 12.2 mS
    * - headroom
      - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V
-     - holds at ss, -40 C; misses at ss, 85 C by 13 mV on M2 and 8 mV on M1c, with 17 mV of the
-       supply left (listed as cedprim:miss:headroom_ss)
+     - holds at ss, 85 C (M2 1 mV and M1c 5 mV over their floors, 16 mV of the supply left)
+       and at ss, -40 C (M1 6 mV over its floor, 12 mV left)
    * - mirror pole
      - above 882 MHz at ss
-     - 0.92 GHz at ss, 1.10 GHz at tt
+     - 0.92 GHz at ss
    * - gain
      - at least 16 dB at the band edges at ss
-     - 15.5 dB at 882 MHz in the model (listed as cedprim:miss:gain_budget_ss); the
-       specification's 14 dB holds
+     - 16.37 dB at 882 MHz in the model, 16.01 dB in the ac bench
    * - cancellation at 882 MHz
      - at least 80 % of its 100 MHz value at ss
-     - 0.301 against 0.280
+     - 0.359 against 0.349
 
-The headroom miss is the window of review L4: at ss, 85 C the PTAT pin target lets M2 keep
-25 mV over its saturation voltage, and the cascode reference leaves M1c 0.13 V. A wider M2
-would lower its saturation voltage at the cost of pin capacitance, which S11 can spare, and is
-the first thing to try in LNA II.
+The headroom window is the one of review L4, and it is narrow. With M2's fingers at 1.4 um, M2
+sat 13 mV and M1c 8 mV under their floors at ss, 85 C. Widening M2 to 2.1 um lowered its
+saturation voltage by about 60 mV, and shortening the pin target's string from 80 to 70 um
+handed that voltage to M1 and M1c, but the wider M2's pin capacitance took S11 at ss, -40 C
+and 1.62 V to -9.96 dB. The committed sizes sit between: M2 at 1.75 um, the string at 75 um,
+and M1c's reference at L = 0.45 um, which moves a little of M1's spare voltage to M1c.
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lna.toml`` on the schematic holds the gain, s11, nf and idd rows at tt,
-ss and ff ("met on the schematic"). The noise figure at the two band edges, read from the same
-run's noise bench:
+``signoff run signoff/lna.toml`` on commit 23ab7d4 holds the gain, s11, nf and idd rows on the
+schematic at tt, ss and ff, and misses the iip3 row at ss. The noise figure at the two band
+edges, read from the same run's noise bench:
 
 .. list-table::
    :header-rows: 1
@@ -181,35 +187,42 @@ run's noise bench:
      - NF at 882 MHz (dB)
      - gain at 54 / 882 MHz (dB)
      - worst S11 (dB)
+     - IIP3 (dBm)
      - supply (mA)
    * - tt
-     - 3.86
+     - 3.98
      - 3.74
-     - 20.25 / 17.48
-     - -12.37
-     - 7.65
+     - 20.68 / 17.93
+     - -12.15
+     - -2.21
+     - 7.63
    * - ss
-     - 4.27
-     - 4.84
-     - 18.74 / 15.20
-     - -10.99
-     - 7.69 at 1.8 V
+     - 4.35
+     - 4.80
+     - 19.47 / 16.01
+     - -10.98
+     - -7.45
+     - 7.68 at 1.8 V
    * - ff
-     - 3.53
-     - 2.82
-     - 21.47 / 19.28
-     - -13.06
-     - 7.57 at 1.8 V
+     - 3.68
+     - 2.83
+     - 21.78 / 19.59
+     - -12.88
+     - -1.02
+     - 7.56 at 1.8 V
 
-NF is worst at ss and 882 MHz, 0.16 dB under the limit, where the mirror pole (0.92 GHz) and
-the pin capacitance take back part of the cancellation. At 54 MHz and ss the model splits
-F - 1 = 1.61 into M3 (36 %, channel and flicker), M1 (21 %), M2 (17 %), the diode M4 (16 %),
-M5 (5 %), M3c (4 %) and the bias strings (under 1 %).
+NF is worst at ss and 882 MHz, 0.20 dB under the limit, where the mirror pole (0.92 GHz) and
+the pin capacitance take back part of the cancellation. At 54 MHz and ss the model
+(``sizing.study`` on commit 23ab7d4) splits F - 1 = 1.67 into M3 (47 %, channel and flicker),
+M2 (19 %), M1 (15 %), the diode M4 (13 %), M5 (4 %), M3's bias string (1 %) and under 1 % for
+the rest. Raising M3's drain voltage moved its share up from the 36 % of the first sizing.
 
 The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
 noise figure from the model at the schematic's operating point with .noise of the schematic at
-tt and 100 MHz: 3.36 dB against 3.45 dB, well within 1 dB. The same test prints the comparison
-at both band edges and all three corners as figures.
+tt and 100 MHz: 3.43 dB against 3.53 dB on commit 23ab7d4, well within 1 dB. The same test
+prints the comparison at both band edges and all three corners as figures. The model reads
+0.10 dB low at 54 MHz and 0.16 to 0.25 dB low at 882 MHz, since it leaves out the bias
+circuits' noise and the common-mode loop.
 
 Sizing faults
 -------------
@@ -245,7 +258,80 @@ thin too. After extraction the nf margin will shrink further, and a fault that n
 fails will be listed as a miss; the bias resistors stay at 215 kohm either way. Halving M3
 fails the gain row by 4 to 6 dB at every corner: the replica still sets M3's density, so M3 sinks
 half of N I1, the trim runs out of range and the outputs rise until M5 leaves saturation (review
-R3). ``signoff run signoff/lna.toml --only faults`` caught both on the schematic.
+R3). ``signoff run signoff/lna.toml`` caught both on the schematic, on commit 0e95b3f and again
+on 23ab7d4 after the linearity changes.
+
+Linearity
+---------
+
+The iip3 bench drives two tones at 400 and 406 MHz, -30 and then -24 dBm available each, and
+``benches/lna_iip3.py`` takes the FFT of the differential output over a coherent 500 ns window
+after 100 ns, resampled uniformly. IIP3 is Pin + (Pfund - PIM3)/2 at the lower level, the
+worse of the two third-order products, and the run is void unless both products grow 3 +/- 0.5
+dB a dB and stand 10 dB over the floor. The floor is the largest bin between 380 and 430 MHz
+that lies off the products' 6 MHz grid. ``tests/test_lna_iip3.py`` checks the script on cubic
+sources whose intercept is known in closed form, within 0.1 dB, and the deck itself on a cubic
+stand-in within 0.2 dB.
+
+Each transient of the schematic takes about 5 minutes on one core and 2.5 GB of memory, because
+every finger is its own kit instance. The bench steps at 100 ps with ngspice's default
+tolerances. At tt and -30 dBm that gave IIP3 of -3.82 and -3.99 dBm on the two sides, against
+-3.85 and -4.03 dBm at 50 ps with reltol = 1e-4 (runs outside the project on the sizes of
+9fd9773). One run at 100 ps with reltol = 1e-4 read -4.74 and -5.06 dBm, so the figure carries
+about 1 dB of numerical spread.
+
+IIP3 misses -4 dBm at ss, 85 C and 1.62 V. Three attempts are recorded, each measured with the
+bench through ``signoff run signoff/lna.toml`` unless the row says otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizes
+     - change
+     - IIP3 at tt / ss / ff (dBm)
+   * - 9fd9773
+     - none (the sizes of LNA I)
+     - -3.99 / -8.90 / -2.48
+   * - c52e37c, attempt 1
+     - M3's cascode reference from L = 2 to 4 um, M3's drain from 0.12 to 0.30 V at ss
+     - -2.05 / -7.80 / -0.92
+   * - attempt 2, not kept
+     - M1's cascode reference from L = 0.5 to 1 um, M1's drain-source from 0.14 to 0.17 V
+     - -8.26 at ss, from the -30 dBm level alone in a run outside the project; M1c fell to
+       0.10 V, under its headroom floor
+   * - 67287c5, attempt 3
+     - M2 at 2.1 um fingers and the pin target 50 mV lower, which also mended the headroom
+     - -2.30 / -7.31 / -1.11
+   * - 23ab7d4, committed
+     - M2 back to 1.75 um and the target between, for S11 at ss, -40 C (Budgets)
+     - -2.21 / -7.45 / -1.02
+
+The best figure at ss is -7.31 dBm, 3.3 dB short, and the committed sizes give -7.45 dBm, so
+the row stays printed as unmet. To see
+which part sets it, the same runs saved the differential pin voltage. At ss the pin's own
+third-order product corresponded to -6.1 dBm before attempt 3 and to -3.4 dBm after it, while
+the output read -7.3 dBm. So after attempt 3 most of the distortion arises between the pin and
+the output: in M3, which the CS path does not cancel and which runs in weak inversion at
+L = 0.15 um, and in the output swing on M5 and M3c. Raising M3's drain voltage gave 1.1 dB,
+consistent with M3 being the largest part. The next steps are a higher overdrive for M3 (fewer
+fingers at the same current), which costs NF at 54 MHz, and a lower mirror ratio, which trades
+gain for output swing. Both need the NF and gain margins at ss, which are now 0.20 dB and
+2.0 dB, so they belong with the layout's first extraction, when those margins are known.
+
+Crossings
+---------
+
+``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
+``signoff sim`` on ``design/lna/crossings.toml`` and writes ``doc/lna_crossings.rst``. Gain and
+S11 hold at all six, the narrowest being ss at -40 C and 1.62 V (S11 -10.19 dB, gain 16.26 dB).
+The supply current misses at the two 85 C crossings with low passives, 10.15 mA at ff and
+10.27 mA at ss: there the high-po string is at its
+low corner and hot, and the PTAT-over-R reference runs about 35 % above its tt current (the
+reference's own study gives 1.35 at ss process). At the locked corners the resistor corner
+and the temperature move together and the two effects cancel, which is why the locked rows
+hold. A reference whose current follows neither the resistor nor the temperature needs a
+trimmed or off-chip resistor, which the statement of work does not give, so the miss is listed
+as cedprim:miss:crossing_idd.
 
 Benches
 -------
