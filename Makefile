@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all install gallery generate size crossings test check-centroid check-guard signoff check clean
+.PHONY: all install gallery generate size crossings mc test check-centroid check-guard signoff check clean
 
 GALLERY := build/gds/primitives/.built
 
@@ -35,6 +35,11 @@ size: install
 # the LNA at the crossings, outside CI; writes doc/lna_crossings.rst, committed
 crossings: all
 	$(PYTHON) -m design.lna.crossings
+
+# IIP2 over N mismatch samples a corner, outside CI; writes doc/lna_mc.rst, committed
+N ?= 40
+mc: all
+	$(PYTHON) -m design.lna.montecarlo --samples $(N)
 
 # files made from the gallery list, committed
 generate:

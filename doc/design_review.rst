@@ -34,7 +34,11 @@ the part must follow.
      - high
      - Keepers hold pins and outputs at their levels while EN is low, within the 1 uA
        power-down row. The datasheet states the largest coupling capacitor.
-     - not built yet: cedprim:lna:enable, lna:spec:wake*, cedprim:lna:ioff
+     - The keepers of doc/lna.rst (Enable and wake-up) hold the pins within 2 mV and the
+       outputs within 22 mV of their levels; tests/test_lna_enable.py. The off bench and the
+       stretch row ioff (0.75 to 0.87 uA) and the wake bench's case from the EN-low operating
+       point, in signoff run signoff/lna.toml. The largest coupling capacitor for which the wake
+       row holds, 10 nF, is stated in doc/lna.rst for the datasheet.
    * - R3
      - With the common-mode loop on M3's gate, KCL fixes I3 = N I1 whatever M3's width, so
        halving it moves gain by 0.3 to 0.5 dB and no row fails.
@@ -79,7 +83,9 @@ the part must follow.
      - medium
      - The final amplitude comes from a separate run with EN high throughout, and a run whose
        last 0.5 us is more than 0.1 dB from it is void.
-     - not built yet: lna:spec:wake*
+     - benches/lna_wake.py with tests/test_lna_wake.py: the 1.22 us and 1.66 us slow tails read
+       within 10 ns of the hand figures on 8 us runs, and the same tail cut at 2.5 us is void.
+       The bench itself voided its first-wake runs twice while the design was being set up.
    * - R8
      - A DFF sampling the last tap at 4 ns minimum delay reads early, so the counter is told to
        shorten a delay that is already minimum, and a wrapping counter can lock at 2T.
@@ -114,7 +120,9 @@ the part must follow.
      - high
      - A power-on precharge brings all four pins to their levels after VDD rises. The wake
        bench starts once from 0 V, and the datasheet gives the VDD-to-EN delay.
-     - not built yet: cedprim:lna:enable:power_on
+     - The power-on timer holds the LNA on for 23 to 27 us, the pins charging through M1 and the
+       outputs through a boosted trim; the VDD-to-EN delay is 30 us (doc/lna.rst, Power-on). The
+       wake bench's first case ramps VDD from 0 V with every capacitor empty.
    * - S4
      - make check ran the guard-ring check only as the command that a planted fault must fail.
        An edit that opens the LNA's outer ring for a route keeps DRC, LVS and every row clean,
@@ -142,9 +150,12 @@ the part must follow.
        fingers in that form carry about 138 % at ss and 70 % at ff of what the same fingers
        extracted one by one carry, and a schematic would disagree with its own layout.
      - high
-     - Every subcircuit holds one kit device a finger, as Magic extracts it, and the drive
-       bench's reference is the same.
-     - tests/test_finger_model.py, tests/test_mos.py
+     - Every subcircuit holds one kit device of one finger's width, as Magic extracts it, and
+       the drive bench's reference is the same. The LNA's schematic repeats each such device by
+       m with the same mult, which gives the same currents and, through the kit's
+       1/sqrt(W L mult) scaling, the same mismatch spread.
+     - tests/test_finger_model.py (including m and mult against repeated instances),
+       tests/test_mos.py
    * - P2
      - The plan let finger width follow the layout. After extraction, 5 um fingers at
        L = 0.15 um keep 91.3 % of the bare devices' drain current at ff, against the
@@ -174,7 +185,11 @@ the part must follow.
      - high
      - A pfet_01v8 switch in M5's drain opens in power-down. The off bench reports the pin and
        output voltages, and the off and wake benches run at the 85 C crossings.
-     - not built yet: cedprim:lna:mirror_leakage
+     - Built in the sources of M4 and M5 instead, at L = 0.25 um, because a drain switch near the
+       output level has 0.15 V of overdrive at ss, 85 C and starved M5 (doc/lna.rst, Power-down).
+       M5 leaks about 2 nA in power-down (tests/test_lna_enable.py); the off bench's pin and
+       output voltages; make crossings runs off and wake at the 85 C crossings
+       (doc/lna_crossings.rst).
    * - L2
      - Wake-up must move charge that nothing is sized to move. A pin 100 mV above its level
        is 1 nC that only M2 removes (1.7 us), and the bias lines behind 200 kohm and 10 pF
@@ -183,7 +198,12 @@ the part must follow.
      - The keeper level comes from the pin target's replica within a stated error, M2 is
        boosted during restart, the gates of M1 and M3 are held at bias in power-down, and a
        bias driver is sized for the first wake.
-     - not built yet: cedprim:lna:wake_charge
+     - The pins are kept at the pin loop's own target, within 2 mV; M2 keeps its gate bias in
+       power-down and is switched at its source, so it sinks its full current at once and needs
+       no boost; the gates of M1 and M3 are held within 0.25 V; the restart switches and M3c's
+       boosted gate current move the rest (doc/lna_wake_budget.rst, generated by
+       design/lna/wake_budget.py). The wake bench's three cases at tt, ss and ff, and at the
+       85 C crossings in make crossings.
    * - L3
      - The supply current budget does not close. The probe drew 7.24 mA with ideal
        references, and a V/R reference on high-po rises 17 % at low passives, which is

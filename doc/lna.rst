@@ -49,12 +49,18 @@ noise reaches it with opposite signs.
      - noise-cancelling path and its cascode
    * - trim
      - pfet_01v8
-     - 12 of 1/0.5
+     - 20 of 1/0.5
      - common-mode trim current into the output
 
-Every MOS device is written as one kit instance a finger, with the junction areas that the
-MOS generator draws (drain 0.14 W um2, source 0.31 W um2 on two contact columns, 0.14 W um2 for
-M1's source on one column, so that the pin carries less junction). Fingers are 1 um wide at
+Every MOS device is written as one kit device of one finger's width, repeated by ``m`` with
+the same ``mult``, with the junction areas that the MOS generator draws (drain 0.14 W um2,
+source 0.31 W um2 on two contact columns, 0.14 W um2 for M1's source on one column, so that the
+pin carries less junction). ``m`` gives exactly the currents of repeated instances, and the kit
+scales each device's mismatch by 1/sqrt(W L mult), so ``mult`` keeps the spread of the repeated
+fingers. ``tests/test_finger_model.py`` checks both: m = 8 against eight instances within 1 ppm
+at tt, ss and ff, and the spread of the drain current over 60 groups of eight fingers, drawn
+both ways, within a factor of 0.65 to 1.5. The schematic's 2,900 instances became about 170,
+so one transient takes seconds instead of minutes and 140 MB instead of 2.5 GB. Fingers are 1 um wide at
 minimum length, as the primitives note requires until wide fingers keep their drive. The
 capacitors are arrays of sky130_fd_pr__cap_mim_m3_2 units with the top plate on the pin side,
 and the resistors are strings of sky130_fd_pr__res_high_po_0p69 segments.
@@ -71,10 +77,12 @@ replica branch:
 
 * The pin level is set by a loop on a replica of M1, M1c and M2 at 1/16 of their width. A
   PMOS-input OTA holds the replica's pin node at the target VPIN by M2's gate, and the main M2
-  gates follow through 215 kohm. VPIN is 5 uA of PTAT current in a high-po string, so it rises
-  with M2's saturation voltage over temperature.
-* M1c's gate comes from a stacked replica: an M1c finger at L = 0.45 um on an M2 replica
-  finger, which sits at the pin level, so that M1 keeps about 0.16 V across it at ss, 85 C.
+  gates follow through 215 kohm. VPIN comes from the standby reference of the Enable section,
+  about 0.33 uA of PTAT current in a 1.1 Mohm high-po string, so it rises with M2's saturation
+  voltage over temperature (0.36, 0.41 and 0.31 V at tt, ss and ff). The same node holds the pins while
+  EN is low.
+* M1c's gate comes from a stacked replica: an M1c finger at L = 0.43 um on an M2 replica
+  finger, which sits at the pin level, so that M1 keeps about 0.15 V across it at ss, 85 C.
 * M3c's gate comes from a diode-connected finger at L = 4 um, whose gate voltage exceeds M3c's
   by about 0.3 V, so that M3 keeps 0.30 V across it at ss (0.12 V with the 2 um finger of the
   first sizing, which put M3 at the edge of triode and cost 1 dB of IIP3).
@@ -83,13 +91,145 @@ replica branch:
   drain voltage, because at L = 0.15 um M3's current would otherwise move by half with drain
   voltage.
 * The output common mode is sensed by two 90 kohm strings and held at VDD/2 by an NMOS-input
-  OTA that drives the trim PMOS at each output. The trim can add from nothing to about 0.35 mA,
-  so it corrects in both directions. A halved M3 sinks half its current and the trim runs out of
-  range, which is how the width fault of LNA II will show.
+  OTA that drives the trim PMOS at each output. VDD/2 is the middle tap of the keepers' ladder
+  (Enable section). The trim can add from nothing to about 0.6 mA, so it corrects in both
+  directions. A halved M3 sinks half its current and the trim runs out of range, which is how
+  the width fault shows.
 
-EN switches the reference, so that every mirror and both loops lose their current. The restart
-switches, keepers, power-on precharge and the mirror's drain switch come in LNA III, and until
-then the LNA draws 3.9 to 6.5 uA with EN low (the ioff row is open).
+Enable and wake-up
+------------------
+
+EN is a 1.8 V logic input. While it is high the LNA runs as above; while it is low the LNA
+draws under 1 uA, holds its pins and outputs at their operating levels and the gates of M1 and
+M3 near their bias, so that the off-chip coupling capacitors keep their charge, and comes back
+within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the signals below.
+
+.. list-table:: Signals of ``lna_control``
+   :header-rows: 1
+
+   * - signal
+     - high while
+     - drives
+   * - POR
+     - the first 23 to 27 us after VDD rises
+     - the LNA runs and the trim is boosted, whatever EN does
+   * - ENI, ENIB
+     - EN or POR is high (ENI), its complement (ENIB)
+     - the reference, M2's source switch, the mirror's supply switches, the power-down pulls
+   * - RESTART
+     - 0.75 to 0.87 us after every rise of ENI, and all through POR
+     - switches across the 215 kohm strings of M1, M2 and M3
+   * - FAST
+     - 0.50 to 0.58 us after every rise of ENI
+     - four times the current into M3c's gate, with a matching diode
+   * - KEEP
+     - ENI is low, and only once M2's switch has opened
+     - the keepers
+
+Power-down
+~~~~~~~~~~
+
+With ENI low the reference stops, so every mirror and both loops lose their current. M2 is
+opened at its source by a 1200-finger switch (1/0.18 um), so its gate keeps its bias, and its
+two replica fingers are switched the same way. M3c's gate is pulled to VSS, and the PMOS bias
+and the trim's gate go to VDD. M1c stays on, because its drain has no current path.
+
+The LVT mirror leaks with its gate at VDD (review L1), and even a regular pfet_01v8 finger at
+L = 0.15 um leaks 0.86 nA a um at ss, 85 C and 27 nA a um at ff, 85 C in our single-finger runs.
+M4 and M5 therefore get pfet_01v8 switches in their sources, 960 and 3840 fingers of
+1/0.25 um, at the same density, so the mirror ratio keeps its value. At L = 0.25 um the same
+finger leaks over 400 times less at ss, 85 C for 1.6 times the resistance. The plan put the switch in
+M5's drain. We drew that first, and at ss, 85 C and 1.62 V a pfet whose source sits near the
+output level has about 0.15 V of overdrive: with 480 fingers the output collapsed to 0.62 V
+against 1.01 V, the gain at 882 MHz fell 0.7 dB and NF rose 0.43 dB. In the sources the switches
+see the full supply, and in power-down M5's source floats, so the regular switch and the LVT
+finger leak in series. The sources' switches cost the mirror pole a little (15.87 dB of gain at
+882 MHz and ss against 16.06 dB without them).
+
+Keepers hold five nodes while KEEP is high, each through one small switch:
+
+.. list-table:: Keepers and their levels
+   :header-rows: 1
+
+   * - node
+     - level
+     - error at tt / ss / ff
+   * - INP, INN
+     - VPIN, the pin loop's own target
+     - 0.9 / -1.6 / 0.8 mV
+   * - OUTP, OUTN
+     - VDD/2, through a follower on 25 nA
+     - 13 / 22 / 11 mV
+   * - VB1 (M1's gate string)
+     - 4/6 VDD from the ladder
+     - 47 / -146 / 228 mV
+   * - VG2 (M2's gate string)
+     - 4/6 VDD from the ladder
+     - 184 / 32 / 340 mV
+   * - VB3 (M3's gate string)
+     - 2/6 VDD from the ladder
+     - -188 / -250 / -130 mV
+   * - VC1 (M1c's gate)
+     - 5/6 VDD from the ladder
+     - 51 / -88 / 292 mV
+
+The errors are the EN-low operating point less the EN-high one at each corner's own supply, on
+the committed sizes. ``tests/test_lna_enable.py`` holds the pins within 5 mV, the outputs within
+30 mV and the gates of M1 and M3 within 0.35 V of their bias. The pins must be
+exact, because a pin 100 mV off is 1 nC on 10 nF that only M1 or M2 can move. The gate levels
+only need to be near, because the restart moves their charge in tens of nanoseconds.
+
+The levels cost 0.75 to 0.87 uA at the locked corners. VPIN comes from a standby beta
+multiplier (a 1:8 weak-inversion pair on a 430 kohm high-po string, about 0.17 uA a branch),
+whose current is mirrored twice over into a 1.1 Mohm string. The other levels come from a ladder of six
+pfet_01v8_lvt diodes (2/1 um), each in its own well, which divides VDD into sixths for some
+nanoamperes. The outputs' level passes through a follower on the standby current, because at
+-40 C the ladder carries picoamperes and could not hold the outputs against the leakage of the
+mirror's switches. We tried xhigh-po strings for all of this first: their body model overflows
+when the first Newton pass of an operating point strays, and at ss with low passives gmin
+stepping then settled on a solution with a divider tap at -1 V. So the design uses no xhigh-po,
+and ``signoff/lna.toml`` asks ngspice for source stepping from the start (``noopiter
+gminsteps=0``), which finds the same point as the plain Newton pass where that converges.
+
+Restart
+~~~~~~~
+
+At every rise of ENI the one-shot's capacitor (8 um square MIM) charges from a copy of the
+standby current, so its length follows no supply or process corner. RESTART lasts until the
+one-shot crosses the NAND's threshold, FAST until it crosses a skewed inverter's lower one. Any
+power-down empties the capacitor through a minimum-length switch within nanoseconds, so a
+power-down of 20 ns retriggers the full restart (``tests/test_lna_enable.py`` at tt, ss and
+ff). While RESTART is high, the three bias strings of each half are shorted by transmission
+gates, so M1's, M2's and M3's gates follow their bias nodes directly instead of through 2 us of
+RC. While FAST is high, M3c's gate, which starts from VSS, gets four times its current with a
+diode four times as wide, so its level is right when FAST ends. FAST ends first so that the
+loops settle before the gates are let go. The reference starts from a capacitor that lifts its
+kick node at EN, within 50 ns at ss instead of 300 ns through its long pull-up alone.
+
+The charge that each capacitor must move at a wake, and the time that its driver takes, is
+generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the
+op and off points at each corner. The largest items are the gate strings' capacitors Cc1 and
+Cc2 (up to 2 pC a half, tens of nanoseconds through the restart switches), M3c's gate
+decoupling (2 to 3 pC, 50 ns with FAST), and the output coupling capacitors, whose common mode
+the trim moves slowly but whose differential signal it does not need.
+
+Power-on
+~~~~~~~~
+
+After VDD rises, POR holds the LNA on for 23.8, 26.5 and 22.6 us at tt, ss and ff, timed by a
+copy of the standby current through three long fingers into 2.4 pF of MIM. During that time
+the restart switches stay closed, the LNA's own M1 brings the pins from 0 V to the pin level,
+and a 24-finger PMOS in parallel with each trim, driven by the common-mode loop, brings the
+outputs to VDD/2 through their 10 nF and 100 ohm. M1 overshoots the pins to about 0.65 V, and
+M2 takes them back down at its own current, which sets the time: at the end of POR the pins
+and outputs sit within 1 mV of their levels. The supply current peaks at 25, 21 and 37 mA and
+stays over 10 mA for 2.7 to 4 us while the coupling capacitors charge. When POR ends the LNA
+falls to power-down unless EN is high, and the keepers take over levels that are already
+right. These figures come from transients of the schematic with VDD ramped in 1 us and EN low.
+
+**The VDD-to-EN delay is 30 us**, counted from the start of a VDD ramp of at most 1 us. The
+wake bench's first case raises EN then. The 10 nF coupling capacitors of the benches are the
+largest for which the wake row is shown to hold.
 
 Sizing
 ------
@@ -273,8 +413,9 @@ that lies off the products' 6 MHz grid. ``tests/test_lna_iip3.py`` checks the sc
 sources whose intercept is known in closed form, within 0.1 dB, and the deck itself on a cubic
 stand-in within 0.2 dB.
 
-Each transient of the schematic takes about 5 minutes on one core and 2.5 GB of memory, because
-every finger is its own kit instance. The bench steps at 100 ps with ngspice's default
+When these attempts were made every finger was its own kit instance, and each transient took
+about 5 minutes on one core and 2.5 GB of memory; with m and mult it takes about 15 seconds. The
+bench steps at 100 ps with ngspice's default
 tolerances. At tt and -30 dBm that gave IIP3 of -3.82 and -3.99 dBm on the two sides, against
 -3.85 and -4.03 dBm at 50 ps with reltol = 1e-4 (runs outside the project on the sizes of
 9fd9773). One run at 100 ps with reltol = 1e-4 read -4.74 and -5.06 dBm, so the figure carries
@@ -336,10 +477,30 @@ as cedprim:miss:crossing_idd.
 Benches
 -------
 
-The op, off, ac and noise benches (``benches/lna_*.sp``) use the test conditions of the plan: a
+The op, off, ac, noise, iip3, iip2 and wake benches (``benches/lna_*.sp``) use the test
+conditions of the plan: a
 75 ohm differential source in two noiseless halves, 10 nF coupling, and each output into 10 nF,
 100 ohm (noiseless) and 0.3 pF. ``benches/lna_ac.py`` and ``benches/lna_noise.py`` compute the
 figures over 54 to 882 MHz, with 882 MHz run on its own because a decade sweep need not land on
 it. ``tests/test_lna_benches.py`` checks them on stand-ins: 75 ohm gives S11 under -40 dB,
 150 ohm gives -9.54 dB, and a noiseless amplifier behind a matched termination reads 3.09 dB at
 27 C and 3.49 dB at 85 C with T0 = 290 K kept.
+
+The off bench prints the supply current with EN low and the pin and output voltages. The iip2
+bench drives 396 and 402 MHz at -30 dBm each and reads IIP2 = Pin + (Pfund - PIM2) at 798 MHz
+from one coherent 166.7 ns window after 50 ns, at steps of 100 ps. That step and settle read
+within 0.16 dB of 10 ps and 300 ns on four tt samples. Where the product stands less than 10 dB
+over the floor, ``benches/lna_iip2.py`` prints the bound that the floor gives and marks it with
+``iip2_bound = 1``. Sign-off runs it on 40 fixed-seed mismatch samples at each corner, and
+``make mc N=...`` runs more through ``signoff sim --samples`` into ``doc/lna_mc.rst``.
+``tests/test_lna_iip2.py`` checks the script on second-order polynomial sources whose intercept
+is known in closed form, within 0.1 dB, either side of the +30 dBm limit.
+
+The wake bench runs four transients with a -40 dBm tone at 400 MHz: EN high throughout, which
+gives the final amplitude, EN rising at 100 ns from the EN-low operating point, a re-wake after
+200 ns of power-down, and the first wake, with VDD ramped from 0 V in 1 us, every capacitor
+empty and EN raised at the VDD-to-EN delay. ``benches/lna_wake.py`` demodulates the output over
+8 cycles and prints the largest time from EN's 50 % point to the last time outside 1 dB of the
+final amplitude, and it voids a run whose last 0.5 us strays more than 0.1 dB from it. The runs
+last 5 us after EN, so that the restart's slow tails settle inside them, at steps of 200 ps,
+which read the settle times of 100 ps within 1 ns at tt, ss and ff.

@@ -36,3 +36,13 @@ def test_garbled_value_fails(root):
 def test_every_crossing_of_the_plan_is_listed():
     names = {corner["name"] for corner in crossings.crossing_corners()}
     assert names == {"ss_cold", "ff_hot", "ss_low_passives", "ff_high_passives", "sf", "fs"}
+
+
+def test_wake_is_asked_only_at_the_hot_crossings():
+    hot = {corner["name"] for corner in crossings.crossing_corners() if crossings.wakes(corner)}
+    assert hot == {"ff_hot", "ss_low_passives"}
+
+
+def test_a_missing_wake_row_fails_where_it_is_asked(root):
+    with pytest.raises(crossings.CrossingError, match="wake"):
+        crossings.parse(text(root), "ss_cold", crossings.ROWS + ("wake",))

@@ -1,6 +1,7 @@
 """lna_reference: its netlist against the kit's rules, its current at the locked corners, start-up and EN low."""
 
 import math
+import re
 
 import pytest
 
@@ -9,6 +10,7 @@ from design.lna import reference_study as study
 
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_2"
 # a W = 1 finger as Magic's extraction writes it
 EXTRACTED = "ad=0.14 pd=1.28 as=0.31 ps=1.62 w=1 l=1"
 
@@ -26,7 +28,7 @@ def instances(text):
         if not line.strip() or line.startswith("*"):
             continue
         words = line.split()
-        models = [index for index, word in enumerate(words) if word in MOS | {RESISTOR}]
+        models = [index for index, word in enumerate(words) if word in MOS | {RESISTOR, CAPACITOR}]
         assert words[0].startswith("X") and len(models) == 1, f"not a kit instance: {line}"
         index = models[0]
         parameters = dict(word.split("=", 1) for word in words[index + 1:])
@@ -44,7 +46,7 @@ def test_ports_and_kit_instances_only(text):
     assert ".subckt lna_reference VDD VSS EN NBIAS PBIAS\n" in text
     for name, nodes, model, parameters in instances(text):
         assert not {"m", "mult", "nf"} & set(parameters), f"{name} repeats itself: {parameters}"
-        assert len(nodes) == (4 if model in MOS else 3), name
+        assert len(nodes) == (4 if model in MOS else 2 if model == CAPACITOR else 3), name
 
 
 def test_fingers_as_our_layout_draws_them(text):
@@ -168,7 +170,7 @@ def test_start_up_from_a_supply_ramp(tmp_path, text, name):
 
 
 def test_without_its_kick_the_reference_stays_off(tmp_path, text):
-    stuck = "\n".join(line for line in text.splitlines() if not line.startswith("Xstart0 "))
+    stuck = "\n".join(line for line in text.splitlines() if not re.match(r"Xstart\d+ ", line))
     result = study.start_up(tmp_path, study.POINTS["tt"], stuck)
     print(result)
     assert result["settle_us"] == math.inf

@@ -1,4 +1,4 @@
-"""Runs the LNA's op, off and ac benches at the crossings and writes doc/lna_crossings.rst."""
+"""Runs the LNA's op, off and ac benches at the crossings, and wake at the 85 C ones, for doc/lna_crossings.rst."""
 
 import argparse
 import re
@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = Path("design/lna/crossings.toml")
 BENCHES = ("op", "off", "ac")
 ROWS = ("gain", "s11", "idd", "ioff")
+# the wake bench runs where the mirror and the switches leak most
+HOT = 85
 OUTPUT = ROOT / "doc" / "lna_crossings.rst"
 
 
@@ -23,7 +25,11 @@ def crossing_corners(config=ROOT / CONFIG):
         return [corner for corner in tomllib.load(handle).get("corner", [])]
 
 
-def parse(text, corner):
+def wakes(corner):
+    return corner["temp"] >= HOT
+
+
+def parse(text, corner, rows_wanted=ROWS):
     """Row verdicts and figures that signoff sim printed for one corner; every row must be there."""
     rows = {}
     for match in re.finditer(r"^row (\w+), ([^:]+): (\S+) (\S+) \(([^)]*)\) at (\S+)", text, re.M):
@@ -34,22 +40,24 @@ def parse(text, corner):
             rows[name] = {"status": status, "value": float(value), "unit": unit, "limit": limit}
         except ValueError:
             raise CrossingError(f"row {name} at {corner}: {value!r} is not a number") from None
-    missing = [row for row in ROWS if row not in rows]
+    missing = [row for row in rows_wanted if row not in rows]
     if missing:
         raise CrossingError(f"signoff sim printed no {', '.join(missing)} at {corner}")
     benches = {}
-    for match in re.finditer(r"^(op|off|ac) (\S+)(?: vdd=\S+)?: (.*)$", text, re.M):
+    for match in re.finditer(r"^(op|off|ac|wake) (\S+)(?: vdd=\S+)?: (.*)$", text, re.M):
         if match[2] == corner:
             benches[match[1]] = dict(pair.split("=") for pair in match[3].split(", "))
     return rows, benches
 
 
 def run(corner, cores):
-    command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", corner, "--schematic", "-j", str(cores)]
+    benches = BENCHES + (("wake",) if wakes(corner) else ())
+    rows = ROWS + (("wake",) if wakes(corner) else ())
+    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", corner["name"], "--schematic", "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise CrossingError(f"{' '.join(command)} stopped: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return parse(result.stdout, corner)
+    return parse(result.stdout, corner["name"], rows)
 
 
 def table(results, corners, commit):
@@ -59,8 +67,9 @@ def table(results, corners, commit):
         "LNA at the crossings",
         "====================",
         "",
-        f"Run: ``signoff sim {CONFIG} op off ac --schematic`` at each crossing, on commit {commit}. The",
-        "supply current row is taken at 1.8 V, as at the locked corners. Every figure is on the schematic.",
+        f"Run: ``signoff sim {CONFIG} op off ac --schematic`` at each crossing, with ``wake`` added at the",
+        f"{HOT} C crossings, on commit {commit}. The supply current row is taken at 1.8 V, as at the locked",
+        "corners. Every figure is on the schematic.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -71,7 +80,9 @@ def table(results, corners, commit):
         "     - S11 (dB)",
         "     - supply (mA)",
         "     - EN low (uA)",
+        "     - wake (us)",
         "     - pins, outputs (V)",
+        "     - pins, outputs, EN low (V)",
     ]
     for corner in corners:
         rows, benches = results[corner["name"]]
@@ -81,12 +92,18 @@ def table(results, corners, commit):
             if rows[row]["status"].startswith("missed"):
                 cell += " (missed)"
             cells.append(cell)
-        op = benches.get("op", {})
+        if "wake" in rows:
+            wake = f"{rows['wake']['value']:.4g}" + (" (missed)" if rows["wake"]["status"].startswith("missed") else "")
+        else:
+            wake = "not run"
+        op, off = benches.get("op", {}), benches.get("off", {})
         lines += [
             f"   * - {corner['name']}",
             f"     - {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {corner.get('res', 'typical')}",
             *[f"     - {cell}" for cell in cells],
+            f"     - {wake}",
             f"     - {op.get('vinp_v', '?')}, {op.get('voutp_v', '?')}",
+            f"     - {off.get('vinp_v', '?')}, {off.get('voutp_v', '?')}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -97,7 +114,7 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=OUTPUT)
     options = parser.parse_args(argv)
     corners = crossing_corners()
-    results = {corner["name"]: run(corner["name"], options.cores) for corner in corners}
+    results = {corner["name"]: run(corner, options.cores) for corner in corners}
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     options.output.write_text(table(results, corners, commit))

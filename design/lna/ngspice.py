@@ -55,7 +55,7 @@ def header(point):
               f".include {libs / 'corners' / point.process / 'specialized_cells.spice'}",
               f".include {libs / 'rescap' / f'{rescap}.spice'}",
               f".include {libs / 'rescap' / f'{rescap}__lin.spice'}"]
-    lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}"]
+    lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}", ".option noopiter gminsteps=0"]
     missing = [line.split()[1] for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
     if missing:
         raise FileNotFoundError(f"the kit has no {missing[0]}")
@@ -71,7 +71,10 @@ def run(folder, body, point, title="plain run"):
     deck.write_text(f"* {title} at {point.name}, {point.vdd:g} V, {point.temp:g} C\n{header(point)}\n{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    if result.returncode or re.search(r"^Error|singular matrix|Timestep too small", text, re.M | re.I):
+    # source stepping can pass a singular matrix on its first steps; that fails the run only
+    # where the stepping did not complete
+    singular = re.search(r"singular matrix", text, re.I) and not re.search(r"(gmin|source) stepping completed", text, re.I)
+    if result.returncode or singular or re.search(r"^Error|Timestep too small", text, re.M | re.I):
         raise RuntimeError(f"ngspice failed in {folder}:\n{text[-3000:]}")
     return result.stdout
 

@@ -66,7 +66,10 @@ Xr{{ index }} {{ "tail" if index == 0 else "string%d" % index }} {{ "VSS" if loo
 {{ fingers("start_pull_a", "pull", "enb", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
 {{ fingers("start_pull_b", "kick", "enb", "pull", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
 {{ fingers("start_sense", "kick", "gate_n", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 2, reference_pair_w, reference_pair_l) -}}
-{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 1, 0.5) }}
+{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 4, 1, 0.15) }}
+* The rising EN lifts the kick through a small capacitor, so the core starts within nanoseconds;
+* the pull above only has to keep the zero-current state away.
+Xstart_cap EN kick sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 * disable switches
 {{ fingers("off_gate_n", "gate_n", "enb", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 1, 0.15) -}}
 {{ fingers("off_gate_p", "gate_p", "EN", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 1, 1, 0.15) -}}

@@ -244,6 +244,7 @@ class Model:
 # operating points from ngspice
 
 QUANTITIES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "vdsat", "cgs", "cgd", "cgb", "capbd", "capbs")
+SCALED = ("gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "capbd", "capbs")
 
 BENCH_DECK = ROOT / "benches" / "lna_ac.sp"
 
@@ -269,17 +270,23 @@ def operating_point(sizes, point, folder, reference_folders=()):
     netlist.write_text(schematic.render(sizes, reference_folders))
     lines = [f".include {netlist}", bench_circuit(), ".control", "op", 'echo "idd = $&i(Vsupply)"']
     for device in DEVICES:
-        for quantity in QUANTITIES:
+        for quantity in QUANTITIES + ("m",):
             lines.append(f'echo "{device}.{quantity} = $&{device_path(device, sizes)}[{quantity}]"')
     for node in NODE_VOLTAGES:
         lines.append(f'echo "v.{node} = $&v({node})"')
     lines.append(".endc")
     text = ngspice.run(folder, "\n".join(lines), point, title="lna operating point")
     values = {match[1]: float(match[2]) for match in re.finditer(r"^(\S+) = (\S+)$", text, re.M)}
-    expected = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES]
+    expected = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES + ("m",)]
     missing = [name for name in expected + ["idd"] if name not in values]
     if missing:
         raise RuntimeError(f"the operating point printed no {', '.join(missing[:5])}")
+
+    # the kit device stands for all fingers through m, so currents and capacitances come per finger
+    for device in DEVICES:
+        fingers = values.pop(f"{device}.m")
+        for quantity in SCALED:
+            values[f"{device}.{quantity}"] /= fingers
     return values
 
 
@@ -452,21 +459,20 @@ def initial_sizes(choice=CHOICE):
         "m2": device("nfet_01v8", 1.75, 0.7, PIN_REPLICA_RATIO),
         "m4": device("pfet_01v8_lvt", 1.0, 0.35, choice["m4_fingers"]),
         "m5": device("pfet_01v8_lvt", 1.0, 0.35, choice["m5_fingers"]),
-        "trim": device("pfet_01v8", 1.0, 0.5, 12),
+        "trim": device("pfet_01v8", 1.0, 0.5, 20),
         "m1_replica": device("nfet_01v8", 1.0, 0.15, choice["m1_fingers"] // PIN_REPLICA_RATIO, 1),
         "m1c_match": device("nfet_01v8", 1.0, 0.15, 160 // PIN_REPLICA_RATIO),
         "m2_replica": device("nfet_01v8", 1.75, 0.7, 1),
-        "m1c_replica": device("nfet_01v8", 1.0, 0.45, 1),
+        "m1c_replica": device("nfet_01v8", 1.0, 0.43, 1),
         "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
             "sink": device("nfet_01v8", 1.0, 1.0, 2),
             "diode": device("pfet_01v8", 1.0, 1.0, 8),
             "pin_replica": device("pfet_01v8", 1.0, 1.0, pin_fingers),
-            "pin_target": device("pfet_01v8", 1.0, 1.0, 4),
             "cascode1": device("pfet_01v8", 1.0, 1.0, pin_fingers),
             "cascode3": device("pfet_01v8", 1.0, 1.0, 8),
         },
-        "ota_p": {"tail": device("pfet_01v8", 1.0, 1.0, 16), "pair": device("pfet_01v8", 1.0, 0.5, 4),
+        "ota_p": {"tail": device("pfet_01v8", 1.0, 1.0, 64), "pair": device("pfet_01v8", 1.0, 0.5, 4),
                   "load": device("nfet_01v8", 1.0, 1.0, 2)},
         "ota_n": {"tail": device("nfet_01v8", 1.0, 1.0, 4), "pair": device("nfet_01v8", 1.0, 0.5, 4),
                   "load": device("pfet_01v8", 1.0, 1.0, 2)},
@@ -478,9 +484,52 @@ def initial_sizes(choice=CHOICE):
         "rb1": {"length": 90.0, "segments": 5},
         "rb2": {"length": 90.0, "segments": 5},
         "rb3": {"length": 90.0, "segments": 5},
-        "rpin": {"length": 75.0, "segments": 2},
         "rsense": {"length": 95.0, "segments": 2},
-        "rdivider": {"length": 95.0, "segments": 4},
+        # taps counted in diodes from VDD, each 1/6 of VDD
+        "ladder": {"device": device("pfet_01v8_lvt", 2.0, 1.0, 1), "steps": 6,
+                   "taps": {"vc1": 1, "vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
+        "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 2.0, 1.0, 2),
+                       "load": device("pfet_01v8", 1.0, 4.0, 1)},
+        "standby": {
+            "pair": device("nfet_01v8", 2.0, 1.0, 2),
+            "mirror": device("pfet_01v8", 1.0, 4.0, 1),
+            "target": device("pfet_01v8", 1.0, 4.0, 2),
+            "start_pull": device("pfet_01v8", 0.5, 20.0, 1),
+            "start_chain": 6,
+            "start_sense": device("nfet_01v8", 2.0, 1.0, 16),
+            "rs": {"length": 90.0, "segments": 10},
+            "rtarget": {"length": 95.0, "segments": 25},
+        },
+        "enable": {
+            "logic_n": device("nfet_01v8", 1.0, 0.15, 1),
+            "logic_p": device("pfet_01v8", 2.0, 0.15, 1),
+            "skew_n": device("nfet_01v8", 4.0, 0.15, 1),
+            "skew_p": device("pfet_01v8", 0.5, 1.0, 1),
+            "slow_n": device("nfet_01v8", 0.5, 4.0, 1),
+            "slow_p": device("pfet_01v8", 0.5, 4.0, 1),
+            "por_charge": device("pfet_01v8", 1.0, 4.0, 1),
+            "por_chain": 3,
+            "por_cap": {"w": 20.0, "l": 20.0, "units": 3},
+            "shot_charge": device("pfet_01v8", 1.0, 4.0, 1),
+            "shot_cap": {"w": 8.0, "l": 8.0, "units": 1},
+            "driver_n": device("nfet_01v8", 1.0, 0.15, 4),
+            "driver_p": device("pfet_01v8", 2.0, 0.15, 4),
+            "switch_driver_n": device("nfet_01v8", 1.0, 0.15, 16),
+            "switch_driver_p": device("pfet_01v8", 2.0, 0.15, 16),
+            "diode_switch": device("pfet_01v8", 1.0, 0.25, 960),
+            "mirror_switch": device("pfet_01v8", 1.0, 0.25, 3840),
+            "boost": device("pfet_01v8", 1.0, 0.25, 24),
+            "restart_n": device("nfet_01v8", 1.0, 0.15, 2),
+            "restart_p": device("pfet_01v8", 1.0, 0.15, 2),
+            "keeper": device("nfet_01v8", 1.0, 0.15, 1),
+            "keeper_p": device("pfet_01v8", 1.0, 0.25, 1),
+            "pulldown": device("nfet_01v8", 1.0, 0.15, 2),
+            "pullup": device("pfet_01v8", 1.0, 0.15, 2),
+            "source_switch": device("nfet_01v8", 1.0, 0.18, 1200),
+            "replica_switch": device("nfet_01v8", 1.0, 0.18, 75),
+            "cascode3_boost": device("pfet_01v8", 1.0, 1.0, 32),
+            "cascode3_diode": device("nfet_01v8", 1.0, 4.0, 4),
+        },
     }
     set_cs_path(sizes, choice["m3_fingers"], choice)
     return sizes
