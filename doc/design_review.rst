@@ -35,9 +35,11 @@ the part must follow.
      - Keepers hold pins and outputs at their levels while EN is low, within the 1 uA
        power-down row. The datasheet states the largest coupling capacitor.
      - The keepers of doc/lna.rst (Enable and wake-up) hold the pins within 2 mV and the
-       outputs within 22 mV of their levels; tests/test_lna_enable.py. The off bench and the
-       stretch row ioff (0.75 to 0.87 uA) and the wake bench's case from the EN-low operating
-       point, in signoff run signoff/lna.toml. The largest coupling capacitor for which the wake
+       outputs within 22 mV of their levels at tt, ss and ff; tests/test_lna_enable.py. The off
+       bench and the stretch row ioff (0.76 to 0.87 uA) and the wake bench's case from the
+       EN-low operating point (worst 0.78 us at ss), in signoff run signoff/lna.toml on 5a9d917.
+       At the crossings the pins stay within 9 mV and ioff misses at three of them
+       (cedprim:miss:crossing_ioff). The largest coupling capacitor for which the wake
        row holds, 10 nF, is stated in doc/lna.rst for the datasheet.
    * - R3
      - With the common-mode loop on M3's gate, KCL fixes I3 = N I1 whatever M3's width, so
@@ -189,7 +191,8 @@ the part must follow.
        output level has 0.15 V of overdrive at ss, 85 C and starved M5 (doc/lna.rst, Power-down).
        M5 leaks about 2 nA in power-down (tests/test_lna_enable.py); the off bench's pin and
        output voltages; make crossings runs off and wake at the 85 C crossings
-       (doc/lna_crossings.rst).
+       (doc/lna_crossings.rst, run on 5a9d917: wake 0.44 us at ff and 0.41 us at ss, EN low
+       1.71 and 1.05 uA, listed as cedprim:miss:crossing_ioff).
    * - L2
      - Wake-up must move charge that nothing is sized to move. A pin 100 mV above its level
        is 1 nC that only M2 removes (1.7 us), and the bias lines behind 200 kohm and 10 pF

@@ -208,10 +208,13 @@ kick node at EN, within 50 ns at ss instead of 300 ns through its long pull-up a
 
 The charge that each capacitor must move at a wake, and the time that its driver takes, is
 generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the
-op and off points at each corner. The largest items are the gate strings' capacitors Cc1 and
-Cc2 (up to 2 pC a half, tens of nanoseconds through the restart switches), M3c's gate
-decoupling (2 to 3 pC, 50 ns with FAST), and the output coupling capacitors, whose common mode
-the trim moves slowly but whose differential signal it does not need.
+op and off points at each corner. The input coupling capacitors need 8 to 17 pC, which M2
+moves in 11 to 24 ns. The gate capacitors Cc1, Cc2 and Cc3 need at most 2.0 pC a half, under
+50 ns through the restart switches, and M3c's gate decoupling 2.3 to 2.8 pC, about 50 ns with
+FAST. The output coupling capacitors need 0.1 to 0.2 nC, which the trim moves in 0.85 to 2 us;
+that charge is common-mode, so it moves the outputs' level and not the gain, as the wake bench
+shows. M2 is not boosted at the restart, as the plan allowed, because its gate keeps its bias
+and the pins' charge is small.
 
 Power-on
 ~~~~~~~~
@@ -276,7 +279,7 @@ Budgets
 -------
 
 ``tests/test_lna_budgets.py`` checks the budgets of the plan on the committed sizes. The figures
-are from its run on commit 23ab7d4.
+are from its run on commit 5a9d917.
 
 .. list-table::
    :header-rows: 1
@@ -286,72 +289,87 @@ are from its run on commit 23ab7d4.
      - figure
    * - supply
      - at most 8 mA divided by the spread over the locked corners at 1.8 V
-     - 7.63, 7.68 and 7.56 mA at tt, ss and ff; 7.95 mA allowed at tt
+     - 7.67, 7.71 and 7.60 mA at tt, ss and ff; 7.96 mA allowed at tt
    * - input capacitance
      - under the limit at 882 MHz for the design's own conductance (S11 = -10 dB)
-     - 1.038, 1.063 and 1.055 pF differential at tt, ss and ff, against limits of 1.402, 1.246
-       and 1.523 pF at their conductances of 11.1, 10.0 and 12.2 mS
+     - 1.043, 1.074 and 1.059 pF differential at tt, ss and ff, against limits of 1.403, 1.238
+       and 1.523 pF at their conductances of 11.1, 9.9 and 12.2 mS
    * - headroom
      - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V
-     - holds at ss, 85 C (M2 1 mV and M1c 5 mV over their floors, 16 mV of the supply left)
-       and at ss, -40 C (M1 6 mV over its floor, 12 mV left)
+     - holds at ss, 85 C (M1c 2 mV and M2 6 mV over their floors, 22 mV of the supply left)
+       and at ss, -40 C (M1 1 mV over its floor, 16 mV left)
    * - mirror pole
      - above 882 MHz at ss
      - 0.92 GHz at ss
    * - gain
      - at least 16 dB at the band edges at ss
-     - 16.37 dB at 882 MHz in the model, 16.01 dB in the ac bench
+     - 16.28 dB at 882 MHz in the model, 15.87 dB in the ac bench
    * - cancellation at 882 MHz
      - at least 80 % of its 100 MHz value at ss
-     - 0.359 against 0.349
+     - 0.361 against 0.352
 
 The headroom window is the one of review L4, and it is narrow. With M2's fingers at 1.4 um, M2
 sat 13 mV and M1c 8 mV under their floors at ss, 85 C. Widening M2 to 2.1 um lowered its
 saturation voltage by about 60 mV, and shortening the pin target's string from 80 to 70 um
 handed that voltage to M1 and M1c, but the wider M2's pin capacitance took S11 at ss, -40 C
 and 1.62 V to -9.96 dB. The committed sizes sit between: M2 at 1.75 um, the string at 75 um,
-and M1c's reference at L = 0.45 um, which moves a little of M1's spare voltage to M1c.
+and M1c's reference at L = 0.45 um, which moves a little of M1's spare voltage to M1c. The
+enable circuit then took about 10 mV from M1c through M4's supply switch and a few mV from M2
+through its source switch; the pin target rose 2 % and M1c's reference went to L = 0.43 um to
+share what was left, so the margins are now 1 to 6 mV.
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lna.toml`` on commit 23ab7d4 holds the gain, s11, nf and idd rows on the
-schematic at tt, ss and ff, and misses the iip3 row at ss. The noise figure at the two band
-edges, read from the same run's noise bench:
+``signoff run signoff/lna.toml`` on commit 5a9d917 holds the gain, s11, nf, idd and wake rows on
+the schematic at tt, ss and ff, misses the iip3 row at ss, meets the stretch row ioff and misses
+the stretch row iip2. The noise figure at the two band edges is read from the same run's noise
+bench:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - NF at 54 MHz (dB)
-     - NF at 882 MHz (dB)
+     - NF at 54 / 882 MHz (dB)
      - gain at 54 / 882 MHz (dB)
      - worst S11 (dB)
      - IIP3 (dBm)
-     - supply (mA)
+     - supply at 1.8 V (mA)
+     - wake (us)
+     - EN low (uA)
    * - tt
-     - 3.98
-     - 3.74
-     - 20.68 / 17.93
-     - -12.15
-     - -2.21
-     - 7.63
+     - 3.98 / 3.75
+     - 20.67 / 17.89
+     - -12.12
+     - -2.23
+     - 7.67
+     - 0.14
+     - 0.80
    * - ss
-     - 4.35
-     - 4.80
-     - 19.47 / 16.01
-     - -10.98
-     - -7.45
-     - 7.68 at 1.8 V
+     - 4.36 / 4.83
+     - 19.38 / 15.87
+     - -10.87
+     - -7.90
+     - 7.71
+     - 0.78
+     - 0.76
    * - ff
-     - 3.68
-     - 2.83
-     - 21.78 / 19.59
-     - -12.88
-     - -1.02
-     - 7.56 at 1.8 V
+     - 3.68 / 2.83
+     - 21.77 / 19.56
+     - -12.85
+     - -0.97
+     - 7.60
+     - 0.25
+     - 0.87
 
-NF is worst at ss and 882 MHz, 0.20 dB under the limit, where the mirror pole (0.92 GHz) and
+The wake time at ss is set by the wake from the EN-low operating point (0.78 us; the first wake
+0.72 us, the re-wake 0.33 us). The worst IIP2 over the 120 mismatch samples is 10.29 dBm at ss
+(sample 29), against the stretch limit of +30 dBm; ``doc/lna_mc.rst`` gives the distribution.
+The second-order product is common-mode in each half and reaches the differential output only
+through mismatch, so it varies over 37 dB between samples. We have not yet studied which
+devices' mismatch sets it.
+
+NF is worst at ss and 882 MHz, 0.17 dB under the limit, where the mirror pole (0.92 GHz) and
 the pin capacitance take back part of the cancellation. At 54 MHz and ss the model
 (``sizing.study`` on commit 23ab7d4) splits F - 1 = 1.67 into M3 (47 %, channel and flicker),
 M2 (19 %), M1 (15 %), the diode M4 (13 %), M5 (4 %), M3's bias string (1 %) and under 1 % for
@@ -359,9 +377,9 @@ the rest. Raising M3's drain voltage moved its share up from the 36 % of the fir
 
 The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
 noise figure from the model at the schematic's operating point with .noise of the schematic at
-tt and 100 MHz: 3.43 dB against 3.53 dB on commit 23ab7d4, well within 1 dB. The same test
+tt and 100 MHz: 3.44 dB against 3.52 dB on commit 5a9d917, well within 1 dB. The same test
 prints the comparison at both band edges and all three corners as figures. The model reads
-0.10 dB low at 54 MHz and 0.16 to 0.25 dB low at 882 MHz, since it leaves out the bias
+0.09 to 0.10 dB low at 54 MHz and 0.16 to 0.27 dB low at 882 MHz, since it leaves out the bias
 circuits' noise and the common-mode loop.
 
 Sizing faults
@@ -443,12 +461,17 @@ bench through ``signoff run signoff/lna.toml`` unless the row says otherwise:
    * - 67287c5, attempt 3
      - M2 at 2.1 um fingers and the pin target 50 mV lower, which also mended the headroom
      - -2.30 / -7.31 / -1.11
-   * - 23ab7d4, committed
+   * - 23ab7d4
      - M2 back to 1.75 um and the target between, for S11 at ss, -40 C (Budgets)
      - -2.21 / -7.45 / -1.02
+   * - 5a9d917, committed
+     - the enable circuit: M2's source switch, M4's and M5's supply switches, the pin target
+       2 % higher and M1c's reference at L = 0.43 um
+     - -2.23 / -7.90 / -0.97
 
-The best figure at ss is -7.31 dBm, 3.3 dB short, and the committed sizes give -7.45 dBm, so
-the row stays printed as unmet. To see
+The best figure at ss is -7.31 dBm, 3.3 dB short, and the committed sizes give -7.90 dBm; the
+enable circuit's switches cost 0.45 dB at ss, through the few millivolts they take from M2 and
+M1c. The row stays printed as unmet. To see
 which part sets it, the same runs saved the differential pin voltage. At ss the pin's own
 third-order product corresponded to -6.1 dBm before attempt 3 and to -3.4 dBm after it, while
 the output read -7.3 dBm. So after attempt 3 most of the distortion arises between the pin and
@@ -456,23 +479,33 @@ the output: in M3, which the CS path does not cancel and which runs in weak inve
 L = 0.15 um, and in the output swing on M5 and M3c. Raising M3's drain voltage gave 1.1 dB,
 consistent with M3 being the largest part. The next steps are a higher overdrive for M3 (fewer
 fingers at the same current), which costs NF at 54 MHz, and a lower mirror ratio, which trades
-gain for output swing. Both need the NF and gain margins at ss, which are now 0.20 dB and
-2.0 dB, so they belong with the layout's first extraction, when those margins are known.
+gain for output swing. Both need the NF and gain margins at ss, which are now 0.17 dB and
+1.9 dB, so they belong with the layout's first extraction, when those margins are known.
 
 Crossings
 ---------
 
 ``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
-``signoff sim`` on ``design/lna/crossings.toml`` and writes ``doc/lna_crossings.rst``. Gain and
-S11 hold at all six, the narrowest being ss at -40 C and 1.62 V (S11 -10.19 dB, gain 16.26 dB).
-The supply current misses at the two 85 C crossings with low passives, 10.15 mA at ff and
-10.27 mA at ss: there the high-po string is at its
-low corner and hot, and the PTAT-over-R reference runs about 35 % above its tt current (the
-reference's own study gives 1.35 at ss process). At the locked corners the resistor corner
-and the temperature move together and the two effects cancel, which is why the locked rows
-hold. A reference whose current follows neither the resistor nor the temperature needs a
-trimmed or off-chip resistor, which the statement of work does not give, so the miss is listed
-as cedprim:miss:crossing_idd.
+``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings,
+and writes ``doc/lna_crossings.rst``; the figures below are from its run on 5a9d917 with this
+note's edits uncommitted (the circuit was that of 5a9d917). Gain and S11 hold at all six, the
+narrowest being ss at -40 C and 1.62 V (S11 -10.14 dB, gain 16.19 dB), and the wake holds at
+both 85 C crossings (0.44 us at ff and 0.41 us at ss, both with low passives). The supply
+current misses at the same two crossings, 10.18 mA at ff and 10.31 mA at ss: there the high-po
+string is at its low corner and hot, and the PTAT-over-R reference runs about 35 % above its tt
+current (the reference's own study gives 1.35 at ss process). At the locked corners the
+resistor corner and the temperature move together and the two effects cancel, which is why the
+locked rows hold. A reference whose current follows neither the resistor nor the temperature
+needs a trimmed or off-chip resistor, which the statement of work does not give, so the miss is
+listed as cedprim:miss:crossing_idd.
+
+The current with EN low, the stretch row ioff, misses 1 uA at three crossings: 1.71 uA at ff,
+85 C, 1.05 uA at ss, 85 C and 1.06 uA at fs, 27 C. We have not split it by device at these
+crossings. It is listed as cedprim:miss:crossing_ioff. With EN low the keepers hold the pins
+within 9 mV of their EN-high levels at every crossing (8.6 mV at ff, -40 C and 1.98 V, the
+worst). The outputs sit within 70 mV, except at ff, -40 C and 1.98 V, where they sit 0.105 V
+high; the output coupling capacitors carry that difference to the next wake, whose common mode
+the trim moves without changing the gain.
 
 Benches
 -------
