@@ -210,11 +210,12 @@ The charge that each capacitor must move at a wake, and the time that its driver
 generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the
 op and off points at each corner. The input coupling capacitors need 8 to 17 pC, which M2
 moves in 11 to 24 ns. The gate capacitors Cc1, Cc2 and Cc3 need at most 2.0 pC a half, under
-50 ns through the restart switches, and M3c's gate decoupling 2.3 to 2.8 pC, about 50 ns with
+50 ns through the restart switches, and M3c's gate decoupling 1.9 to 2.8 pC, 39 to 58 ns with
 FAST. The output coupling capacitors need 0.1 to 0.2 nC, which the trim moves in 0.85 to 2 us;
 that charge is common-mode, so it moves the outputs' level and not the gain, as the wake bench
-shows. M2 is not boosted at the restart, as the plan allowed, because its gate keeps its bias
-and the pins' charge is small.
+shows. The plan says that M2 can be boosted during the restart and review L2 asks for it; M2 is not
+boosted, because its gate keeps its bias and the pins' charge is small (doc/design_review.rst,
+L2).
 
 Power-on
 ~~~~~~~~
@@ -303,7 +304,8 @@ are from its run on commit 5a9d917.
      - 0.92 GHz at ss
    * - gain
      - at least 16 dB at the band edges at ss
-     - 16.28 dB at 882 MHz in the model, 15.87 dB in the ac bench
+     - 16.28 dB at 882 MHz in the model, which the budget is written for; the ac bench reads
+       15.87 dB, 0.13 dB under 16 dB, while the gain row's limit of 14 dB holds
    * - cancellation at 882 MHz
      - at least 80 % of its 100 MHz value at ss
      - 0.361 against 0.352
@@ -366,7 +368,7 @@ The wake time at ss is set by the wake from the EN-low operating point (0.78 us;
 0.72 us, the re-wake 0.33 us). The worst IIP2 over the 120 mismatch samples is 10.29 dBm at ss
 (sample 29), against the stretch limit of +30 dBm; ``doc/lna_mc.rst`` gives the distribution.
 The second-order product is common-mode in each half and reaches the differential output only
-through mismatch, so it varies over 37 dB between samples. We have not yet studied which
+through mismatch, so it varies over 37 dB between samples (10.29 to 47.06 dBm, make mc N=40 on 9e5581a). We have not yet studied which
 devices' mismatch sets it.
 
 NF is worst at ss and 882 MHz, 0.17 dB under the limit, where the mirror pole (0.92 GHz) and
@@ -470,8 +472,8 @@ bench through ``signoff run signoff/lna.toml`` unless the row says otherwise:
      - -2.23 / -7.90 / -0.97
 
 The best figure at ss is -7.31 dBm, 3.3 dB short, and the committed sizes give -7.90 dBm; the
-enable circuit's switches cost 0.45 dB at ss, through the few millivolts they take from M2 and
-M1c. The row stays printed as unmet. To see
+enable circuit cost 0.45 dB at ss. We have not separated the share of its switches from that of
+the higher pin target and M1c's shorter reference. The row stays printed as unmet. To see
 which part sets it, the same runs saved the differential pin voltage. At ss the pin's own
 third-order product corresponded to -6.1 dBm before attempt 3 and to -3.4 dBm after it, while
 the output read -7.3 dBm. So after attempt 3 most of the distortion arises between the pin and
