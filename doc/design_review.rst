@@ -191,7 +191,7 @@ the part must follow.
        output level has 0.15 V of overdrive at ss, 85 C and starved M5 (doc/lna.rst, Power-down).
        M5 leaks about 2 nA in power-down (tests/test_lna_enable.py); the off bench's pin and
        output voltages; make crossings runs off and wake at the 85 C crossings
-       (doc/lna_crossings.rst, run on 5a9d917: wake 0.44 us at ff and 0.41 us at ss, EN low
+       (doc/lna_crossings.rst, run on 0060837: wake 0.44 us at ff and 0.41 us at ss, EN low
        1.71 and 1.05 uA, listed as cedprim:miss:crossing_ioff).
    * - L2
      - Wake-up must move charge that nothing is sized to move. A pin 100 mV above its level

@@ -489,8 +489,8 @@ Crossings
 
 ``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
 ``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings,
-and writes ``doc/lna_crossings.rst``; the figures below are from its run on 5a9d917 with this
-note's edits uncommitted (the circuit was that of 5a9d917). Gain and S11 hold at all six, the
+and writes ``doc/lna_crossings.rst``; the figures below are from its run on 0060837, which has
+the circuit of 5a9d917. Gain and S11 hold at all six, the
 narrowest being ss at -40 C and 1.62 V (S11 -10.14 dB, gain 16.19 dB), and the wake holds at
 both 85 C crossings (0.44 us at ff and 0.41 us at ss, both with low passives). The supply
 current misses at the same two crossings, 10.18 mA at ff and 10.31 mA at ss: there the high-po

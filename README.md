@@ -25,9 +25,10 @@ is copied into the project:
 | Python 3.11 | klayout, gdstk, numpy, scipy, sympy, jinja2 and pytest, installed by `make` from pyproject.toml |
 
 CI time: `.ci/run` on a clean clone with an empty HOME took 8 min 35 s (515 s) of wall time on this
-machine's 8 cores, on commit d7ffbfa. The unit tests took 2 min 49 s and the LNA's benches 291 s.
-On 2 cores we expect about 25 minutes, by scaling the parallel parts by 4; that figure is an
-estimate, not a run. `make crossings` and `make mc N=...` are outside CI.
+machine's 8 cores, on commit d7ffbfa; the unit tests took 2 min 49 s and the LNA's benches 291 s.
+Pinned to 2 of the 8 cores with `taskset -c 0,1`, on commit 0060837, it took 23 min 47 s
+(1427 s): unit tests 3 min 50 s, the LNA's benches 1044 s. During that run `make crossings` used
+the other six cores. `make crossings` and `make mc N=...` are outside CI.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list, signoff/pending, which CI prints at the end
