@@ -10,11 +10,11 @@ from cedprim.tech import DEVICES
 
 DEVICES_MODEL = {name: values["model"] for name, values in DEVICES.items()}
 
-Device = namedtuple("Device", "device w l fingers dummies gate tap source_columns drain_columns rows",
-                    defaults=(2, 1, 1))
+Device = namedtuple("Device", "device w l fingers dummies gate tap source_columns drain_columns rows straps",
+                    defaults=(2, 1, 1, "rail"))
 
 # multi-finger devices: device, finger width, length, fingers, dummies a side, gate side, body tap,
-# and where they differ from the defaults, source and drain contact columns and rows
+# and where they differ from the defaults, source and drain contact columns, rows and straps
 MOS = [
     Device("nfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
     Device("pfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
@@ -53,6 +53,19 @@ for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
 MOS += [
     Device("nfet_01v8", 1.0, 0.5, 60, 2, "top", "row", rows=4),
     Device("pfet_01v8_lvt", 1.0, 0.35, 36, 2, "top", "row", rows=4),
+]
+
+# wide fingers (straps "wide") that keep the drive row at every corner: the LNA's LVT mirror
+# fingers of 10 and 20 um at 0.35 um and its pfet switch fingers of 20 um at 0.25 um, and the
+# ends of the wide drawing's range. The nfet sizes that miss the row stay out (doc/primitives.rst,
+# Wide fingers).
+MOS += [
+    Device("pfet_01v8_lvt", 10.0, 0.35, 8, 2, "top", "row", 3, 3, straps="wide"),
+    Device("pfet_01v8_lvt", 20.0, 0.35, 8, 2, "top", "row", 3, 3, straps="wide"),
+    Device("pfet_01v8", 20.0, 0.25, 8, 2, "top", "row", 2, 2, straps="wide"),
+    Device("nfet_01v8", 0.93, 0.5, 2, 1, "top", "row", 2, 2, straps="wide"),
+    Device("pfet_01v8", 0.93, 0.5, 2, 1, "bottom", "ring", 2, 2, straps="wide"),
+    Device("nfet_01v8", 20.0, 0.5, 2, 1, "top", "row", 4, 4, straps="wide"),
 ]
 
 # a gallery device inside a guard ring: the device's parameters, ring kind, well
@@ -107,11 +120,22 @@ def matched_entries():
     return rows
 
 
-# deep n-well pockets, each holding an nfet whose body is the pocket's ground
+# deep n-well pockets: an nfet, drawn with its body open, whose body is the pocket's ground,
+# and a pfet with its own tap row in an n-well that the deep n-well joins to the pocket's
+# n-well on VDD, as the LNA's LVT mirror and wide switch sit in its pocket
 POCKETS = [
     Device("nfet_01v8", 1.0, 0.15, 2, 1, "top", "none"),
     Device("nfet_01v8", 2.0, 0.5, 8, 2, "top", "none"),
+    Device("pfet_01v8_lvt", 2.0, 0.35, 4, 1, "top", "row"),
+    Device("pfet_01v8", 20.0, 0.25, 2, 1, "top", "row", 2, 2, straps="wide"),
 ]
+
+
+def pocket_ports(cell):
+    """Ports of a pocket cell: the body is the pocket's ground for an nfet and its supply for a pfet."""
+    if cell.device.startswith("n"):
+        return ["D", "G", "S", "VSS", "VDD", "VSUB"]
+    return ["D", "G", "S", "VDD", "VSS", "VSUB"]
 
 
 Capacitor = namedtuple("Capacitor", "w l rows columns dummies")
@@ -161,7 +185,7 @@ def entries():
     for cell in POCKETS:
         count = cell.fingers * cell.rows
         rows.append((_name(cell) + "_pocket", cell.device, round(cell.w * count, 4), cell.l, count,
-                     ["D", "G", "S", "VSS", "VDD", "VSUB"]))
+                     pocket_ports(cell)))
     return rows
 
 
@@ -180,8 +204,11 @@ def build(kit="sky130A"):
     for cell, kind, well in GUARDED:
         cells.append(guard.around(mos.mos(*cell, kit=kit), kind, well=well, kit=kit))
     for cell in POCKETS:
-        device = mos.body_open(cell.device, w=cell.w, l=cell.l, fingers=cell.fingers, dummies=cell.dummies,
-                               gate=cell.gate, kit=kit)
+        if cell.tap == "none":
+            device = mos.body_open(cell.device, w=cell.w, l=cell.l, fingers=cell.fingers, dummies=cell.dummies,
+                                   gate=cell.gate, kit=kit)
+        else:
+            device = mos.mos(*cell, kit=kit)
         cells.append(guard.pocketed(device, kit=kit))
     cells += [pair.pair(*cell, kit=kit) for cell in PAIRS]
     cells += [mirror.mirror(*cell, kit=kit) for cell in MIRRORS]
@@ -222,7 +249,7 @@ def drive_deck():
             gate, source, drain_level = "gn", "0", "{bias}"
         else:
             gate, source, drain_level = "gp", "vp", "{vdd-bias}"
-        extra = {"VSUB": "0", "VNW": "vp", "VDD": "vp"}
+        extra = {"VSUB": "0", "VNW": "vp", "VDD": "vp", "VSS": "0"}
         nodes = [f"d{index}", gate, source, source] + [extra[port] for port in ports[4:]]
         lines += [
             "",

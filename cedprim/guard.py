@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from cedprim.draw import Box, Canvas, name_number
+from cedprim.draw import Box, Canvas, ceil_grid, name_number
 from cedprim.primitive import Primitive
 from cedprim.spice import subcircuit
 from cedprim.tech import technology
@@ -44,6 +44,11 @@ def nwell_inward(tech):
     return tech.rule("nwell.1") - ring_width(tech) - tech.rule("difftap.10")
 
 
+def smallest_hole(tech):
+    """Smallest inner tap edge (um a side) of a hollow n-well ring: its well's hole keeps nwell.2a."""
+    return tech.rule("nwell.2a") * tech.dbu + 2 * nwell_inward(tech) * tech.dbu
+
+
 def clearance_box(canvas, kind, well="ring"):
     """Smallest inner tap edge that keeps every drawn shape of the canvas clear of the ring."""
     key = kind if kind == "substrate" else f"nwell_{well}"
@@ -77,6 +82,12 @@ def ring(canvas, inner, kind, net, well="ring"):
     """Draw a closed tap ring whose inner tap edge is the box inner; returns the outer tap box."""
     _check(kind, well, WELLS + (NO_WELL,))
     tech = canvas.tech
+    if kind == "nwell" and well == "ring":
+        least = tech.nm(smallest_hole(tech))
+        if min(inner.width, inner.height) < least:
+            raise ValueError(f"inner: a hollow n-well ring takes a hole of at least {least * tech.dbu:g} um a side, "
+                             f"so that its well's hole keeps nwell.2a, not {inner.width * tech.dbu:g} by "
+                             f"{inner.height * tech.dbu:g} um")
     width = ring_width(tech)
     outer = inner.grown(width)
     sides = {
@@ -128,6 +139,12 @@ def surround(canvas, kind, net, well="ring"):
     """Draw a ring around everything already in the canvas; returns the outer tap box."""
     inner = clearance_box(canvas, kind, well)
     inner = Box(*(canvas.snapped(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
+    if kind == "nwell" and well == "ring":
+        # a small cell gets a ring whose well's hole keeps nwell.2a
+        least = canvas.tech.nm(smallest_hole(canvas.tech))
+        grow_x = ceil_grid(max(0, least - inner.width) / 2, canvas.grid)
+        grow_y = ceil_grid(max(0, least - inner.height) / 2, canvas.grid)
+        inner = inner.grown(grow_x, grow_y)
     return ring(canvas, inner, kind, net, well)
 
 
@@ -139,6 +156,9 @@ def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", k
     for label, value in (("width", width), ("height", height)):
         if not 1.0 <= value <= 1000.0:
             raise ValueError(f"{label}: {value} um is outside 1 to 1000 um")
+        if kind == "nwell" and well == "ring" and tech.nm(value) < tech.nm(smallest_hole(tech)):
+            raise ValueError(f"{label}: a hollow n-well ring takes a hole of at least {smallest_hole(tech):g} um "
+                             f"a side, so that its well's hole keeps nwell.2a, not {value} um")
     net = net or ("VSUB" if kind == "substrate" else "VNW")
     name = f"guard_{kind}_{well}_{name_number(width)}x{name_number(height)}"
     canvas = Canvas(tech, name)
@@ -179,10 +199,18 @@ def pocket(canvas, supply="VDD", ground="VSS", substrate="VSUB"):
     """
     tech = canvas.tech
     rule = tech.rule
+    wells = kdb.Region(canvas.cell.begin_shapes_rec(canvas.index("nwell")))
     inner = surround(canvas, "substrate", ground)
 
-    # the well ring reaches nwell.5b inside the deep n-well's edge and nwell.5a outside
+    # the well ring reaches nwell.5b inside the deep n-well's edge and nwell.5a outside,
+    # and keeps nwell.2a from the n-well of a pfet inside, which the deep n-well joins to it
     well_inner = inner.grown(rule("difftap.11"))
+    if not wells.is_empty():
+        bbox = wells.bbox()
+        spaced = Box(bbox.left, bbox.bottom, bbox.right, bbox.top).grown(rule("nwell.2a"))
+        well_inner = Box(*(canvas.snapped(value) for value in (
+            min(well_inner.left, spaced.left), min(well_inner.bottom, spaced.bottom),
+            max(well_inner.right, spaced.right), max(well_inner.top, spaced.top))))
     deep = well_inner.grown(rule("nwell.5b"))
     width = rule("dnwell.2")
     if deep.width < width or deep.height < width:
@@ -207,20 +235,41 @@ def pocket(canvas, supply="VDD", ground="VSS", substrate="VSUB"):
 
 
 def pocketed(primitive, body="B", supply="VDD", ground="VSS", substrate="VSUB", kit="sky130A"):
-    """A primitive whose body port is left open, put into a pocket; its body becomes the pocket's ground."""
+    """A primitive put into a pocket; returns a new primitive.
+
+    An nfet comes with its body port open, and its body becomes the pocket's ground. A pfet
+    comes with its own tap row in its own n-well, which the deep n-well joins to the
+    pocket's n-well; its body becomes the pocket's supply.
+    """
     tech = technology(kit)
+    kinds = {model.split("__")[-1][:4] for model, *_rest in primitive.devices}
+    if len(kinds) != 1:
+        raise ValueError(f"devices: {primitive.name} holds {' and '.join(sorted(kinds)) or 'no'} devices; "
+                         "a pocket takes nfets or pfets")
+    pfet = kinds == {"pfet"}
+    tied = supply if pfet else ground
     for net in (supply, ground, substrate):
         if net in primitive.ports and net != body:
             raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
     if body not in primitive.ports:
         raise ValueError(f"body: {primitive.name} has no port {body!r}")
-    if body in primitive.terminals:
+    if pfet and body not in primitive.terminals:
+        raise ValueError(f"body: {primitive.name} is a pfet, which ties its n-well with its own tap row "
+                         "in a pocket; draw it with tap 'row'")
+    if not pfet and body in primitive.terminals:
         raise ValueError(f"body: {primitive.name} ties its body itself; draw it with its body open")
     canvas = Canvas.wrap(tech, primitive)
+    if pfet:
+        # the tap row's label names the net that it joins
+        for layer_index in canvas.layout.layer_indexes():
+            for shape in canvas.cell.shapes(layer_index).each(kdb.Shapes.STexts):
+                if shape.text_string == body:
+                    shape.text_string = tied
     outer = pocket(canvas, supply, ground, substrate)
     name = f"{primitive.name}_pocket"
     primitive.cell.name = name
-    ports = [ground if port == body else port for port in primitive.ports] + [supply, substrate]
+    extra = [ground, substrate] if pfet else [supply, substrate]
+    ports = [tied if port == body else port for port in primitive.ports] + extra
     lines = []
     for line in primitive.spice.splitlines():
         words = line.split()
@@ -231,9 +280,9 @@ def pocketed(primitive, body="B", supply="VDD", ground="VSS", substrate="VSUB", 
         elif words and words[0] == ".ends":
             line = f".ends {name}"
         elif words and words[0][0] in "XxMm" and body in words[1:5]:
-            line = " ".join(ground if word == body else word for word in words)
+            line = " ".join(tied if word == body else word for word in words)
         lines.append(line)
-    terminals = {port: boxes for port, boxes in primitive.terminals.items()}
+    terminals = {(tied if port == body else port): boxes for port, boxes in primitive.terminals.items()}
     terminals[substrate] = [("met1", outer)]
     return Primitive(name=name, layout=primitive.layout, cell=primitive.cell, spice="\n".join(lines) + "\n",
                      ports=ports, terminals=terminals, devices=list(primitive.devices))

@@ -10,6 +10,7 @@ from cedprim.tech import DEVICES, POLY_CONTACT_TO_DIFF, technology
 
 GATE_SIDES = ("top", "bottom")
 TAPS = ("row", "ring")
+STRAPS = ("rail", "wide")
 LIMITS = {"w": 20.0, "l": 20.0, "fingers": (1, 64), "dummies": (0, 4), "columns": (1, 4), "rows": (1, 16)}
 
 # a stack of rows is joined by met3 straps; fewer than four fingers leave no room for them
@@ -25,20 +26,38 @@ STRAP_MAX_WIDTH = 1.5
 # a rail under straps is two contacts tall, for more vias in each landing
 RAIL_CONTACTS = 2
 
+# wide drawing: a source and a drain bus in met3 for every this much finger width (um)
+BUS_PAIR_PITCH = 5.0
+# wide drawing: a met2 strap over one contact column is too narrow for a via2
+WIDE_MIN_COLUMNS = 2
+# wide drawing: a met3 bus stays this tall at most (um), since wider met3 takes 0.4 um spacing (m3.3d)
+BUS_MAX_HEIGHT = 3.0
 
 
+def wide_min_width(tech):
+    """Smallest finger (um) of the wide drawing: its strips hold a source and a drain bus in met3."""
+    rule = tech.rule
+    pitch = rule("licon.1") + rule("licon.2")
+    bus = rule("via2.1a") + 2 * rule("m3.4")
+    needed = 2 * bus + rule("m3.2") - 2 * rule("li.5") + rule("licon.2")
+    contact_rows = -(-needed // pitch)
+    return (contact_rows * pitch - rule("licon.2") + 2 * rule("licon.5a")) * tech.dbu
 
-def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1, rows=1):
+
+def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1, rows=1,
+             straps="rail"):
     name = f"{device_name}_w{name_number(w)}_l{name_number(l)}_f{fingers}_d{dummies}_g{gate[0]}_t{tap}"
     if (source_columns, drain_columns) != (2, 1):
         name += f"_c{source_columns}{drain_columns}"
     if rows != 1:
         name += f"_r{rows}"
+    if straps != "rail":
+        name += "_sw"
     return name
 
 
 def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech,
-                     taps=TAPS):
+                     taps=TAPS, straps="rail"):
     if device_name not in DEVICES:
         raise ValueError(f"device: {device_name!r}, allowed: {', '.join(DEVICES)}")
     model = DEVICES[device_name]
@@ -65,10 +84,22 @@ def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_colu
         raise ValueError(f"rows: {rows} rows need at least {ROW_MIN_FINGERS} fingers a row, not {fingers}")
     if rows > 1 and tap == "none":
         raise ValueError("rows: a stack of rows carries its own tap rows, so tap 'none' takes rows = 1")
+    if straps not in STRAPS:
+        raise ValueError(f"straps: {straps!r}, allowed: {', '.join(STRAPS)}")
+    if straps == "wide":
+        if rows > 1:
+            raise ValueError(f"rows: the wide drawing takes rows = 1, not {rows}")
+        for label, value in (("source_columns", source_columns), ("drain_columns", drain_columns)):
+            if value < WIDE_MIN_COLUMNS:
+                raise ValueError(f"{label}: the wide drawing takes at least {WIDE_MIN_COLUMNS} contact columns, "
+                                 f"since a met2 strap over one column cannot hold a via2, not {value}")
+        smallest = wide_min_width(tech)
+        if w < smallest:
+            raise ValueError(f"w: the wide drawing takes fingers of at least {smallest:g} um, not {w} um")
 
 
 def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top", tap="row",
-        source_columns=2, drain_columns=1, rows=1, kit="sky130A", name=None, layout=None):
+        source_columns=2, drain_columns=1, rows=1, straps="rail", kit="sky130A", name=None, layout=None):
     """One multi-finger device that signs off on its own.
 
     Fingers stand upright on one diffusion strip, with the gate bar above and the source
@@ -83,11 +114,16 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     With rows above 1 the row is repeated upwards, mirrored every other time so that two
     rows share each gate bar and each tap row, and met3 straps with met4 plates join the
     sources and drains of all rows.
+
+    With straps="wide" every strip carries met1 and met2 over its whole length, joined by
+    mcons and vias along it, met3 buses cross the fingers, and the gate is contacted at both
+    ends of every finger (see _wide_row).
     """
     tech = technology(kit)
-    check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech)
+    check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech,
+                     straps=straps)
     return _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows,
-                 name, layout)
+                 name, layout, straps)
 
 
 def body_open(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top",
@@ -100,14 +136,19 @@ def body_open(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gat
                  name, layout)
 
 
-def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, name, layout):
+def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, name, layout,
+          straps="rail"):
     polarity = "n" if device_name.startswith("n") else "p"
-    name = name or mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows)
+    name = name or mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows,
+                            straps)
     canvas = Canvas(tech, name, layout)
     rule = tech.rule
 
-    row = _row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns,
-               RAIL_CONTACTS if rows > 1 else 1)
+    if straps == "wide":
+        row = _wide_row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns)
+    else:
+        row = _row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns,
+                   RAIL_CONTACTS if rows > 1 else 1)
 
     # tap rows: below the rail, and above the gate bar too where one row cannot reach the
     # far end of the fingers (LU.2, LU.3)
@@ -138,6 +179,11 @@ def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, 
         pins = _straps(canvas, row, transforms)
         if tap == "row":
             pins["B"] = ("met1", body[0])
+    elif straps == "wide":
+        pins = {"G": ("met1", row["gate_metal"]), "S": ("met3", row["buses"]["S"][0]),
+                "D": ("met3", row["buses"]["D"][0])}
+        if tap == "row":
+            pins["B"] = ("met1", body[0])
     else:
         pins = {"G": ("met1", row["gate_metal"]), "S": ("met1", row["rail_metal"]), "D": ("met2", row["drain_bus"])}
         if tap == "row":
@@ -147,13 +193,18 @@ def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, 
         canvas.transform_all(kdb.Trans(kdb.Trans.M0))
         pins = {port: (layer, _mirrored(box)) for port, (layer, box) in pins.items()}
         row["drain_strips"] = [_mirrored(box) for box in row["drain_strips"]]
+        if "buses" in row:
+            row["buses"] = {net: [_mirrored(box) for box in boxes] for net, boxes in row["buses"].items()}
 
     ports = ["D", "G", "S", "B"]
     for port in ("G", "S", "D", "B"):
         if port in pins:
             canvas.pin(*pins[port], port)
     terminals = {port: [pins[port]] for port in pins}
-    if rows == 1:
+    if straps == "wide":
+        terminals["S"] = [("met3", box) for box in row["buses"]["S"]]
+        terminals["D"] = [("met3", box) for box in row["buses"]["D"]]
+    elif rows == 1:
         terminals["D"] += [("met1", box) for box in row["drain_strips"]]
     if tap == "ring":
         kind = "substrate" if polarity == "n" else "nwell"
@@ -195,6 +246,39 @@ def _wells(canvas, device_name, diffusions, taps, tap, shared_bars):
             canvas.rect(implant, group.grown(rule("lvtn.4b")))
 
 
+def _plan_strips(canvas, length, fingers, dummies, source_columns, drain_columns, dummy_columns=1):
+    """The strips between the gates, left to right: net, role, contact columns and x span.
+
+    Returns the strips, the gate boxes (x span only), and the index of the first and last
+    active strip.
+    """
+    rule = canvas.rule
+    gates = fingers + 2 * dummies
+    contact, contact_space = rule("licon.1"), rule("licon.2")
+    gate_gap = rule("licon.11")
+    first, last = dummies, dummies + fingers
+    strips = []
+    for index in range(gates + 1):
+        if first <= index <= last:
+            net = "S" if (index - first) % 2 == 0 else "D"
+            role = net
+        else:
+            net = "S" if index < first or fingers % 2 == 0 else "D"
+            role = "dummy"
+        columns = {"S": source_columns, "D": drain_columns, "dummy": dummy_columns}[role]
+        strips.append({"net": net, "role": role, "li": columns * (contact + contact_space) - contact_space})
+    left = 0
+    gate_boxes = []
+    for index, strip in enumerate(strips):
+        strip["left"] = left + gate_gap
+        strip["right"] = strip["left"] + strip["li"]
+        left = strip["right"] + gate_gap
+        if index < gates:
+            gate_boxes.append(Box(left, 0, left + length, 0))
+            left += length
+    return strips, gate_boxes, first, last
+
+
 def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, rail_contacts=1,
          gate_groups=None, drain_groups=None):
     """One row of fingers with its gate bar above and source rail below; returns its key boxes.
@@ -206,29 +290,7 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     rule = canvas.rule
     gates = fingers + 2 * dummies
     contact, contact_space = rule("licon.1"), rule("licon.2")
-    gate_gap = rule("licon.11")
-
-    # strips between the gates: net, role and contact columns
-    first, last = dummies, dummies + fingers
-    strips = []
-    for index in range(gates + 1):
-        if first <= index <= last:
-            net = "S" if (index - first) % 2 == 0 else "D"
-            role = net
-        else:
-            net = "S" if index < first or fingers % 2 == 0 else "D"
-            role = "dummy"
-        columns = {"S": source_columns, "D": drain_columns, "dummy": 1}[role]
-        strips.append({"net": net, "role": role, "li": columns * (contact + contact_space) - contact_space})
-    left = 0
-    gate_boxes = []
-    for index, strip in enumerate(strips):
-        strip["left"] = left + gate_gap
-        strip["right"] = strip["left"] + strip["li"]
-        left = strip["right"] + gate_gap
-        if index < gates:
-            gate_boxes.append(Box(left, 0, left + length, 0))
-            left += length
+    strips, gate_boxes, first, last = _plan_strips(canvas, length, fingers, dummies, source_columns, drain_columns)
 
     # diffusion and contact columns
     diff_end = rule("licon.5c")
@@ -362,6 +424,131 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
             "rail_bottom": rail_bottom, "lowest": lowest, "poly_contact_bottom": poly_contact_bottom,
             "drain_bus": buses[nets[0]], "drain_buses": buses, "bars": bars,
             "drain_strips": drain_strips, "width": width, "endcap": endcap}
+
+
+def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns):
+    """One row of wide fingers, gate bars at both ends and source and drain on met3 buses.
+
+    Every strip, the dummies' too, carries li, met1 and met2 over its whole length, joined
+    by mcons and vias along it. Horizontal met3 buses cross the strips, a source and a drain
+    bus for every BUS_PAIR_PITCH of finger, with via2s where the nets match. The fingers run
+    from the bottom bar to the top bar, whose met1 are joined by a connector left of the
+    strips. The dummy gates have bars of their own beside the bottom bar, tied in li to the
+    dummy strips. Returns its key boxes under the names that the tap rows read.
+    """
+    rule = canvas.rule
+    gates = fingers + 2 * dummies
+    contact = rule("licon.1")
+    strips, gate_boxes, first, last = _plan_strips(canvas, length, fingers, dummies, source_columns, drain_columns,
+                                                   dummy_columns=WIDE_MIN_COLUMNS)
+
+    # diffusion and contact columns
+    diffusion = canvas.rect("diff", Box(strips[0]["left"] - rule("licon.5c"), 0,
+                                        strips[-1]["right"] + rule("licon.5c"), width))
+    canvas.rect("nsdm" if polarity == "n" else "psdm", diffusion.grown(rule("nsd.5a")))
+    cuts = []
+    for strip in strips:
+        cuts = canvas.cut_array("licon", Box(strip["left"], 0, strip["right"], width), 0, rule("licon.5a"))
+    li_bottom = min(cut.bottom for cut in cuts) - rule("li.5")
+    li_top = max(cut.top for cut in cuts) + rule("li.5")
+
+    # gate contact levels above and below the diffusion
+    poly_contact_gap = rule(POLY_CONTACT_TO_DIFF[polarity])
+    top_bottom = max(width + poly_contact_gap, li_top + rule("li.3"))
+    top_top = top_bottom + contact
+    low_top = min(-poly_contact_gap, li_bottom - rule("li.3"))
+    low_bottom = low_top - contact
+    pad = ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
+    active = gate_boxes[first:last]
+
+    def bar(left_gate, right_gate, bottom, top):
+        poly = canvas.rect("poly", Box(left_gate.left - pad, bottom - rule("licon.8a"),
+                                       right_gate.right + pad, top + rule("licon.8a")))
+        return poly, canvas.cut_array("licon", poly, rule("licon.8"), rule("licon.8a"))
+
+    top_bar, top_cuts = bar(active[0], active[-1], top_bottom, top_top)
+    low_bar, low_cuts = bar(active[0], active[-1], low_bottom, low_top)
+    for box in active:
+        canvas.rect("poly", Box(box.left, low_bar.bottom, box.right, top_bar.top))
+
+    # dummy gates: a bar a side at the bottom level, tied in li to the dummy strips
+    low_npc_cuts = [low_cuts]
+    if dummies:
+        for gate_range, strip_range in ((range(0, first), range(0, first)), (range(last, gates),
+                                                                             range(last + 1, gates + 1))):
+            dummy_bar, dummy_cuts = bar(gate_boxes[gate_range[0]], gate_boxes[gate_range[-1]], low_bottom, low_top)
+            low_npc_cuts.append(dummy_cuts)
+            for index in gate_range:
+                box = gate_boxes[index]
+                canvas.rect("poly", Box(box.left, dummy_bar.bottom, box.right, width + rule("poly.8")))
+            tied = [strips[index] for index in strip_range]
+            canvas.rect("li", Box(min(tied[0]["left"], dummy_cuts[0].left - rule("li.5")), low_bottom,
+                                  max(tied[-1]["right"], dummy_cuts[-1].right + rule("li.5")), low_top))
+            for strip in tied:
+                strip["down"] = True
+
+    # one npc a level, since separate ones would sit closer than npc.2
+    def npc(groups, bottom, top):
+        lefts = [group[0].left for group in groups]
+        rights = [group[-1].right for group in groups]
+        return canvas.rect("npc", Box(min(lefts) - rule("licon.15"), bottom - rule("licon.15"),
+                                      max(rights) + rule("licon.15"), top + rule("licon.15")))
+
+    top_npc = npc([top_cuts], top_bottom, top_top)
+    low_npc = npc(low_npc_cuts, low_bottom, low_top)
+
+    # every strip in li, met1 and met2 over its whole length
+    metal_extra = (2 * rule("via.4a") + rule("via.1a") - contact) // 2
+    straps = []
+    for strip in strips:
+        canvas.rect("li", Box(strip["left"], low_bottom if strip.get("down") else li_bottom, strip["right"], li_top))
+        canvas.cut_array("mcon", Box(strip["left"], li_bottom, strip["right"], li_top), 0, rule("m1.5"))
+        metal = Box(strip["left"] - metal_extra, li_bottom, strip["right"] + metal_extra, li_top)
+        canvas.rect("met1", metal)
+        canvas.cut_array("via1", metal, rule("via.4a"), rule("via.5a"))
+        canvas.rect("met2", metal)
+        straps.append((strip["net"], metal))
+
+    # gate metal on both bars, joined by a connector left of the strips
+    connector_right = straps[0][1].left - rule("m1.2")
+    connector_left = connector_right - 2 * rule("m1.1")
+    metals = []
+    for cuts_at, bottom, top in ((top_cuts, top_bottom, top_top), (low_cuts, low_bottom, low_top)):
+        gate_li = canvas.rect("li", Box(cuts_at[0].left - rule("li.5"), bottom, cuts_at[-1].right + rule("li.5"), top))
+        metal = gate_li.grown(rule("m1.4"))
+        canvas.cut_array("mcon", metal, rule("m1.5"), rule("m1.4"))
+        metals.append((gate_li, canvas.rect("met1", Box(connector_left, metal.bottom, metal.right, metal.top))))
+    (top_li, top_metal), (low_li, low_metal) = metals
+    canvas.rect("met1", Box(connector_left, low_metal.bottom, connector_right, top_metal.top))
+
+    # met3 buses across the strips, source and drain in turn from the bottom
+    space = rule("m3.2")
+    least = rule("via2.1a") + 2 * rule("m3.4")
+    pairs = max(1, round(width * canvas.tech.dbu / BUS_PAIR_PITCH))
+    while pairs > 1 and 2 * pairs * least + (2 * pairs - 1) * space > li_top - li_bottom:
+        pairs -= 1
+    def bus_height(count):
+        return (li_top - li_bottom - (2 * count - 1) * space) // (2 * count) // canvas.grid * canvas.grid
+
+    while bus_height(pairs) > canvas.tech.nm(BUS_MAX_HEIGHT):
+        pairs += 1
+    height = bus_height(pairs)
+    buses = {"S": [], "D": []}
+    for index in range(2 * pairs):
+        net = "S" if index % 2 == 0 else "D"
+        bottom = li_bottom + index * (height + space)
+        bus = canvas.rect("met3", Box(straps[0][1].left, bottom, straps[-1][1].right, bottom + height))
+        buses[net].append(bus)
+        for strap_net, metal in straps:
+            if strap_net == net:
+                canvas.cut_array("via2", Box(metal.left, bus.bottom, metal.right, bus.top), rule("via2.4"),
+                                 rule("m3.4"))
+
+    lowest = min(low_bar.bottom, low_npc.bottom, low_metal.bottom)
+    return {"diffusion": diffusion, "bar": top_bar, "gate_li": top_li, "gate_npc": top_npc,
+            "gate_licon_top": top_top, "gate_metal": top_metal, "rail_metal": low_metal,
+            "rail_bottom": low_bottom, "lowest": lowest, "poly_contact_bottom": low_bottom,
+            "buses": buses, "drain_strips": [], "width": width, "endcap": rule("poly.8")}
 
 
 def _tap_row(canvas, polarity, row):

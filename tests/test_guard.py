@@ -102,4 +102,46 @@ def test_the_pocket_keeps_the_deep_nwell_rules(gallery_cells):
         band = kdb.Region(box.enlarged(tech.rule("nwell.5a"), tech.rule("nwell.5a"))) - \
             kdb.Region(box.enlarged(-tech.rule("nwell.5b"), -tech.rule("nwell.5b")))
         assert (band - well).is_empty(), cell.name
-        assert well.count() == 1 and well.each().__next__().holes() == 1, cell.name
+        rings = [polygon for polygon in well.each() if polygon.holes() == 1]
+        inner = kdb.Region([polygon for polygon in well.each() if polygon.holes() == 0])
+        assert len(rings) == 1, cell.name
+        # a pfet's own n-well lies inside the deep n-well, nwell.2a from the ring's well
+        assert inner.is_empty() == cell.name.startswith("nfet"), cell.name
+        assert (inner - kdb.Region(box)).is_empty(), cell.name
+        assert inner.separation_check(kdb.Region(rings[0]), tech.rule("nwell.2a")).is_empty(), cell.name
+
+
+def test_a_pocket_joins_a_pfet_body_to_its_supply():
+    with pytest.raises(ValueError, match="^body:.*is a pfet.*tap 'row'"):
+        guard.pocketed(mos.body_open("pfet_01v8", w=1.0, l=0.25, fingers=2))
+    pocket = guard.pocketed(mos.mos("pfet_01v8_lvt", w=2.0, l=0.35, fingers=2))
+    assert pocket.ports == ["D", "G", "S", "VDD", "VSS", "VSUB"]
+    assert pocket.spice.count(" D G S VDD sky130_fd_pr__pfet_01v8_lvt ") == 2
+    labels = [shape.text_string for index in pocket.layout.layer_indexes()
+              for shape in pocket.cell.shapes(index).each(kdb.Shapes.STexts)]
+    assert "B" not in labels and "VDD" in labels
+
+
+@pytest.mark.parametrize("width, height, parameter", [(2.005, 3.0, "width"), (3.0, 2.005, "height")])
+def test_an_nwell_ring_refuses_a_hole_under_the_kit_minimum(width, height, parameter):
+    assert guard.smallest_hole(technology()) == pytest.approx(2.01)
+    with pytest.raises(ValueError, match=rf"^{parameter}: a hollow n-well ring takes a hole of at least 2.01 um"):
+        guard.guard_ring("nwell", width, height)
+    # a filled well has no hole, and a substrate ring no well
+    guard.guard_ring("nwell", width, height, well="fill")
+    guard.guard_ring("substrate", width, height)
+
+
+def _well_hole(primitive):
+    well = kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(64, 20))).merged()
+    ring = [polygon for polygon in well.each() if polygon.holes() == 1][0]
+    return kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+
+
+def test_an_nwell_ring_at_the_smallest_hole_keeps_nwell_2a():
+    tech = technology()
+    hole = _well_hole(guard.guard_ring("nwell", 2.01, 2.01))
+    assert hole.width() == hole.height() == tech.rule("nwell.2a")
+    # a ring around a cell smaller than that hole grows to it
+    hole = _well_hole(guard.around(mos.mos("nfet_01v8", w=0.42, l=0.15, fingers=1), "nwell"))
+    assert min(hole.width(), hole.height()) >= tech.rule("nwell.2a")

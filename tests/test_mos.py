@@ -184,3 +184,71 @@ def test_odd_fingers_hang_right_dummies_on_the_drain():
     assert device.ports == ["D", "G", "S", "B"]
     device = mos.mos("nfet_01v8", w=0.42, l=0.15, fingers=3, dummies=2, gate="bottom", tap="ring")
     assert device.spice.count(" sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1") == 3
+
+
+# the wide drawing: one parameter just past each of its own limits, and the limit itself
+WIDE = {"device_name": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 2, "dummies": 1, "source_columns": 2,
+        "drain_columns": 2, "straps": "wide"}
+WIDE_PAST_LIMITS = [
+    ({"w": 0.925}, "w"),
+    ({"source_columns": 1}, "source_columns"),
+    ({"drain_columns": 1}, "drain_columns"),
+    ({"rows": 2, "fingers": 4}, "rows"),
+    ({"straps": "met4"}, "straps"),
+]
+
+
+@pytest.mark.parametrize("change, parameter", WIDE_PAST_LIMITS)
+def test_wide_parameter_past_limit_raises(change, parameter):
+    with pytest.raises(ValueError, match=rf"^{parameter}:"):
+        mos.mos(**{**WIDE, **change})
+
+
+def test_wide_limits_themselves_are_accepted():
+    assert mos.wide_min_width(technology()) == pytest.approx(0.93)
+    for device in sorted(DEVICES):
+        low = DEVICES[device]["min_l"]
+        mos.mos(**{**WIDE, "device_name": device, "w": 0.93, "l": low, "fingers": 1, "dummies": 0})
+        mos.mos(**{**WIDE, "device_name": device, "w": 20.0, "l": 20.0, "dummies": 4, "source_columns": 4,
+                   "drain_columns": 4})
+
+
+def _layer(primitive, number, datatype):
+    return kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(number, datatype))).merged()
+
+
+@pytest.mark.parametrize("fingers, dummies, gate", [(1, 0, "top"), (2, 1, "bottom"), (3, 2, "top")])
+def test_wide_fingers_are_gated_at_both_ends_and_strapped_over_their_length(fingers, dummies, gate):
+    primitive = mos.mos(**{**WIDE, "w": 10.0, "fingers": fingers, "dummies": dummies, "gate": gate})
+    assert primitive.name.endswith("_c22_sw")
+    diffusion = _layer(primitive, 65, 20).bbox()
+    poly = _layer(primitive, 66, 20)
+    licon = _layer(primitive, 66, 44)
+    gates = (poly & kdb.Region(diffusion)).merged()
+    assert gates.count() == fingers + 2 * dummies
+    poly_contacts = licon & poly
+    above = [box for box in (p.bbox() for p in poly_contacts.each()) if box.bottom > diffusion.top]
+    below = [box for box in (p.bbox() for p in poly_contacts.each()) if box.top < diffusion.bottom]
+    # every active finger runs into a contacted bar at each end
+    active = [p.bbox() for p in gates.each()][dummies:dummies + fingers]
+    for finger in active:
+        column = kdb.Region(kdb.Box(finger.left, diffusion.bottom - 2000, finger.right, diffusion.top + 2000))
+        assert (poly & column).merged().bbox().height() > diffusion.height()
+    assert above and below
+    # met1 and met2 run the whole strip, and the met3 buses carry S and D
+    strips = (_layer(primitive, 67, 20) & kdb.Region(diffusion)).merged()
+    met1 = _layer(primitive, 68, 20)
+    met2 = _layer(primitive, 69, 20)
+    for strip in strips.each():
+        box = strip.bbox()
+        assert not (met1 & kdb.Region(box)).is_empty() and not (met2 & kdb.Region(box)).is_empty()
+    assert primitive.terminals["S"][0][0] == "met3" and primitive.terminals["D"][0][0] == "met3"
+    assert len(primitive.terminals["S"]) == len(primitive.terminals["D"]) == 2
+
+
+def test_wide_buses_stay_under_the_wide_met3_spacing():
+    for width in (0.93, 5.0, 7.3, 10.0, 20.0):
+        primitive = mos.mos(**{**WIDE, "w": width})
+        met3 = _layer(primitive, 70, 20)
+        assert all(p.bbox().height() <= 3000 for p in met3.each()), width
+        assert met3.space_check(300).is_empty(), width

@@ -1,4 +1,4 @@
-"""Drive of wide and large minimum-length nfets after extraction, in the ff corner."""
+"""Drive of wide and large nfets outside the gallery after extraction, in the ff corner."""
 
 import plain_ngspice
 import pytest
@@ -9,6 +9,14 @@ from cedprim import mos
 CASES = [
     ("drive_wide_finger", dict(device_name="nfet_01v8", w=5.0, l=0.15, fingers=8, dummies=2), 5.0, 8),
     ("drive_rows_min_length", dict(device_name="nfet_01v8", w=1.0, l=0.15, fingers=60, dummies=2, rows=4), 1.0, 240),
+]
+# the nfet sizes of the wide drawing that stay out of the gallery, each in its best drawing
+# (doc/primitives.rst, Wide fingers): three contact columns a strip
+WIDE = dict(device_name="nfet_01v8", fingers=8, dummies=2, source_columns=3, drain_columns=3, straps="wide")
+CASES += [
+    ("drive_wide_5um", dict(WIDE, w=5.0, l=0.15), 5.0, 8),
+    ("drive_wide_10um", dict(WIDE, w=10.0, l=0.15), 10.0, 8),
+    ("drive_wide_20um_switch", dict(WIDE, w=20.0, l=0.18), 20.0, 8),
 ]
 
 

@@ -149,6 +149,50 @@ def check(path, pitch_um=MAX_CONTACT_PITCH):
     return not faults, lines
 
 
+def ring_alone(path, pitch_um=MAX_CONTACT_PITCH):
+    """(passed, lines of report) for a GDS that holds one tap ring and nothing else.
+
+    The smallest own check where sign-off's LVS cannot judge a ring alone: the tap, its li
+    and its met1 are each one closed loop, every contact joins them, its contacts keep the
+    pitch, and one label names the net on its met1. DRC of the same cell is sign-off's.
+    """
+    layout, cell = read_cell(path)
+    faults = []
+    regions = {name: _region(layout, cell, name) for name in ("tap", "li", "met1", "diff", "poly")}
+    for name in ("diff", "poly"):
+        if not regions[name].is_empty():
+            faults.append(f"holds {name}, so it is not a ring alone")
+    for name in ("tap", "li", "met1"):
+        polygons = list(regions[name].each())
+        if len(polygons) != 1 or shape_of(polygons[0]) != "loop":
+            faults.append(f"its {name} is {len(polygons)} pieces, not one closed loop"
+                          if len(polygons) != 1 else f"its {name} is not a closed loop")
+    contacts = _region(layout, cell, "licon")
+    vias = _region(layout, cell, "mcon")
+    if contacts.is_empty() or not (contacts - (regions["tap"] & regions["li"])).is_empty():
+        faults.append("a contact lies off the tap or its li, or there is none")
+    if vias.is_empty() or not (vias - (regions["li"] & regions["met1"])).is_empty():
+        faults.append("an mcon lies off the li or the met1, or there is none")
+    tap = list(regions["tap"].each())
+    if len(tap) == 1 and shape_of(tap[0]) == "loop":
+        contacts.merged_semantics = False
+        gap = largest_gap(tap[0], contacts)
+        if gap * layout.dbu > pitch_um + 1e-6:
+            faults.append(f"contacts {gap * layout.dbu:.3f} um apart, more than {pitch_um} um")
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+            if regions["met1"].interacting(kdb.Region(kdb.Box(shape.text.x - 1, shape.text.y - 1,
+                                                              shape.text.x + 1, shape.text.y + 1))).count():
+                labels.add(shape.text_string)
+    if len(labels) != 1:
+        faults.append(f"its met1 carries {len(labels)} net labels, not one")
+    lines = [f"{cell.name}: {fault}" for fault in faults]
+    lines.append(f"{cell.name}: {'fail' if faults else 'pass'}, ring alone"
+                 + (f" on {next(iter(labels))}" if len(labels) == 1 else ""))
+    return not faults, lines
+
+
 def gallery_paths(folder):
     from cedprim import gallery
     return [Path(folder) / f"{name}.gds" for name in gallery.cell_names()]
@@ -158,6 +202,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="guard-ring and pocket check of GDS files")
     parser.add_argument("gds", nargs="*", help="GDS files")
     parser.add_argument("--gallery", metavar="FOLDER", help="check every cell of the built gallery")
+    parser.add_argument("--alone", action="store_true", help="each GDS holds one tap ring and nothing else")
     args = parser.parse_args(argv)
     paths = [Path(path) for path in args.gds] + (gallery_paths(args.gallery) if args.gallery else [])
     if not paths:
@@ -165,7 +210,7 @@ def main(argv=None):
     failed = 0
     for path in paths:
         try:
-            passed, lines = check(path)
+            passed, lines = ring_alone(path) if args.alone else check(path)
         except GuardError as error:
             passed, lines = False, [f"{path}: fail, {error}"]
         if not passed or args.gds:
