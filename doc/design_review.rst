@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it. The table keeps each of their findings (R1 to R8), the cases of a second
 review of the plan (S1 to S5), the faults found in the plan while building the primitives (P1,
-P2 and Q1), and the findings of the review of the revised LNA (L1 to L5). Where the part is not
+P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findings of the
+review of the primitives at sizes outside the gallery (G1 to G4), and those of the review of
+revision 3 that the primitives answer (D5, V2 and V5). Where the part is not
 built yet, the row of signoff/pending that stands for it is named, and it holds the rule that
 the part must follow.
 
@@ -180,6 +182,40 @@ the part must follow.
        gallery.
      - the drc and lvs checks of signoff/primitives.toml on the gallery; tests/test_mos.py
        and tests/test_gallery.py
+   * - G1
+     - The pocket generator accepted a pfet and drew a broken cell (nwell.2a, nwell.4, and LVS
+       with the body on VDD).
+     - medium
+     - The plan's fix was to refuse a pfet; V5 replaced it: a pfet is drawn with its own tap
+       row, its body on VDD, and the pocket's n-well ring kept nwell.2a from its n-well. A pfet
+       with its body open is refused, naming ``body``.
+     - the two pfet pockets of the gallery in signoff run signoff/primitives.toml;
+       tests/test_guard.py (ports, labels, the refusal, the well spacing)
+   * - G2
+     - An n-well ring whose hole is under 2.01 um on a side fails nwell.2a (and hvi.5 at 1 by
+       1 um).
+     - medium
+     - ``guard.guard_ring`` refuses a hollow n-well ring under 2.01 um a side, naming
+       ``width`` or ``height``; ``guard.surround`` grows a small cell's ring to that hole.
+     - tests/test_guard.py: 2.005 um refused for each of width and height, 2.01 um drawn with
+       a well hole of exactly 1.27 um; the 2.01 um ring passes sign-off's DRC in
+       tests/test_ring_alone.py
+   * - G3
+     - A guard ring drawn alone cannot pass sign-off's LVS, which refuses a schematic that
+       holds no device, so the rings are signed off only around devices.
+     - medium
+     - The 'tool:' row cedprim:guard:ring_alone_lvs, with the smallest own check standing in.
+     - tests/test_ring_alone.py: sign-off's DRC passes the four rings of
+       tests/cases/rings.toml, its LVS still refuses them, and the own check
+       ``python3 -m cedprim.checks.guard --alone`` passes them and fails an opened tap, li or
+       met1, a missing contact, a device and a second label
+   * - G4
+     - The guard check passed G1's and G2's broken cells, because it checks only the taps and
+       their contact pitch. DRC catches both, so the check's scope is right, but nothing said
+       so.
+     - low
+     - The guard check's description names what it leaves to DRC.
+     - doc/primitives.rst (Guard-ring check)
    * - L1
      - The LVT mirror leaks with its gate at VDD, 0.2 uA at ss, 85 C to 12 uA at ff, 85 C into
        each output in power-down. The outputs drift towards VDD, and at EN M3 must remove
@@ -243,3 +279,40 @@ the part must follow.
        MIM top plates face the pins in the template; the wiring and plates come after
        extraction; the coupling_caps_tenth fault moves NF by 0.3 to 0.5 dB and fails the nf row
        on the schematic only at ss and 882 MHz, by 0.10 dB (doc/lna.rst, Sizing faults)
+   * - D5
+     - The plan itself caused D4. Its rule after P2 (fingers of 1 um or less at minimum length
+       until wide fingers keep 95 % drive) turned the 4,800 um of enable switches a half and
+       the 500 um M3 into thousands of fingers.
+     - high
+     - Wide fingers strapped in met1 and met2 and gated at both ends; a wide size joins the
+       gallery only if it keeps 95 % drive (see V2).
+     - The wide drawing of the MOS generator (``straps="wide"``, doc/primitives.rst, Wide
+       drawing; tests/test_mos.py). pfet_01v8_lvt 10/0.35 and 20/0.35 um and pfet_01v8
+       20/0.25 um keep 96.72 and 96.35 % at ff and 98.94 % at ss, their worst corners, and
+       stand in the gallery under the drive row (signoff run signoff/primitives.toml on
+       21a19ba, PASS); the nfet sizes are listed
+       misses (see V2). The LNA's new finger count is issue 16's
+       (cedprim:lna:instance_budget).
+   * - V2
+     - A wide size placed in the gallery that misses the drive row turns the primitives
+       sign-off into FAIL on every landing. Eight 5 um fingers kept 91.27 % at ff, and four
+       contact columns only 92.47 %.
+     - high
+     - A wide size joins the gallery only when it keeps 95 %; otherwise it is signed off for
+       DRC and LVS inside the LNA's configuration and listed as a miss.
+     - nfet_01v8 5/0.15, 10/0.15 and 20/0.18 um keep at best 93.26, 92.78 and 94.11 % at ff,
+       each in the wide drawing with three contact columns, after four recorded drawings
+       (doc/drive_study.rst, run on 21a19ba); they stay out of the gallery, listed as
+       cedprim:miss:drive_wide_5um, drive_wide_10um and drive_wide_20um_switch
+       (tests/test_wide_finger.py). The LNA's own DRC and LVS of these sizes come with its
+       layout.
+   * - V5
+     - The pocket rule admitted only nfets while the whole LNA, pfets included, sits in one
+       pocket (and the bias copies sat in the bias block; that part is the LNA layout's).
+     - medium
+     - pfets sit in n-wells joined to the pocket's n-well at VDD, and the pocket primitive
+       draws them so.
+     - ``guard.pocketed`` takes a pfet with its own tap row; the gallery's two pfet pockets
+       (pfet_01v8_lvt 2/0.35 um and pfet_01v8 20/0.25 um in the wide drawing) pass DRC, LVS
+       and the drive row (signoff run on 21a19ba); tests/test_guard.py. The bias copies'
+       placement comes with the LNA layout (cedprim:check:centroid:shipped).

@@ -51,17 +51,24 @@ beyond every gate (lvtn.4b).
    * - rows
      - 1 to 16, at least four fingers a row above 1
      - 1
+   * - straps
+     - rail, wide (wide: w from 0.93 um, 2 to 4 contact columns a strip, rows = 1)
+     - rail
 
 A parameter outside its range raises ``ValueError`` with the parameter's name and range, and
 a kit other than sky130A is refused. The kit is found under ``PDK_ROOT`` only. An unset
 variable, or a folder without sky130A, stops with an error that names ``PDK_ROOT``. The cell
 name is built from every parameter, so two parameter sets never share a name
 (``nfet_01v8_w1_l0p15_f8_d2_gt_trow``, with ``_c31`` added when the contact columns differ
-from the defaults and ``_r4`` for four rows).
+from the defaults, ``_r4`` for four rows and ``_sw`` for the wide drawing).
 
 Every parameter set that ``mos`` accepts gives a cell that is DRC and LVS clean on its own.
 The gallery holds every parameter at both ends of its range (below), so sign-off checks that
-on every landing. These sets are refused rather than drawn:
+on every landing. ``tests/test_outside_gallery.py`` also draws 24 sets of every generator
+outside the gallery, as a new user might try them (wide fingers at the ends of their range,
+pairs, mirrors, a MIM array, a string, rings around devices and pockets with nfets and
+pfets), and runs sign-off's DRC, LVS and extraction on them (``tests/cases/outside_gallery.toml``),
+and checks that four sets that cannot be drawn are refused with the parameter named. These sets are refused rather than drawn:
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +84,14 @@ on every landing. These sets are refused rather than drawn:
    * - rows above 1 with fingers wider than about 13.9 um
      - a row reaches a tap row on one side only, and the far end of the finger would lie
        further than 15 um from it (LU.2, LU.3)
+   * - ``straps="wide"`` with one contact column in a strip
+     - a met2 strap over one column is 0.26 um wide, too narrow for a via2 with its met2
+       enclosure (via2.4)
+   * - ``straps="wide"`` with fingers under 0.93 um
+     - the strips must hold a source bus and a drain bus in met3, each 0.33 um tall for a via2
+       with its met3 enclosure (m3.4), 0.3 um apart (m3.2)
+   * - ``straps="wide"`` with rows above 1
+     - the gate bars at both ends leave no rail to share between rows
 
 A single row with fingers wider than about 13.9 um gets a second tap row above the gate bar,
 so that no diffusion lies more than 14.5 um from a tap contact. The body port is labelled on
@@ -108,6 +123,9 @@ the row below the rail, and the second row joins it through the substrate or the
      - met1
      - tap row beyond the rail, or the closed ring
 
+In the wide drawing (below) S and D are met3 buses across the strips and G is the met1 of the
+gate bar on the gate side; B is as in one row.
+
 Dummy fingers sit on the same diffusion at both ends. Their gates share a contacted poly bar
 level with the source rail, and gate and both sides are tied to the end terminal beside them,
 so LVS drops them as shorted devices. With an even finger count both ends are sources. With an
@@ -126,6 +144,22 @@ through via1 and via2, a drain strap on every drain bus through via2, and each s
 its met4 plate through via3. The gate bars are joined by a met2 strap to the left of the cell.
 Each row keeps a tap row within reach of its fingers, so the stack needs no ring, although a
 ring can be added.
+
+Wide drawing
+~~~~~~~~~~~~
+
+``straps="wide"`` draws one row for fingers that are wide rather than many. Every strip, the
+dummies' strips too, carries li, met1 and met2 over its whole length, joined by mcons and
+via1s all along it, so no current has to run along the diffusion or the li. Horizontal met3
+buses cross the strips, a source bus and a drain bus in turn for about every 5 um of finger
+(``BUS_PAIR_PITCH``), each landing through via2s on every strip of its net. A bus stays at
+most 3 um tall, more pairs being added where it would grow past that, since wider met3 takes
+0.4 um of spacing (m3.3d). Each finger runs from a contacted poly bar above the diffusion to a
+second one below it, and a met1 connector left of the strips joins the two bars, so the gate
+is contacted at both ends. The dummy gates have bars of their own beside the lower bar, tied
+in li to the dummy strips, which reach their net through the buses. The tap row lies below
+the lower bar, and a second tap row above the upper bar where a finger is too wide for one
+(LU.2, LU.3), as in the rail drawing. The subcircuit is the same: one kit device a finger.
 
 Contacts and drive
 ~~~~~~~~~~~~~~~~~~
@@ -159,21 +193,76 @@ For the same 40 um as 1 um fingers the loss falls, and it falls further in rows,
 drawing reached 95 % at ff. At 240 um, the size of the LNA's input device, three drawings of
 the straps of a stack were tried, and the best keeps 94.2 % at ff. The generator keeps the last
 of them. Both cases stay listed as misses (``cedprim:miss:drive_wide_finger`` and
-``cedprim:miss:drive_rows_min_length``, ``tests/test_wide_finger.py``), and the gallery rule
-stays. At minimum length the gallery holds nfets of 1 um fingers and under, up to eight
-fingers in one row, and it holds rows of the LNA's sizes at L = 0.5 um (nfet, 240 um) and 0.35 um (pfet_01v8_lvt,
-144 um), where they keep more than 96 %.
+``cedprim:miss:drive_rows_min_length``, ``tests/test_wide_finger.py``).
+
+The LNA's plan (revision 3) draws its devices in few wide fingers, so each wide size that it
+needs was tried in the rail drawing and in the wide drawing with two, three and, for the
+nfets, four contact columns a strip, eight fingers each (last table below, the study run on
+commit 21a19ba). Three contact columns beat two by 1.2 to 5.2 % at ff for every size but the
+pfet_01v8 switch size, and four give nothing more.
+In Magic's netlist each finger's source and drain are one node, joined to the contacts through
+the diffusion, so a wider strip with more columns lowers that path while the metal straps
+only remove the rail's share. The outcome by size, at its worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - size (W/L, um)
+     - best drawing
+     - worst drive (%)
+     - outcome
+   * - pfet_01v8_lvt 10/0.35
+     - wide, three columns
+     - 96.72 at ff
+     - in the gallery under the drive row
+   * - pfet_01v8_lvt 20/0.35
+     - wide, three columns
+     - 96.35 at ff
+     - in the gallery under the drive row
+   * - pfet_01v8 20/0.25
+     - wide, two columns
+     - 98.94 at ss
+     - in the gallery under the drive row
+   * - nfet_01v8 5/0.15
+     - wide, three columns
+     - 93.26 at ff
+     - miss, ``cedprim:miss:drive_wide_5um``
+   * - nfet_01v8 10/0.15
+     - wide, three columns
+     - 92.78 at ff
+     - miss, ``cedprim:miss:drive_wide_10um``
+   * - nfet_01v8 20/0.18
+     - wide, three columns
+     - 94.11 at ff
+     - miss, ``cedprim:miss:drive_wide_20um_switch``
+
+A size that misses the drive row stays out of the gallery, since the row is binding and met
+and a gallery cell under it would fail sign-off on every landing (review V2). Each such size
+carries its drawings in the table below and stands as a listed miss with its best figure in
+``tests/test_wide_finger.py``; the LNA signs it off for DRC and LVS inside its own
+configuration. The pfets pass partly because at 0.9 V of gate drive they carry far less
+current than an nfet of the same size, so the same wiring costs them less. The pfet_01v8
+switch size is close to its threshold there: its eight fingers carry 93 uA at tt in the
+sign-off run on commit 21a19ba against 2.19 mA for the eight 10 um LVT fingers, so its 98.9 %
+says little about its wiring at a switch's full gate drive, which the drive row does not
+measure.
 
 .. include:: drive_study.rst
 
-The LNA will use rows of 1 um fingers for its large devices. In the drive test they keep more
-of the drive than 5 um fingers of the same width (table above), and their gates are shorter.
-A 5 um finger at L = 0.15 um is 33 squares of poly (about 1.6 kohm at 48 ohm/sq) against 7 for
-a 1 um finger, and gate resistance adds thermal noise, which the noise-cancelling LNA cannot
-spare at its input device and its cancelling device. At the LNA's currents, a few
-microamperes a finger, the source wiring costs far less than in the drive test.
-The price is the number of kit devices in the extracted netlist, which sets the simulation
-time of the LNA's benches.
+Gate resistance
+~~~~~~~~~~~~~~~
+
+A finger contacted at both ends has a distributed gate resistance of a twelfth of its
+end-to-end poly resistance, W/L times the sheet value: 267.8 ohm for a 10/0.15 um finger at the
+kit's 48.2 ohm/sq (Magic's tech file), against a third of it, 1.07 kohm, for one end only.
+Magic joins a finger's gate at one node in its middle instead, so the extracted value is about
+W/L x 48.2 / 4 plus the poly and contact at each end: ``tests/test_gate_resistance.py``
+extracts 917.8 ohm for that finger in the wide drawing and 1,832.8 ohm in the rail drawing,
+gated at one end, each within 25 % of that single-node hand value, and the two a factor of
+about 2 apart. Against the distributed hand value the extraction is 3.4 times too high, which
+the test keeps as a listed miss (``cedprim:miss:gate_resistance_distributed``): the LNA's
+noise figure after extraction carries that excess gate resistance of its wide fingers, and
+its noise budget states both values.
 
 One kit device a finger
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -400,9 +489,23 @@ tap edge from the clearance of every drawn layer to the ring (diffusion and tap 
 poly at poly.4, li at li.3, met1 at m1.2, poly contacts at licon.9 or licon.14, same-type
 implants at their spacing). An n-well ring is either filled, as the body of a pfet inside it,
 or hollow. A hollow ring's well reaches 0.37 um inside its tap so that it is nwell.1 wide, and
-n-diffusion inside keeps difftap.9 from that inner well edge. ``guard.around`` adds a ring to
-a finished primitive as one more port (VSUB or VNW), and ``guard.guard_ring`` draws a ring on
-its own around an empty box.
+n-diffusion inside keeps difftap.9 from that inner well edge. The well's hole must keep the
+kit's n-well spacing (nwell.2a, 1.27 um), so a hollow ring's tap encloses at least 2.01 um a
+side. ``guard.guard_ring`` refuses a smaller box, naming ``width`` or ``height`` (2.005 um is
+refused and 2.01 um drawn, ``tests/test_guard.py``), and ``guard.surround`` grows the ring of a
+small cell to that hole. ``guard.around`` adds a ring to a finished primitive as one more port
+(VSUB or VNW), and ``guard.guard_ring`` draws a ring on its own around an empty box.
+
+Sign-off cannot sign off a ring drawn alone: its LVS refuses a schematic that holds no device
+("the schematic holds no device", ``signoff run tests/cases/rings.toml --only lvs``). The
+rings are therefore signed off around the gallery's devices, and the four rings of
+``tests/cases/rings.toml`` (a substrate ring, an n-well ring at the smallest hole, a filled
+n-well ring and a 1 by 40 um substrate ring) stand as the 'tool:' row
+``cedprim:guard:ring_alone_lvs``. In its place ``tests/test_ring_alone.py`` runs sign-off's DRC
+on those four, which must pass, and the own check ``python3 -m cedprim.checks.guard --alone``:
+the tap, its li and its met1 are each one closed loop, every contact and mcon joins them, the
+contacts keep the ring's pitch, the cell holds no diffusion or poly, and one label names the
+net on the met1.
 
 Deep n-well pocket
 ~~~~~~~~~~~~~~~~~~
@@ -434,10 +537,19 @@ a p+ substrate ring outside on its own ground (VSUB).
      - 3 um
      - dnwell.2
 
-``guard.pocketed`` takes a primitive drawn with its body open (``mos.body_open``), puts it in
+``guard.pocketed`` takes an nfet drawn with its body open (``mos.body_open``), puts it in
 a pocket and renames its body port to VSS, so the subcircuit reads ``D G S VSS VDD VSUB``.
 Magic extracts the isolated p-well as its own net, apart from the substrate, so LVS shows the
-device's body on VSS, and the gallery holds two such pockets. Note that extraction writes no
+device's body on VSS, and the gallery holds two such pockets.
+
+A pfet goes into the pocket with its own tap row (``tap="row"``) in its own n-well. The deep
+n-well joins that n-well to the pocket's n-well ring, which Magic extracts as one net, so the
+pfet's body port and the label of its tap row become VDD and the subcircuit reads
+``D G S VDD VSS VSUB``. The pocket's n-well ring keeps nwell.2a (1.27 um) from the pfet's
+n-well, which an nfet's pocket does not need. A pfet with its body open is refused, naming
+``body``, since its n-well would have no tap of its own (nwell.4, LU.3). The gallery holds two
+such pockets, as the LNA's pfets sit in its pocket: four 2/0.35 um pfet_01v8_lvt fingers and
+two 20/0.25 um pfet_01v8 fingers in the wide drawing (review G1 and V5). Note that extraction writes no
 junction diodes for the p-well to deep n-well and deep n-well to substrate junctions, so
 neither their capacitance nor their leakage reaches the benches. The pocket also takes no
 part in the drive figure beyond its device, whose body the bench ties to its source.
@@ -455,6 +567,14 @@ around the pocket, that a p+ loop lies inside, and that a p+ loop surrounds the 
 ring. A cell that cannot be read, has more than one top cell or is empty fails too.
 ``make check-guard`` runs it on every gallery cell, and ``make check`` runs that target.
 
+The check judges the taps, their contacts and the pocket's order of rings, and nothing else.
+It leaves to sign-off's DRC every spacing and width: the n-well ring's hole (nwell.2a), the
+spacing of a pfet's n-well from the pocket's ring, an n-well without a tap (nwell.4), the deep
+n-well's overlaps in numbers, the implants and the distance from any diffusion to its tap
+(LU.2, LU.3). It leaves to LVS whether the ring is on the net its label names. The review
+found that the broken pfet pocket and the too-small n-well ring (G1, G2) passed this check
+and failed DRC, which is where such cells are caught (review G4).
+
 The fault ``guard_ring_removed`` (``tests/faults/guard_ring_removed.patch``) draws every pocket
 without its p+ substrate ring. Its entry in ``signoff/primitives.toml`` builds the gallery from
 the patched copy and runs ``make check-guard``, which must fail with "has no p+ substrate ring
@@ -469,9 +589,10 @@ dummies a side, gate bars on both sides, tap rows and rings, and one device of e
 the other kind of guard ring. Every parameter of every device also stands at both ends of its
 range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
 dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
-there). Two stacks of rows at the LNA's sizes complete the devices, 50 cells, and the pairs and
-mirrors at three sizes each bring the gallery to 74 cells, and the MIM arrays, strings and
-pockets to 93. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
+there). Two stacks of rows at the LNA's sizes and six cells of the wide drawing (three wide
+sizes that keep the drive row, and its range ends) complete the devices, 56 cells. With the
+two guarded devices, the pairs and mirrors at three sizes each, the four pockets, the MIM
+arrays and the strings the gallery holds 101 cells. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.
 
