@@ -48,3 +48,21 @@ def test_junction_parameters_are_dropped_and_nothing_else():
 def test_a_garbled_or_empty_netlist_fails(netlist):
     with pytest.raises(drive_study.StudyError):
         drive_study.shorted(netlist, {"S"})
+
+
+def _cell(device, source_ohms, drain_ohms=1e-3):
+    return "\n".join([".subckt cell D G S B", f"X0 inner_d G inner_s B sky130_fd_pr__{device} w=2 l=0.35",
+                      f"Rs S inner_s {source_ohms}", f"Rd D inner_d {drain_ohms}", ".ends cell", ""])
+
+
+def test_the_ratio_is_whole_for_a_bare_device_and_falls_with_source_resistance(tmp_path):
+    nfet = drive_study.ratio(tmp_path / "nfet", _cell("nfet_01v8", 1e-3), "cell", 2.0, 0.35, 1, "tt", "nfet_01v8")
+    assert nfet == pytest.approx(100.0, abs=0.01)
+    device = "pfet_01v8_lvt"
+    bare = drive_study.ratio(tmp_path / "bare", _cell(device, 1e-3), "cell", 2.0, 0.35, 1, "tt", device)
+    assert bare == pytest.approx(100.0, abs=0.01)
+    # source resistance degenerates the pfet and drain resistance in saturation barely does,
+    # so a bench with source and drain swapped would show here
+    source = drive_study.ratio(tmp_path / "source", _cell(device, 200.0), "cell", 2.0, 0.35, 1, "tt", device)
+    drain = drive_study.ratio(tmp_path / "drain", _cell(device, 1e-3, 200.0), "cell", 2.0, 0.35, 1, "tt", device)
+    assert source < 99.0 and drain > 99.5
