@@ -518,7 +518,7 @@ def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns,
         metal = gate_li.grown(rule("m1.4"))
         canvas.cut_array("mcon", metal, rule("m1.5"), rule("m1.4"))
         metals.append((gate_li, canvas.rect("met1", Box(connector_left, metal.bottom, metal.right, metal.top))))
-    (top_li, top_metal), (low_li, low_metal) = metals
+    (top_li, top_metal), (_low_li, low_metal) = metals
     canvas.rect("met1", Box(connector_left, low_metal.bottom, connector_right, top_metal.top))
 
     # met3 buses across the strips, source and drain in turn from the bottom
@@ -527,6 +527,7 @@ def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns,
     pairs = max(1, round(width * canvas.tech.dbu / BUS_PAIR_PITCH))
     while pairs > 1 and 2 * pairs * least + (2 * pairs - 1) * space > li_top - li_bottom:
         pairs -= 1
+
     def bus_height(count):
         return (li_top - li_bottom - (2 * count - 1) * space) // (2 * count) // canvas.grid * canvas.grid
 

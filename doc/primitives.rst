@@ -257,7 +257,7 @@ end-to-end poly resistance, W/L times the sheet value: 267.8 ohm for a 10/0.15 u
 kit's 48.2 ohm/sq (Magic's tech file), against a third of it, 1.07 kohm, for one end only.
 Magic joins a finger's gate at one node in its middle instead, so the extracted value is about
 W/L x 48.2 / 4 plus the poly and contact at each end: ``tests/test_gate_resistance.py``
-extracts 917.8 ohm for that finger in the wide drawing and 1,832.8 ohm in the rail drawing,
+(run by .ci/run on commit 6543c8b) extracts 917.8 ohm for that finger in the wide drawing and 1,832.8 ohm in the rail drawing,
 gated at one end, each within 25 % of that single-node hand value, and the two a factor of
 about 2 apart. Against the distributed hand value the extraction is 3.4 times too high, which
 the test keeps as a listed miss (``cedprim:miss:gate_resistance_distributed``): the LNA's

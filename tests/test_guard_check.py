@@ -114,19 +114,21 @@ def test_shapes_are_told_apart(polygon, shape):
     assert guard_check.shape_of(polygon) == shape
 
 
-def test_missing_empty_or_garbled_input_fails(tmp_path):
+# the pocket and ring check, and the check of a ring drawn alone (tests/test_ring_alone.py)
+@pytest.mark.parametrize("judge, flags", [(guard_check.check, []), (guard_check.ring_alone, ["--alone"])])
+def test_missing_empty_or_garbled_input_fails(tmp_path, judge, flags):
     with pytest.raises(guard_check.GuardError, match="no such file"):
-        guard_check.check(tmp_path / "none.gds")
+        judge(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"this is not a layout")
     with pytest.raises(guard_check.GuardError):
-        guard_check.check(garbled)
+        judge(garbled)
     layout = kdb.Layout()
     layout.create_cell("empty")
     layout.write(str(tmp_path / "empty.gds"))
     with pytest.raises(guard_check.GuardError, match="empty"):
-        guard_check.check(tmp_path / "empty.gds")
-    assert guard_check.main([str(tmp_path / "none.gds")]) == 1
+        judge(tmp_path / "empty.gds")
+    assert guard_check.main(flags + [str(tmp_path / "none.gds")]) == 1
 
 
 def test_the_command_passes_a_clean_cell_and_fails_a_broken_one(tmp_path, capsys):

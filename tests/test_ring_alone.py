@@ -106,12 +106,3 @@ def test_a_device_or_a_second_label_fails(tmp_path):
     passed, lines = _check(ring, tmp_path)
     assert not passed and any("2 net labels" in line for line in lines), lines
 
-
-def test_missing_or_garbled_input_fails(tmp_path):
-    with pytest.raises(guard_check.GuardError, match="no such file"):
-        guard_check.ring_alone(tmp_path / "none.gds")
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a layout")
-    with pytest.raises(guard_check.GuardError):
-        guard_check.ring_alone(garbled)
-    assert guard_check.main(["--alone", str(tmp_path / "none.gds")]) == 1
