@@ -82,6 +82,24 @@ def worst_over_band(freqs, values, pick=max):
     return float(freqs[chosen]), float(values[chosen])
 
 
+def at_edges(freqs, values):
+    """The values at the two band edges, 54 and 882 MHz; a sweep that misses an edge fails."""
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freqs.ndim != 1 or freqs.shape != values.shape:
+        raise SweepError(f"{freqs.size} frequencies for {values.size} values")
+    found = []
+    for edge in BAND_HZ:
+        close = np.flatnonzero(np.abs(freqs - edge) <= EDGE_TOLERANCE * edge)
+        if not close.size:
+            raise SweepError(f"the sweep has no point at the band edge {edge / 1e6:g} MHz")
+        value = float(values[close[0]])
+        if not math.isfinite(value):
+            raise SweepError(f"the value at {edge / 1e6:g} MHz is not finite")
+        found.append(value)
+    return tuple(found)
+
+
 def decibels(phasors):
     return 20 * np.log10(np.maximum(np.abs(phasors), MAGNITUDE_FLOOR))
 

@@ -1,5 +1,7 @@
 * lna iip3: tones at 400 and 406 MHz, -30 dBm and then -24 dBm available each from 75 ohm
 * the amplitude is each tone's EMF, sqrt(8 * 75 ohm * P); the post script reads the two traces
+* KLU for this transient; noise analysis cannot run under it, so it stays out of the shared options
+.option klu
 .param amplitude=0.0244949
 Vtone1 emfp mid dc 0 sin(0 {amplitude} 400e6)
 Vtone2 mid emfn dc 0 sin(0 {amplitude} 406e6)

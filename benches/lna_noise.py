@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.lna_ac import SweepError, read_sweep, run_folder, worst_over_band  # noqa: E402
+from benches.lna_ac import SweepError, at_edges, read_sweep, run_folder, worst_over_band  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -33,12 +33,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         table = read_sweep(run_folder(argv) / NOISE_FILE, NOISE_COLUMNS)
-        freq, value = worst_over_band(table[:, 0], noise_figure_db(table[:, 1]), max)
+        figures = noise_figure_db(table[:, 1])
+        freq, value = worst_over_band(table[:, 0], figures, max)
+        low, high = at_edges(table[:, 0], figures)
     except SweepError as error:
         print(f"lna_noise: {error}", file=sys.stderr)
         return 1
     print(f"nf_max_db = {value:.4f}")
     print(f"nf_max_freq_mhz = {freq / 1e6:.4f}")
+    print(f"nf_54_db = {low:.4f}")
+    print(f"nf_882_db = {high:.4f}")
     return 0
 
 

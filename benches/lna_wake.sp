@@ -4,6 +4,8 @@
 * operating point, and a re-wake after 200 ns of power-down. The post script reads the four traces.
 * the VDD-to-EN delay of the first wake is 30 us, written out in its tran line
 * Steps of 200 ps read the settle times of steps of 100 ps within 1 ns at tt, ss and ff, in half the time.
+* KLU for this transient; noise analysis cannot run under it, so it stays out of the shared options
+.option klu
 .param amplitude=7.74597m
 .param supply_on=1
 .param tone_start=0

@@ -51,10 +51,10 @@ def test_ports_and_kit_instances_only(text):
 
 def test_fingers_as_our_layout_draws_them(text):
     fingers = [row for row in instances(text) if row[2] in MOS]
-    assert len(fingers) > 100
+    assert 30 < len(fingers) < 60
     for name, _, _, parameters in fingers:
         width, length = number(parameters, "w"), number(parameters, "l")
-        assert 0.42 <= width <= (5 if length >= 0.5 else 1), f"{name}: w={width} at l={length}"
+        assert 0.42 <= width <= 20, f"{name}: w={width} at l={length}"
         assert number(parameters, "ad") == pytest.approx(0.14 * width), name
         assert number(parameters, "pd") == pytest.approx(width + 0.28), name
         assert number(parameters, "as") == pytest.approx(0.31 * width), name

@@ -55,7 +55,7 @@ def header(point):
               f".include {libs / 'corners' / point.process / 'specialized_cells.spice'}",
               f".include {libs / 'rescap' / f'{rescap}.spice'}",
               f".include {libs / 'rescap' / f'{rescap}__lin.spice'}"]
-    lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}", ".option noopiter gminsteps=0"]
+    lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}", ".option noopiter"]
     missing = [line.split()[1] for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
     if missing:
         raise FileNotFoundError(f"the kit has no {missing[0]}")

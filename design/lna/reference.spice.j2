@@ -1,19 +1,19 @@
 {#- sizes, in um -#}
-{%- set reference_pair_fingers = reference_pair_fingers | default(8) %}
+{%- set reference_pair_fingers = reference_pair_fingers | default(2) %}
 {%- set reference_pair_ratio = reference_pair_ratio | default(8) %}
-{%- set reference_pair_w = reference_pair_w | default(5) %}
+{%- set reference_pair_w = reference_pair_w | default(20) %}
 {%- set reference_pair_l = reference_pair_l | default(1) %}
-{%- set reference_cascode_fingers = reference_cascode_fingers | default(4) %}
-{%- set reference_cascode_w = reference_cascode_w | default(5) %}
+{%- set reference_cascode_fingers = reference_cascode_fingers | default(1) %}
+{%- set reference_cascode_w = reference_cascode_w | default(20) %}
 {%- set reference_cascode_l = reference_cascode_l | default(0.5) %}
 {%- set reference_bias_w = reference_bias_w | default(1.5) %}
 {%- set reference_bias_l = reference_bias_l | default(2) %}
 {%- set reference_mirror_model = reference_mirror_model | default("sky130_fd_pr__pfet_01v8_lvt") %}
-{%- set reference_mirror_fingers = reference_mirror_fingers | default(2) %}
-{%- set reference_mirror_w = reference_mirror_w | default(4) %}
+{%- set reference_mirror_fingers = reference_mirror_fingers | default(1) %}
+{%- set reference_mirror_w = reference_mirror_w | default(8) %}
 {%- set reference_mirror_l = reference_mirror_l | default(4) %}
-{%- set reference_feed_fingers = reference_feed_fingers | default(2) %}
-{%- set reference_feed_w = reference_feed_w | default(5) %}
+{%- set reference_feed_fingers = reference_feed_fingers | default(1) %}
+{%- set reference_feed_w = reference_feed_w | default(10) %}
 {%- set reference_feed_l = reference_feed_l | default(4) %}
 {%- set reference_segments = reference_segments | default(2) %}
 {%- set reference_segment_l = reference_segment_l | default(6.5) %}
@@ -65,8 +65,8 @@ Xr{{ index }} {{ "tail" if index == 0 else "string%d" % index }} {{ "VSS" if loo
 * turns the mirror on, and released that early the core falls back and relaxes for a microsecond.
 {{ fingers("start_pull_a", "pull", "enb", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
 {{ fingers("start_pull_b", "kick", "enb", "pull", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
-{{ fingers("start_sense", "kick", "gate_n", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 2, reference_pair_w, reference_pair_l) -}}
-{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 4, 1, 0.15) }}
+{{ fingers("start_sense", "kick", "gate_n", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, reference_pair_w / 2, reference_pair_l) -}}
+{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 4, 0.15) }}
 * The rising EN lifts the kick through a small capacitor, so the core starts within nanoseconds;
 * the pull above only has to keep the zero-current state away.
 Xstart_cap EN kick sky130_fd_pr__cap_mim_m3_2 w=10 l=10

@@ -34,7 +34,7 @@ DEVICES = {
     "m3c": ("out", "0", "x3", "0"),
     "m4": ("d1", "d1", "0", None),
     "m5": ("out", "d1", "0", None),
-    "trim": ("out", "0", "0", None),
+    "trim": ("x3", "0", "0", "0"),
 }
 NODES = ("src", "in", "g1", "x1", "d1", "g2", "g3", "x3", "out", "load")
 HALVES = ("p", "n")
@@ -428,57 +428,65 @@ def toml_text(sizes, header):
 
 # the sizing loop
 
-UNIT_AMPERE = 10e-6 / 8          # one finger of the PMOS bias diode
-PIN_REPLICA_RATIO = 16           # M2 fingers over its replica's
-CS_REPLICA_FINGERS = 10          # M3 replica fingers
+UNIT_AMPERE = 10e-6 / 8          # one um of the PMOS bias diode's width (L = 1 um)
+BIAS_FINGER = 8.0                # finger width of the PMOS bias devices (um)
+COPY_FINGER = 16.0               # finger width of the PMOS feed of M3's copy (um)
+REPLICA_RATIO = 10               # each device over its bias copy
+TRIM_SHARE = 0.15                # share of M5's current that the NMOS trim sinks at the centre of its range
+M1C_FINGERS = 10
+M3_CELLS = 5                     # M3 is drawn as this many cells, for the gate bars' resistance
 CANCELLATION_TOLERANCE = 0.02
 MAX_ITERATIONS = 8
 
 # the choices of the study (doc/lna.rst): current split, mirror ratio and degree of cancellation
 CHOICE = {
-    "i1_ma": 0.72,
-    "m1_fingers": 288,
-    "m4_fingers": 30,
-    "m5_fingers": 120,
-    "m3_fingers": 500,
-    "trim_share": 0.04,
-    "cancellation": 0.39,
+    "i1_ma": 0.70,
+    "m1_fingers": 100,
+    "m4_fingers": 8,
+    "m5_fingers": 35,
+    "m3_fingers": 170,
+    "cancellation": 0.35,
 }
 
 
-def device(model, w, l, fingers, source_columns=2):
-    return {"model": model, "w": w, "l": l, "fingers": fingers, "source_columns": source_columns}
+def device(model, w, l, fingers, dummies=0, cells=1):
+    return {"model": model, "w": w, "l": l, "fingers": fingers, "dummies": dummies, "cells": cells}
+
+
+def bias_device(current, model="pfet_01v8", l=1.0, dummies=1):
+    """A PMOS bias device fed from PB, in fingers of BIAS_FINGER um, for the given current (A)."""
+    return device(model, BIAS_FINGER, l, max(1, round(current / UNIT_AMPERE / BIAS_FINGER)), dummies)
 
 
 def initial_sizes(choice=CHOICE):
     """Every device, capacitor and resistor of the schematic, from the study's choices."""
-    pin_fingers = round(choice["i1_ma"] * 1e-3 / PIN_REPLICA_RATIO / UNIT_AMPERE)
+    i1 = choice["i1_ma"] * 1e-3
     sizes = {
-        "m1": device("nfet_01v8", 1.0, 0.15, choice["m1_fingers"], 1),
-        "m1c": device("nfet_01v8", 1.0, 0.15, 160),
-        "m2": device("nfet_01v8", 1.75, 0.7, PIN_REPLICA_RATIO),
-        "m4": device("pfet_01v8_lvt", 1.0, 0.35, choice["m4_fingers"]),
-        "m5": device("pfet_01v8_lvt", 1.0, 0.35, choice["m5_fingers"]),
-        "trim": device("pfet_01v8", 1.0, 0.5, 20),
-        "m1_replica": device("nfet_01v8", 1.0, 0.15, choice["m1_fingers"] // PIN_REPLICA_RATIO, 1),
-        "m1c_match": device("nfet_01v8", 1.0, 0.15, 160 // PIN_REPLICA_RATIO),
-        "m2_replica": device("nfet_01v8", 1.75, 0.7, 1),
-        "m1c_replica": device("nfet_01v8", 1.0, 0.43, 1),
+        "m1": device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"], 1, 2),
+        "m1c": device("nfet_01v8", 10.0, 0.15, M1C_FINGERS, 1),
+        "m2": device("nfet_01v8", 2.0, 0.5, 10, 1),
+        "m4": device("pfet_01v8_lvt", 4.0, 0.35, choice["m4_fingers"], 1),
+        "m5": device("pfet_01v8_lvt", 4.0, 0.35, choice["m5_fingers"], 1),
+        "trim": device("nfet_01v8", 10.0, 1.0, 4),
+        "m1_replica": device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"] // REPLICA_RATIO, 1),
+        "m1c_match": device("nfet_01v8", 10.0, 0.15, M1C_FINGERS // REPLICA_RATIO, 1),
+        "m2_replica": device("nfet_01v8", 2.0, 0.5, 10 // REPLICA_RATIO, 1),
+        "m1c_replica": device("nfet_01v8", 1.5, 0.43, 1),
         "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
             "sink": device("nfet_01v8", 1.0, 1.0, 2),
-            "diode": device("pfet_01v8", 1.0, 1.0, 8),
-            "pin_replica": device("pfet_01v8", 1.0, 1.0, pin_fingers),
-            "cascode1": device("pfet_01v8", 1.0, 1.0, pin_fingers),
-            "cascode3": device("pfet_01v8", 1.0, 1.0, 8),
+            "diode": bias_device(10e-6),
+            "pin_replica": bias_device(i1 / REPLICA_RATIO),
+            "cascode1": bias_device(i1 / REPLICA_RATIO),
+            "cascode3": bias_device(10e-6),
         },
-        "ota_p": {"tail": device("pfet_01v8", 1.0, 1.0, 64), "pair": device("pfet_01v8", 1.0, 0.5, 4),
-                  "load": device("nfet_01v8", 1.0, 1.0, 2)},
-        "ota_n": {"tail": device("nfet_01v8", 1.0, 1.0, 4), "pair": device("nfet_01v8", 1.0, 0.5, 4),
-                  "load": device("pfet_01v8", 1.0, 1.0, 2)},
+        "ota_p": {"tail": bias_device(80e-6), "pair": device("pfet_01v8", 4.0, 0.5, 1),
+                  "load": device("nfet_01v8", 2.0, 1.0, 1)},
+        "ota_n": {"tail": device("nfet_01v8", 1.0, 1.0, 4), "pair": device("nfet_01v8", 4.0, 0.5, 1),
+                  "load": device("pfet_01v8", 2.0, 1.0, 1)},
         "cc1": {"w": 25.0, "l": 25.0, "units": 8},
         "cc2": {"w": 22.0, "l": 22.0, "units": 4},
-        "cc3": {"w": 22.0, "l": 22.0, "units": 4},
+        "cc3": {"w": 22.0, "l": 22.0, "units": 6},
         "loop_cap": {"w": 22.0, "l": 22.0, "units": 1},
         "decouple": {"w": 22.0, "l": 22.0, "units": 2},
         "rb1": {"length": 90.0, "segments": 5},
@@ -487,16 +495,16 @@ def initial_sizes(choice=CHOICE):
         "rsense": {"length": 95.0, "segments": 2},
         # taps counted in diodes from VDD, each 1/6 of VDD
         "ladder": {"device": device("pfet_01v8_lvt", 2.0, 1.0, 1), "steps": 6,
-                   "taps": {"vc1": 1, "vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
-        "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 2.0, 1.0, 2),
+                   "taps": {"vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
+        "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 4.0, 1.0, 1),
                        "load": device("pfet_01v8", 1.0, 4.0, 1)},
         "standby": {
-            "pair": device("nfet_01v8", 2.0, 1.0, 2),
+            "pair": device("nfet_01v8", 2.0, 1.0, 1, 1),
             "mirror": device("pfet_01v8", 1.0, 4.0, 1),
             "target": device("pfet_01v8", 1.0, 4.0, 2),
             "start_pull": device("pfet_01v8", 0.5, 20.0, 1),
             "start_chain": 6,
-            "start_sense": device("nfet_01v8", 2.0, 1.0, 16),
+            "start_sense": device("nfet_01v8", 8.0, 1.0, 4),
             "rs": {"length": 90.0, "segments": 10},
             "rtarget": {"length": 95.0, "segments": 25},
         },
@@ -512,22 +520,21 @@ def initial_sizes(choice=CHOICE):
             "por_cap": {"w": 20.0, "l": 20.0, "units": 3},
             "shot_charge": device("pfet_01v8", 1.0, 4.0, 1),
             "shot_cap": {"w": 8.0, "l": 8.0, "units": 1},
-            "driver_n": device("nfet_01v8", 1.0, 0.15, 4),
-            "driver_p": device("pfet_01v8", 2.0, 0.15, 4),
-            "switch_driver_n": device("nfet_01v8", 1.0, 0.15, 16),
-            "switch_driver_p": device("pfet_01v8", 2.0, 0.15, 16),
-            "diode_switch": device("pfet_01v8", 1.0, 0.25, 960),
-            "mirror_switch": device("pfet_01v8", 1.0, 0.25, 3840),
-            "boost": device("pfet_01v8", 1.0, 0.25, 24),
-            "restart_n": device("nfet_01v8", 1.0, 0.15, 2),
-            "restart_p": device("pfet_01v8", 1.0, 0.15, 2),
+            "driver_n": device("nfet_01v8", 4.0, 0.15, 1),
+            "driver_p": device("pfet_01v8", 8.0, 0.15, 1),
+            "switch_driver_n": device("nfet_01v8", 8.0, 0.15, 2),
+            "switch_driver_p": device("pfet_01v8", 16.0, 0.15, 2),
+            "mirror_switch": device("pfet_01v8", 20.0, 0.18, 48),
+            "source_switch": device("nfet_01v8", 20.0, 0.18, 6),
+            "replica_switch": device("nfet_01v8", 12.0, 0.18, 1),
+            "boost": device("pfet_01v8", 12.0, 0.25, 2),
+            "restart_n": device("nfet_01v8", 2.0, 0.15, 1),
+            "restart_p": device("pfet_01v8", 2.0, 0.15, 1),
             "keeper": device("nfet_01v8", 1.0, 0.15, 1),
             "keeper_p": device("pfet_01v8", 1.0, 0.25, 1),
-            "pulldown": device("nfet_01v8", 1.0, 0.15, 2),
-            "pullup": device("pfet_01v8", 1.0, 0.15, 2),
-            "source_switch": device("nfet_01v8", 1.0, 0.18, 1200),
-            "replica_switch": device("nfet_01v8", 1.0, 0.18, 75),
-            "cascode3_boost": device("pfet_01v8", 1.0, 1.0, 32),
+            "pulldown": device("nfet_01v8", 2.0, 0.15, 1),
+            "pullup": device("pfet_01v8", 2.0, 0.15, 1),
+            "cascode3_boost": bias_device(40e-6, dummies=0),
             "cascode3_diode": device("nfet_01v8", 1.0, 4.0, 4),
         },
     }
@@ -536,18 +543,18 @@ def initial_sizes(choice=CHOICE):
 
 
 def set_cs_path(sizes, m3_fingers, choice=CHOICE):
-    """M3, its cascode and their replica at m3_fingers, with M3's current N I1 plus the trim's share."""
-    if m3_fingers % CS_REPLICA_FINGERS:
-        raise ValueError(f"m3_fingers: {m3_fingers} is no multiple of {CS_REPLICA_FINGERS}")
-    ratio = m3_fingers // CS_REPLICA_FINGERS
-    i1 = PIN_REPLICA_RATIO * sizes["bias"]["pin_replica"]["fingers"] * UNIT_AMPERE
+    """M3, its cascode and their copy at m3_fingers; the copy carries M3's share of M5's current."""
+    if m3_fingers % REPLICA_RATIO:
+        raise ValueError(f"m3_fingers: {m3_fingers} is no multiple of {REPLICA_RATIO}")
+    i1 = choice["i1_ma"] * 1e-3
     mirror = sizes["m5"]["fingers"] / sizes["m4"]["fingers"]
-    i3 = mirror * i1 * (1 + choice["trim_share"])
-    sizes["m3"] = device("nfet_01v8", 1.0, 0.15, m3_fingers)
-    sizes["m3c"] = device("nfet_01v8", 1.0, 0.15, 3 * ratio)
-    sizes["m3_replica"] = device("nfet_01v8", 1.0, 0.15, CS_REPLICA_FINGERS)
-    sizes["m3c_match"] = device("nfet_01v8", 1.0, 0.15, 3)
-    sizes["bias"]["cs_replica"] = device("pfet_01v8", 1.0, 1.0, round(i3 / ratio / UNIT_AMPERE))
+    i3 = mirror * i1 * (1 - TRIM_SHARE)
+    sizes["m3"] = device("nfet_01v8", 3.0, 0.15, m3_fingers, 1, M3_CELLS)
+    sizes["m3c"] = device("nfet_01v8", 7.5, 0.15, 20, 1)
+    sizes["m3_replica"] = device("nfet_01v8", 3.0, 0.15, m3_fingers // REPLICA_RATIO, 1)
+    sizes["m3c_match"] = device("nfet_01v8", 7.5, 0.15, 2, 1)
+    sizes["bias"]["cs_replica"] = device("pfet_01v8", COPY_FINGER, 1.0,
+                                         max(1, round(i3 / REPLICA_RATIO / UNIT_AMPERE / COPY_FINGER)), 1)
 
 
 def study(sizes, point, folder, reference_folders=(), freqs=(54e6, 100e6, 882e6)):
@@ -589,10 +596,9 @@ def size(choice=CHOICE, folder=None, reference_folders=(), log=print):
             f"supply {-op['idd'] * 1e3:.3f} mA")
         if abs(degree / choice["cancellation"] - 1) <= CANCELLATION_TOLERANCE:
             return sizes, degree
-        step = CS_REPLICA_FINGERS * max(1, round(m3_fingers * (choice["cancellation"] / degree - 1)
-                                                 / CS_REPLICA_FINGERS))
-        if abs(step) < CS_REPLICA_FINGERS:
-            step = CS_REPLICA_FINGERS if degree < choice["cancellation"] else -CS_REPLICA_FINGERS
+        step = REPLICA_RATIO * max(1, round(m3_fingers * (choice["cancellation"] / degree - 1) / REPLICA_RATIO))
+        if abs(step) < REPLICA_RATIO:
+            step = REPLICA_RATIO if degree < choice["cancellation"] else -REPLICA_RATIO
         following = m3_fingers + (abs(step) if degree < choice["cancellation"] else -abs(step))
         if following in tried:
             break
