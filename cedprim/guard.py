@@ -169,23 +169,65 @@ def guard_ring(kind="substrate", width=2.0, height=2.0, net=None, well="ring", k
                      terminals={net: [("met1", inner)]})
 
 
-def around(primitive, kind, net=None, well="ring", kit="sky130A"):
-    """Add a guard ring around a primitive's cell, as one more port; returns a new primitive."""
+def body_kind(primitive):
+    """The ring kind of the primitive's body: substrate for nfets, nwell for pfets."""
+    kinds = {model.split("__")[-1][:4] for model, *_rest in primitive.devices}
+    if len(kinds) != 1 or not kinds <= {"nfet", "pfet"}:
+        raise ValueError(f"primitive: {primitive.name} holds {' and '.join(sorted(kinds)) or 'no'} devices; "
+                         "a ring goes around nfets or pfets")
+    return "substrate" if kinds == {"nfet"} else "nwell"
+
+
+def around(primitive, kind, net=None, well=None, body="B", kit="sky130A"):
+    """Add a guard ring around a primitive's cell; returns a new primitive.
+
+    A ring of the body's own type (p+ around nfets, n-well around pfets) is a body tap: it
+    is labelled with the body port and adds no port, and an n-well ring is filled, so that
+    the pfets' n-well becomes part of its well. A ring of the other type is one more port,
+    VSUB or VNW by default.
+    """
     tech = technology(kit)
-    _check(kind, well)
-    net = net or ("VSUB" if kind == "substrate" else "VNW")
-    if net in primitive.ports:
-        raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
+    _check(kind, well if well is not None else "ring")
+    own = body_kind(primitive)
+    has_pocket = not kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(*tech.layer("dnwell")))).is_empty()
+    if has_pocket:
+        raise ValueError(f"primitive: {primitive.name} sits in a deep n-well pocket, which draws its own rings")
+    if body not in primitive.ports:
+        raise ValueError(f"body: {primitive.name} has no port {body!r}")
+
+    if kind == own:
+        # the body's own tap: one net, and for a pfet one well
+        if net is not None and net != body:
+            raise ValueError(f"net: a {kind} ring around {primitive.name} is its body tap and takes the body's "
+                             f"net {body!r}, not {net!r}")
+        if kind == "nwell" and well == "ring":
+            raise ValueError(f"well: an n-well ring around the pfets of {primitive.name} fills its hole, since a "
+                             "hollow well would sit closer than nwell.2a to their own n-well; take 'fill'")
+        net = body
+        well = "fill" if kind == "nwell" else "ring"
+        ports = list(primitive.ports)
+    else:
+        if body not in primitive.terminals:
+            raise ValueError(f"kind: {primitive.name} leaves its body open, and a {kind} ring is not its tap; "
+                             f"take '{own}'")
+        if kind == "nwell" and well == "fill":
+            raise ValueError(f"well: a filled n-well ring would take the nfets of {primitive.name} into its well; "
+                             "take 'ring'")
+        well = well or "ring"
+        net = net or ("VSUB" if kind == "substrate" else "VNW")
+        if net in primitive.ports:
+            raise ValueError(f"net: {net!r} is already a port of {primitive.name}")
+        ports = primitive.ports + [net]
+
     canvas = Canvas.wrap(tech, primitive)
     outer = surround(canvas, kind, net, well)
     name = f"{primitive.name}_{'gs' if kind == 'substrate' else 'gn'}"
     primitive.cell.name = name
-    ports = primitive.ports + [net]
     old_header = f".subckt {primitive.name} {' '.join(primitive.ports)}"
     spice = primitive.spice.replace(old_header, f".subckt {name} {' '.join(ports)}")
     spice = spice.replace(f".ends {primitive.name}", f".ends {name}")
     terminals = dict(primitive.terminals)
-    terminals[net] = [("met1", outer)]
+    terminals[net] = terminals.get(net, []) + [("met1", outer)]
     return Primitive(name=name, layout=primitive.layout, cell=primitive.cell, spice=spice, ports=ports,
                      terminals=terminals, devices=list(primitive.devices))
 

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from cedprim import guard, mos
+from cedprim import guard, mirror, mos, pair
 from cedprim.tech import technology
 from layout_reading import load, region
 
@@ -58,13 +58,83 @@ def test_ring_parameter_past_limit_raises(change, parameter):
         guard.guard_ring(**change)
 
 
-def test_ring_around_a_device_adds_one_port():
-    device = mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1)
-    ringed = guard.around(device, "nwell")
-    assert ringed.ports == ["D", "G", "S", "B", "VNW"]
-    assert f".subckt {ringed.name} D G S B VNW" in ringed.spice
+def _labels(primitive):
+    return sorted(shape.text_string for index in primitive.layout.layer_indexes()
+                  for shape in primitive.cell.shapes(index).each(kdb.Shapes.STexts))
+
+
+def _wells(primitive):
+    return kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(64, 20))).merged()
+
+
+@pytest.mark.parametrize("device, kind, net", [("nfet_01v8", "nwell", "VNW"), ("pfet_01v8", "substrate", "VSUB")])
+def test_a_ring_of_the_other_type_adds_one_port(device, kind, net):
+    ringed = guard.around(mos.mos(device, w=1.0, l=0.15, fingers=2, dummies=1), kind)
+    assert ringed.ports == ["D", "G", "S", "B", net]
+    assert f".subckt {ringed.name} D G S B {net}\n" in ringed.spice
+    assert ringed.spice.count(" D G S B sky130_fd_pr__") == 2
+    assert _labels(ringed) == sorted(["D", "G", "S", "B", net])
     with pytest.raises(ValueError, match="^net:"):
-        guard.around(ringed, "nwell")
+        guard.around(ringed, kind)
+
+
+@pytest.mark.parametrize("device, kind, suffix", [("nfet_01v8", "substrate", "gs"), ("pfet_01v8", "nwell", "gn"),
+                                                  ("pfet_01v8_lvt", "nwell", "gn")])
+@pytest.mark.parametrize("straps", ["rail", "wide"])
+def test_a_ring_of_the_body_type_is_the_body_tap(device, kind, suffix, straps):
+    columns = {"source_columns": 2, "drain_columns": 2} if straps == "wide" else {}
+    bare = mos.mos(device, w=1.0, l=0.35, fingers=2, dummies=1, straps=straps, **columns)
+    name = bare.name
+    ringed = guard.around(bare, kind)
+    assert ringed.name == f"{name}_{suffix}"
+    assert ringed.ports == ["D", "G", "S", "B"]
+    assert f".subckt {ringed.name} D G S B\n" in ringed.spice and f".ends {ringed.name}" in ringed.spice
+    assert ringed.spice.count(" D G S B sky130_fd_pr__") == 2
+    # the tap row and the ring both carry B, and nothing else labels the ring
+    assert _labels(ringed) == ["B", "B", "D", "G", "S"]
+    assert len(ringed.terminals["B"]) == 2
+    wells = _wells(ringed)
+    if kind == "nwell":
+        # one filled well that holds the pfets' own
+        assert wells.count() == 1 and wells[0].holes() == 0
+    else:
+        assert wells.is_empty()
+
+
+def test_matched_and_body_open_devices_take_a_ring_of_their_body_type():
+    quad = guard.around(pair.pair("pfet_01v8", w=1.0, l=0.35, unit_fingers=2, units=2, pattern="quad"), "nwell")
+    assert quad.ports == list(pair.PORTS) and _wells(quad).count() == 1
+    current = guard.around(mirror.mirror("nfet_01v8", w=1.0, l=0.5, ratios=(1, 2)), "substrate")
+    assert current.ports == ["DREF", "D1", "S", "B"]
+    assert f".subckt {current.name} DREF D1 S B\n" in current.spice
+    # a body left open is tied by the ring alone
+    opened = guard.around(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2), "substrate")
+    assert opened.ports == ["D", "G", "S", "B"] and _labels(opened) == ["B", "D", "G", "S"]
+
+
+@pytest.mark.parametrize("build, parameter, words", [
+    (lambda: guard.around(mos.mos("pfet_01v8", w=1.0, l=0.15, fingers=2), "nwell", well="ring"),
+     "well", "fills its hole"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2), "nwell", well="fill"),
+     "well", "take 'ring'"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2), "substrate", net="VSUB"),
+     "net", "takes the body's net 'B'"),
+    (lambda: guard.around(mos.mos("pfet_01v8", w=1.0, l=0.15, fingers=2), "nwell", net="VNW"),
+     "net", "takes the body's net 'B'"),
+    (lambda: guard.around(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2), "nwell"),
+     "kind", "leaves its body open"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2), "substrate", body="W"),
+     "body", "no port 'W'"),
+    (lambda: guard.around(guard.pocketed(mos.body_open("nfet_01v8", w=1.0, l=0.15, fingers=2)), "substrate"),
+     "primitive", "deep n-well pocket"),
+    (lambda: guard.around(guard.guard_ring("substrate", 2.0, 2.0), "nwell"),
+     "primitive", "holds no devices"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=1.0, l=0.15, fingers=2), "pwell"),
+     "kind", "allowed"),
+])
+def test_a_ring_that_cannot_be_drawn_clean_is_refused_by_name(build, parameter, words):
+    with pytest.raises(ValueError, match=rf"^{parameter}:.*{words}"):
+        build()
 
 
 def test_a_cut_ring_is_seen_as_open(tmp_path):
