@@ -68,11 +68,26 @@ MOS += [
     Device("nfet_01v8", 20.0, 0.5, 2, 1, "top", "row", 4, 4, straps="wide"),
 ]
 
-# a gallery device inside a guard ring: the device's parameters, ring kind, well
+# a gallery device inside a guard ring: the device's parameters, ring kind, well. A ring of
+# the other type is a port of its own; a ring of the body's type is the body's tap, and the
+# n-well one is filled. The wide nfet stays at L = 0.5 um, where the wide drawing keeps the
+# drive row.
 GUARDED = [
     (Device("nfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "nwell", "ring"),
     (Device("pfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "substrate", "ring"),
+    (Device("nfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "substrate", "ring"),
+    (Device("pfet_01v8", 1.0, 0.15, 2, 1, "top", "row"), "nwell", "fill"),
+    (Device("nfet_01v8", 5.0, 0.5, 4, 1, "top", "row", 3, 3, straps="wide"), "substrate", "ring"),
+    (Device("pfet_01v8", 10.0, 0.25, 4, 1, "top", "row", 2, 2, straps="wide"), "nwell", "fill"),
 ]
+
+
+def guarded_ports(cell, kind):
+    """Ports of a device in a ring: a ring of the body's own type adds none."""
+    own = "substrate" if cell.device.startswith("n") else "nwell"
+    if kind == own:
+        return ["D", "G", "S", "B"]
+    return ["D", "G", "S", "B", "VSUB" if kind == "substrate" else "VNW"]
 
 
 Pair = namedtuple("Pair", "device w l unit_fingers units pattern dummies tap")
@@ -180,8 +195,7 @@ def entries():
     for cell, kind, well in GUARDED:
         name = _name(cell) + ("_gs" if kind == "substrate" else "_gn")
         count = cell.fingers * cell.rows
-        rows.append((name, cell.device, round(cell.w * count, 4), cell.l, count,
-                     ["D", "G", "S", "B", "VSUB" if kind == "substrate" else "VNW"]))
+        rows.append((name, cell.device, round(cell.w * count, 4), cell.l, count, guarded_ports(cell, kind)))
     for cell in POCKETS:
         count = cell.fingers * cell.rows
         rows.append((_name(cell) + "_pocket", cell.device, round(cell.w * count, 4), cell.l, count,
