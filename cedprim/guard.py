@@ -189,8 +189,8 @@ def around(primitive, kind, net=None, well=None, body="B", kit="sky130A"):
     tech = technology(kit)
     _check(kind, well if well is not None else "ring")
     own = body_kind(primitive)
-    has_pocket = not kdb.Region(primitive.cell.begin_shapes_rec(primitive.layout.layer(*tech.layer("dnwell")))).is_empty()
-    if has_pocket:
+    deep = primitive.layout.layer(*tech.layer("dnwell"))
+    if not kdb.Region(primitive.cell.begin_shapes_rec(deep)).is_empty():
         raise ValueError(f"primitive: {primitive.name} sits in a deep n-well pocket, which draws its own rings")
     if body not in primitive.ports:
         raise ValueError(f"body: {primitive.name} has no port {body!r}")
