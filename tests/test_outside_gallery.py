@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from cedprim import guard, hipo, mim, mirror, mos, pair
+from cedprim.checks import ring_spacing
 
 WIDE = dict(straps="wide")
 
@@ -55,6 +56,36 @@ DRAWN = [
                                                         drain_columns=2, **WIDE))),
     ("LVT pfet with a ring in a pocket", lambda: guard.pocketed(mos.mos("pfet_01v8_lvt", w=1.0, l=0.35,
                                                                         fingers=2, dummies=1, tap="ring"))),
+    # rings of the body's own type
+    ("smallest nfet in its p+ ring", lambda: guard.around(mos.mos("nfet_01v8", w=0.42, l=0.15, fingers=1),
+                                                          "substrate")),
+    ("nfet rows in a p+ ring", lambda: guard.around(mos.mos("nfet_01v8", w=1.0, l=0.25, fingers=16, dummies=2,
+                                                            rows=4), "substrate")),
+    ("wide nfet with two tap rows in a p+ ring", lambda: guard.around(
+        mos.mos("nfet_01v8", w=16.0, l=0.18, fingers=2, dummies=1, source_columns=3, drain_columns=3, **WIDE),
+        "substrate")),
+    ("nfet pair in a p+ ring", lambda: guard.around(pair.pair("nfet_01v8", w=1.0, l=0.3, unit_fingers=2, units=2,
+                                                              pattern="centroid", dummies=1), "substrate")),
+    ("body-open nfet in a p+ ring", lambda: guard.around(mos.body_open("nfet_01v8", w=2.0, l=0.15, fingers=4,
+                                                                       dummies=1), "substrate")),
+    ("smallest pfet in its n-well ring", lambda: guard.around(mos.mos("pfet_01v8", w=0.42, l=0.15, fingers=1),
+                                                              "nwell")),
+    ("LVT pfet in an n-well ring", lambda: guard.around(mos.mos("pfet_01v8_lvt", w=3.0, l=0.5, fingers=6,
+                                                                dummies=2, gate="bottom"), "nwell")),
+    ("wide LVT in an n-well ring", lambda: guard.around(
+        mos.mos("pfet_01v8_lvt", w=20.0, l=0.35, fingers=4, dummies=1, source_columns=3, drain_columns=3, **WIDE),
+        "nwell")),
+    ("wide pfet with two tap rows in an n-well ring", lambda: guard.around(
+        mos.mos("pfet_01v8", w=15.0, l=0.15, fingers=2, source_columns=2, drain_columns=2, **WIDE), "nwell")),
+    ("pfet rows in an n-well ring", lambda: guard.around(mos.mos("pfet_01v8", w=1.0, l=0.5, fingers=4, dummies=1,
+                                                                 rows=4), "nwell")),
+    ("pfet with its own ring in an n-well ring", lambda: guard.around(mos.mos("pfet_01v8", w=2.0, l=0.25,
+                                                                             fingers=2, dummies=1, tap="ring"),
+                                                                     "nwell")),
+    ("pfet mirror in an n-well ring", lambda: guard.around(mirror.mirror("pfet_01v8", w=1.5, l=0.5, unit_fingers=2,
+                                                                         ratios=(1, 2), dummies=1), "nwell")),
+    ("body-open pfet in an n-well ring", lambda: guard.around(mos.body_open("pfet_01v8", w=2.0, l=0.25, fingers=2,
+                                                                            dummies=1), "nwell")),
 ]
 
 # (builder, parameter that the refusal names)
@@ -63,6 +94,12 @@ REFUSED = [
     (lambda: guard.guard_ring("nwell", 2.005, 3.0), "width"),
     (lambda: mos.mos("nfet_01v8", w=0.925, l=0.15, source_columns=2, drain_columns=2, **WIDE), "w"),
     (lambda: mos.mos("nfet_01v8", w=2.0, l=0.15, source_columns=1, drain_columns=2, **WIDE), "source_columns"),
+    (lambda: guard.around(mos.mos("pfet_01v8", w=2.0, l=0.25, fingers=2), "nwell", well="ring"), "well"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=2.0, l=0.25, fingers=2), "nwell", well="fill"), "well"),
+    (lambda: guard.around(mos.mos("nfet_01v8", w=2.0, l=0.25, fingers=2), "substrate", net="VSUB"), "net"),
+    (lambda: guard.around(mos.body_open("pfet_01v8", w=2.0, l=0.25, fingers=2), "substrate"), "kind"),
+    (lambda: guard.around(guard.pocketed(mos.body_open("nfet_01v8", w=2.0, l=0.25, fingers=2)), "substrate"),
+     "primitive"),
 ]
 
 
@@ -91,6 +128,14 @@ def test_sets_outside_the_gallery_sign_off_in_drc_lvs_and_extraction(root, drawn
     report = result.stdout + result.stderr
     for check in ("drc", "lvs", "pex"):
         assert f"PASS  {check:<12} {len(drawn)} of {len(drawn)} items passed" in report, report
+
+
+def test_rings_outside_the_gallery_keep_their_spacing(root, drawn):
+    rings = [name for name in drawn if name.endswith(("_gs", "_gn"))]
+    assert len(rings) == 16
+    for name in rings:
+        passed, lines = ring_spacing.check(root / "build" / "outside" / "gds" / f"{name}.gds")
+        assert passed, "\n".join(lines)
 
 
 @pytest.mark.parametrize("build, parameter", REFUSED)

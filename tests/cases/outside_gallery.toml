@@ -28,6 +28,19 @@ cells = [
     "nfet_01v8_w4_l0p25_f4_d1_gt_tnone_pocket",
     "pfet_01v8_w5_l0p5_f2_d0_gt_trow_c22_sw_pocket",
     "pfet_01v8_lvt_w1_l0p35_f2_d1_gt_tring_pocket",
+    "nfet_01v8_w0p42_l0p15_f1_d0_gt_trow_gs",
+    "nfet_01v8_w1_l0p25_f16_d2_gt_trow_r4_gs",
+    "nfet_01v8_w16_l0p18_f2_d1_gt_trow_c33_sw_gs",
+    "pair_centroid_nfet_01v8_w1_l0p3_f2_d1_gt_trow_u2_gs",
+    "nfet_01v8_w2_l0p15_f4_d1_gt_tnone_gs",
+    "pfet_01v8_w0p42_l0p15_f1_d0_gt_trow_gn",
+    "pfet_01v8_lvt_w3_l0p5_f6_d2_gb_trow_gn",
+    "pfet_01v8_lvt_w20_l0p35_f4_d1_gt_trow_c33_sw_gn",
+    "pfet_01v8_w15_l0p15_f2_d0_gt_trow_c22_sw_gn",
+    "pfet_01v8_w1_l0p5_f4_d1_gt_trow_r4_gn",
+    "pfet_01v8_w2_l0p25_f2_d1_gt_tring_gn",
+    "mirror_pfet_01v8_w1p5_l0p5_f2_d1_gt_trow_m1x2_gn",
+    "pfet_01v8_w2_l0p25_f2_d1_gt_tnone_gn",
 ]
 layout = "build/outside/gds/{cell}.gds"
 schematic = "build/outside/spice/{cell}.spice"
