@@ -129,8 +129,7 @@ def test_a_hollow_nwell_ring_around_a_pfet_fails_nwell_2a():
     key, rows = ring_spacing.measure(device.layout, device.cell)
     failed = ring_spacing.faults(rows)
     assert key == "n hollow"
-    assert [(row.what, row.rule) for row in failed] == [("n-well", "nwell.2a")]
-    assert failed[0].measured < 1270
+    assert [(row.what, row.rule, row.measured) for row in failed] == [("n-well", "nwell.2a", 80)]
 
 
 def test_missing_or_garbled_input_fails(tmp_path, gallery_files):
