@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases through it. The table keeps each of their findings (R1 to R8), the cases of a second
 review of the plan (S1 to S5), the faults found in the plan while building the primitives (P1,
 P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findings of the
-review of the primitives at sizes outside the gallery (G1 to G4), and those of the review of
-revision 3 that the primitives answer (D5, V2 and V5). Where the part is not
+review of the primitives at sizes outside the gallery (G1 to G4), those of the review of
+revision 3 that the primitives answer (D5, V2 and V5), and H1 of the review of revision 4. Where the part is not
 built yet, the row of signoff/pending that stands for it is named, and it holds the rule that
 the part must follow.
 
@@ -316,3 +316,24 @@ the part must follow.
        (pfet_01v8_lvt 2/0.35 um and pfet_01v8 20/0.25 um in the wide drawing) pass DRC, LVS
        and the drive row (signoff run on 21a19ba); tests/test_guard.py. The bias copies'
        placement comes with the LNA layout (cedprim:check:centroid:shipped).
+   * - H1
+     - The library could not draw a ring of the device's own body type. An nfet with its tap
+       row in a p+ substrate ring failed LVS ("the ports B and VSUB are shorted (that net is the
+       substrate's)"), in the rail and the wide drawing, and a pfet with its tap row in a hollow
+       n-well ring failed nwell.2a and hvi.5, its well 0.08 um from the pfet's (sign-off's DRC
+       and LVS of nfet_01v8 1/0.15 and 5/0.5 um and pfet_01v8 1/0.15 um drawn by
+       ``guard.around`` on 46f9d44). The gallery held only rings of the other type, while the
+       LNA's pocket needs a p+ ring around its nfets.
+     - high
+     - A ring of the body's own type is the body's tap. It is labelled with the body port and
+       adds none, and an n-well ring of that type is filled, so it takes the pfets' well into
+       its own. A hollow one is refused, naming ``well``. Both kinds stand in the gallery in
+       the rail and the wide drawing.
+     - ``signoff run signoff/primitives.toml`` on c7886c2 (PASS) with nfet_01v8 1/0.15 um and
+       5/0.5 um in p+ rings and pfet_01v8 1/0.15 um and 10/0.25 um in filled n-well rings, the
+       lowest at 96.55 % drive at ff. 13 same-type sets outside the gallery are clean in DRC,
+       LVS and extraction and five ring sets are refused by name (tests/test_outside_gallery.py),
+       with tests/test_guard.py. The ring spacing test measures each ring against difftap.3,
+       difftap.9, difftap.11 and nwell.2a, and fails a ring one 5 nm step inside its rule and
+       the hollow ring around a pfet (tests/test_ring_spacing.py, and Primitive library, Rings
+       around a primitive).

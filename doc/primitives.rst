@@ -64,11 +64,12 @@ from the defaults, ``_r4`` for four rows and ``_sw`` for the wide drawing).
 
 Every parameter set that ``mos`` accepts gives a cell that is DRC and LVS clean on its own.
 The gallery holds every parameter at both ends of its range (below), so sign-off checks that
-on every landing. ``tests/test_outside_gallery.py`` also draws 24 sets of every generator
+on every landing. ``tests/test_outside_gallery.py`` also draws 37 sets of every generator
 outside the gallery, as a new user might try them (wide fingers at the ends of their range,
-pairs, mirrors, a MIM array, a string, rings around devices and pockets with nfets and
-pfets), and runs sign-off's DRC, LVS and extraction on them (``tests/cases/outside_gallery.toml``),
-and checks that four sets that cannot be drawn are refused with the parameter named. These sets are refused rather than drawn:
+pairs, mirrors, a MIM array, a string, rings of both types around devices, pairs and mirrors,
+and pockets with nfets and pfets), and runs sign-off's DRC, LVS and extraction on them
+(``tests/cases/outside_gallery.toml``), and checks that nine sets that cannot be drawn are
+refused with the parameter named. These sets are refused rather than drawn:
 
 .. list-table::
    :header-rows: 1
@@ -493,8 +494,8 @@ n-diffusion inside keeps difftap.9 from that inner well edge. The well's hole mu
 kit's n-well spacing (nwell.2a, 1.27 um), so a hollow ring's tap encloses at least 2.01 um a
 side. ``guard.guard_ring`` refuses a smaller box, naming ``width`` or ``height`` (2.005 um is
 refused and 2.01 um drawn, ``tests/test_guard.py``), and ``guard.surround`` grows the ring of a
-small cell to that hole. ``guard.around`` adds a ring to a finished primitive as one more port
-(VSUB or VNW), and ``guard.guard_ring`` draws a ring on its own around an empty box.
+small cell to that hole. ``guard.around`` adds a ring to a finished primitive (below), and
+``guard.guard_ring`` draws a ring on its own around an empty box.
 
 Sign-off cannot sign off a ring drawn alone: its LVS refuses a schematic that holds no device
 ("the schematic holds no device", ``signoff run tests/cases/rings.toml --only lvs``). The
@@ -506,6 +507,135 @@ on those four, which must pass, and the own check ``python3 -m cedprim.checks.gu
 the tap, its li and its met1 are each one closed loop, every contact and mcon joins them, the
 contacts keep the ring's pitch, the cell holds no diffusion or poly, and one label names the
 net on the met1.
+
+Rings around a primitive
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``guard.around(primitive, kind)`` draws the ring according to the body it surrounds. A p+
+ring around nfets, whose body is the substrate, and an n-well ring around pfets are taps of
+the body itself. Such a ring is labelled with the body port (B for devices, pairs and
+mirrors), and the cell keeps its ports, so only the subcircuit's name changes (``_gs`` or
+``_gn`` is added). The n-well ring of this kind is filled. Its well covers everything inside
+the ring and merges with the pfets' own n-well, so the cell holds one well on one net. A
+device drawn with its body open (``mos.body_open``) can take such a ring as its only tap.
+
+Until commit b8e618c both cases broke (review H1). A p+ ring on a net of its own (VSUB) is joined to
+B through the substrate, and LVS reports "the ports B and VSUB are shorted (that net is the
+substrate's)". A hollow n-well ring around a pfet leaves its well 0.08 um from the pfet's
+n-well, which fails nwell.2a in both decks and hvi.5 in Magic's (sign-off's DRC and LVS of
+both drawings of a 1/0.15 um device, made by ``guard.around`` on commit 46f9d44).
+
+A ring of the other type (an n-well ring around nfets, a p+ ring around pfets) collects
+minority carriers and is not a body tap. It stays on its own net, VSUB or VNW unless ``net``
+names another, which is added as the last port, and the n-well ring of this kind is hollow.
+
+These sets are refused with the parameter named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter set
+     - named
+     - why
+   * - an n-well ring around pfets with ``well="ring"``
+     - ``well``
+     - a hollow well cannot keep nwell.2a from the pfets' own n-well
+   * - an n-well ring around nfets with ``well="fill"``
+     - ``well``
+     - the nfets would sit in the ring's well
+   * - a ring of the body's type with a ``net`` other than the body port
+     - ``net``
+     - the ring is joined to the body through the substrate or the well
+   * - a ring of the other type around a device with its body open
+     - ``kind``
+     - nothing would tie the body
+   * - a primitive in a deep n-well pocket
+     - ``primitive``
+     - the pocket draws its own rings
+   * - a primitive with no devices, or with nfets and pfets together
+     - ``primitive``
+     - the ring's type cannot be told from the body
+   * - a ``body`` that is not a port
+     - ``body``
+     - the ring has no net to take
+
+The gallery holds an nfet and a pfet in a ring of their own type, each with its tap row, in
+the rail drawing (1/0.15 um, two fingers) and in the wide drawing (nfet 5/0.5 um and pfet
+10/0.25 um, four fingers each). The wide nfet stays at L = 0.5 um, since at 0.15 um the wide
+drawing misses the drive row (Wide fingers and large devices). In ``signoff run
+signoff/primitives.toml`` on commit c7886c2 (PASS) the rail nfet was the lowest of the four at
+96.55 % of the bare devices' drive at ff. The 13 sets outside the gallery add rings around the
+smallest devices, stacks of rows, wide fingers with two tap rows, a pfet that has its own
+ring, a pair, a mirror and devices with their body open.
+
+The spacing of each ring from what it holds is measured by ``cedprim/checks/ring_spacing.py``,
+which ``tests/test_ring_spacing.py`` runs on every ring of the gallery and
+``tests/test_outside_gallery.py`` on the rings outside it. The nearest shape on any side
+counts. A p+ ring and a filled n-well ring are measured from the inner edge of their tap, and
+a hollow n-well ring from the inner edge of its well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - what is inside
+     - rule
+     - least
+   * - p+, and filled n-well
+     - diffusion, tap
+     - difftap.3
+     - 0.27 um
+   * - p+
+     - a pfet's n-well
+     - difftap.11
+     - 0.13 um
+   * - hollow n-well
+     - n-diffusion outside any well
+     - difftap.9
+     - 0.34 um
+   * - hollow n-well
+     - tap
+     - difftap.11
+     - 0.13 um
+   * - hollow n-well
+     - another n-well, and the well's own hole across
+     - nwell.2a
+     - 1.27 um
+
+On the gallery's rings (``python3 -m cedprim.checks.ring_spacing --gallery build/gds/primitives``
+on commit 157f968) the least distances were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ring
+     - measured
+   * - nfet_01v8_w1_l0p15_f2_d1_gt_trow_gs
+     - p+, own type
+     - diffusion 0.595 um, tap 0.63 um
+   * - pfet_01v8_w1_l0p15_f2_d1_gt_trow_gn
+     - filled n-well, own type
+     - diffusion 0.595 um, tap 0.63 um
+   * - nfet_01v8_w5_l0p5_f4_d1_gt_trow_c33_sw_gs
+     - p+, own type
+     - diffusion 0.595 um, tap 0.63 um
+   * - pfet_01v8_w10_l0p25_f4_d1_gt_trow_c22_sw_gn
+     - filled n-well, own type
+     - diffusion 0.595 um, tap 0.63 um
+   * - nfet_01v8_w1_l0p15_f2_d1_gt_trow_gn
+     - hollow n-well, other type
+     - n-diffusion 0.34 um, tap 0.13 um, hole 2.37 um
+   * - pfet_01v8_w1_l0p15_f2_d1_gt_trow_gs
+     - p+, other type
+     - diffusion 0.63 um, tap 0.31 um, n-well 0.13 um
+
+The rings of the other type stand at their rules. The rings of the body's type stand further
+out than difftap.3, because their implant keeps psdm.1 or nsdm.1 (0.38 um) from the tap row's
+implant at the sides and their tap keeps licon.9 or licon.14 from the gate contacts above.
+The test moves each ring of the rail drawing to its rule on its nearest side, which must
+pass, and one 5 nm step further, which must fail. The H1 drawing of a hollow ring around a
+pfet fails the measurement at 0.08 um against nwell.2a (``tests/test_ring_spacing.py``).
 
 Deep n-well pocket
 ~~~~~~~~~~~~~~~~~~
@@ -571,8 +701,9 @@ The check judges the taps, their contacts and the pocket's order of rings, and n
 It leaves to sign-off's DRC every spacing and width: the n-well ring's hole (nwell.2a), the
 spacing of a pfet's n-well from the pocket's ring, an n-well without a tap (nwell.4), the deep
 n-well's overlaps in numbers, the implants and the distance from any diffusion to its tap
-(LU.2, LU.3). It leaves to LVS whether the ring is on the net its label names. The review
-found that the broken pfet pocket and the too-small n-well ring (G1, G2) passed this check
+(LU.2, LU.3). It leaves to LVS whether the ring is on the net its label names. The ring
+spacing measurement (Rings around a primitive) covers the distances of a ring from what it
+holds, in the tests only. The review found that the broken pfet pocket and the too-small n-well ring (G1, G2) passed this check
 and failed DRC, which is where such cells are caught (review G4).
 
 The fault ``guard_ring_removed`` (``tests/faults/guard_ring_removed.patch``) draws every pocket
@@ -585,14 +716,14 @@ Gallery and sign-off
 
 ``cedprim/gallery.py`` holds the parameter sets that are signed off on their own: nfets and
 pfets at minimum width and length, at L = 0.5 and 1 um, with 1, 2 and 8 fingers, 0, 1 and 2
-dummies a side, gate bars on both sides, tap rows and rings, and one device of each kind inside
-the other kind of guard ring. Every parameter of every device also stands at both ends of its
-range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
-dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
-there). Two stacks of rows at the LNA's sizes and six cells of the wide drawing (three wide
+dummies a side, gate bars on both sides, tap rows and rings, one device of each kind inside
+the other kind of guard ring, and four inside a ring of their own body type. Every parameter
+of every device also stands at both ends of its range, one parameter at a time, with the
+others at w = 1 um, L = 0.5 um, two fingers, one dummy a side, the gate on top and a tap row
+(``tests/test_gallery.py`` checks that each end is there). Two stacks of rows at the LNA's sizes and six cells of the wide drawing (three wide
 sizes that keep the drive row, and its range ends) complete the devices, 56 cells. With the
-two guarded devices, the pairs and mirrors at three sizes each, the four pockets, the MIM
-arrays and the strings the gallery holds 101 cells. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
+six guarded devices, the pairs and mirrors at three sizes each, the four pockets, the MIM
+arrays and the strings the gallery holds 105 cells. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.
 
