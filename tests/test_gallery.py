@@ -57,3 +57,13 @@ def test_fault_patches_say_so_and_apply(root, tmp_path):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=root,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_gallery_holds_rings_of_the_body_type_in_both_drawings():
+    own = {(cell.device[0], kind, cell.straps) for cell, kind, well in gallery.GUARDED
+           if (kind == "substrate") == cell.device.startswith("n")}
+    assert own == {("n", "substrate", "rail"), ("n", "substrate", "wide"), ("p", "nwell", "rail"),
+                   ("p", "nwell", "wide")}
+    for name, _device, _total, _length, _fingers, ports in gallery.entries():
+        if name.endswith(("_gs", "_gn")):
+            assert ports[:4] == ["D", "G", "S", "B"] and len(ports) in (4, 5), name
