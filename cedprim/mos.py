@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from cedprim import guard
-from cedprim.draw import Box, Canvas, ceil_grid, name_number
+from cedprim.draw import CUTS, Box, Canvas, ceil_grid, name_number
 from cedprim.primitive import Primitive
 from cedprim.spice import device, number, subcircuit
 from cedprim.tech import DEVICES, POLY_CONTACT_TO_DIFF, technology
@@ -11,10 +11,19 @@ from cedprim.tech import DEVICES, POLY_CONTACT_TO_DIFF, technology
 GATE_SIDES = ("top", "bottom")
 TAPS = ("row", "ring")
 STRAPS = ("rail", "wide")
-LIMITS = {"w": 20.0, "l": 20.0, "fingers": (1, 64), "dummies": (0, 4), "columns": (1, 4), "rows": (1, 16)}
+LIMITS = {"w": 20.0, "l": 20.0, "fingers": (1, 64), "dummies": (0, 4), "columns": (1, 4), "rows": (1, 16),
+          "gate_contacts": (1, 4)}
 
 # a stack of rows is joined by met3 straps; fewer than four fingers leave no room for them
 ROW_MIN_FINGERS = 4
+
+# Rows of gate contacts, and the mcon rows over them, stand two grid steps further apart than
+# their least spacing. Magic merges closer cuts into one contact that it joins at a single
+# node, which sends the bar's current sideways through li (20 to 40 ohm more for eight fingers).
+# Two steps rather than one keep the mcon rows centred on the grid, so that two rows of fingers
+# mirrored about a shared bar put their cuts on top of each other.
+GATE_ROW_SPACES = {"licon": "licon.2", "mcon": "ct.2"}
+GATE_ROW_EXTRA = 2
 
 # distance kept inside the latch-up reach of a tap row (um)
 REACH_MARGIN = 0.5
@@ -45,19 +54,21 @@ def wide_min_width(tech):
 
 
 def mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns=2, drain_columns=1, rows=1,
-             straps="rail"):
+             straps="rail", gate_contacts=1):
     name = f"{device_name}_w{name_number(w)}_l{name_number(l)}_f{fingers}_d{dummies}_g{gate[0]}_t{tap}"
     if (source_columns, drain_columns) != (2, 1):
         name += f"_c{source_columns}{drain_columns}"
     if rows != 1:
         name += f"_r{rows}"
+    if gate_contacts != 1:
+        name += f"_gc{gate_contacts}"
     if straps != "rail":
         name += "_sw"
     return name
 
 
 def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech,
-                     taps=TAPS, straps="rail"):
+                     taps=TAPS, straps="rail", gate_contacts=1):
     if device_name not in DEVICES:
         raise ValueError(f"device: {device_name!r}, allowed: {', '.join(DEVICES)}")
     model = DEVICES[device_name]
@@ -69,7 +80,8 @@ def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_colu
             raise ValueError(f"{label}: {value} um is off the {tech.rules['grid']} um grid")
     for label, value, key in (("fingers", fingers, "fingers"), ("dummies", dummies, "dummies"),
                               ("source_columns", source_columns, "columns"),
-                              ("drain_columns", drain_columns, "columns"), ("rows", rows, "rows")):
+                              ("drain_columns", drain_columns, "columns"), ("rows", rows, "rows"),
+                              ("gate_contacts", gate_contacts, "gate_contacts")):
         low, high = LIMITS[key]
         if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise ValueError(f"{label}: {value!r} is outside {low} to {high}")
@@ -99,7 +111,8 @@ def check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_colu
 
 
 def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top", tap="row",
-        source_columns=2, drain_columns=1, rows=1, straps="rail", kit="sky130A", name=None, layout=None):
+        source_columns=2, drain_columns=1, rows=1, straps="rail", gate_contacts=1, kit="sky130A", name=None,
+        layout=None):
     """One multi-finger device that signs off on its own.
 
     Fingers stand upright on one diffusion strip, with the gate bar above and the source
@@ -118,12 +131,15 @@ def mos(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top
     With straps="wide" every strip carries met1 and met2 over its whole length, joined by
     mcons and vias along it, met3 buses cross the fingers, and the gate is contacted at both
     ends of every finger (see _wide_row).
+
+    gate_contacts sets the rows of poly contacts in each gate bar. More rows lower the
+    resistance of the bar's contacts, which the gate resistance of short fingers carries.
     """
     tech = technology(kit)
     check_parameters(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, tech,
-                     straps=straps)
+                     straps=straps, gate_contacts=gate_contacts)
     return _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows,
-                 name, layout, straps)
+                 name, layout, straps, gate_contacts)
 
 
 def body_open(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gate="top",
@@ -137,18 +153,19 @@ def body_open(device_name="nfet_01v8", w=0.42, l=0.15, fingers=1, dummies=0, gat
 
 
 def _draw(tech, device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows, name, layout,
-          straps="rail"):
+          straps="rail", gate_contacts=1):
     polarity = "n" if device_name.startswith("n") else "p"
     name = name or mos_name(device_name, w, l, fingers, dummies, gate, tap, source_columns, drain_columns, rows,
-                            straps)
+                            straps, gate_contacts)
     canvas = Canvas(tech, name, layout)
     rule = tech.rule
 
     if straps == "wide":
-        row = _wide_row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns)
+        row = _wide_row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns,
+                        gate_contacts)
     else:
         row = _row(canvas, polarity, tech.nm(w), tech.nm(l), fingers, dummies, source_columns, drain_columns,
-                   RAIL_CONTACTS if rows > 1 else 1)
+                   RAIL_CONTACTS if rows > 1 else 1, gate_contacts=gate_contacts)
 
     # tap rows: below the rail, and above the gate bar too where one row cannot reach the
     # far end of the fingers (LU.2, LU.3)
@@ -280,7 +297,7 @@ def _plan_strips(canvas, length, fingers, dummies, source_columns, drain_columns
 
 
 def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, rail_contacts=1,
-         gate_groups=None, drain_groups=None):
+         gate_groups=None, drain_groups=None, gate_contacts=1):
     """One row of fingers with its gate bar above and source rail below; returns its key boxes.
 
     For the matched primitives, gate_groups gives each finger's gate net, and a run of fingers
@@ -307,7 +324,7 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     # gate bar above the diffusion
     poly_contact_gap = rule(POLY_CONTACT_TO_DIFF[polarity])
     gate_contact_bottom = max(width + poly_contact_gap, li_top + rule("li.3"))
-    gate_contact_top = gate_contact_bottom + contact
+    gate_contact_top = gate_contact_bottom + _contact_stack(canvas, gate_contacts)
     pad = ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
     active = gate_boxes[first:last]
     gate_groups = list(gate_groups) if gate_groups is not None else [0] * fingers
@@ -321,11 +338,11 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
     for group, start, stop in runs:
         bar = canvas.rect("poly", Box(active[start].left - pad, gate_contact_bottom - rule("licon.8a"),
                                       active[stop].right + pad, gate_contact_top + rule("licon.8a")))
-        gate_licons = canvas.cut_array("licon", bar, rule("licon.8"), rule("licon.8a"))
+        gate_licons = _cut_rows(canvas, "licon", bar, rule("licon.8"), rule("licon.8a"), gate_contacts)
         gate_li = canvas.rect("li", Box(gate_licons[0].left - rule("li.5"), gate_contact_bottom,
                                         gate_licons[-1].right + rule("li.5"), gate_contact_top))
         gate_metal = canvas.rect("met1", gate_li.grown(rule("m1.4")))
-        canvas.cut_array("mcon", gate_metal, rule("m1.5"), rule("m1.4"))
+        _cut_rows(canvas, "mcon", gate_metal, rule("m1.5"), rule("m1.4"))
         bars.append({"group": group, "poly": bar, "li": gate_li, "metal": gate_metal, "licons": gate_licons})
     # one npc over every bar, since separate ones would sit closer than npc.2
     gate_npc = canvas.rect("npc", Box(bars[0]["licons"][0].left - rule("licon.15"),
@@ -426,7 +443,7 @@ def _row(canvas, polarity, width, length, fingers, dummies, source_columns, drai
             "drain_strips": drain_strips, "width": width, "endcap": endcap}
 
 
-def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns):
+def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns, drain_columns, gate_contacts=1):
     """One row of wide fingers, gate bars at both ends and source and drain on met3 buses.
 
     Every strip, the dummies' too, carries li, met1 and met2 over its whole length, joined
@@ -455,16 +472,16 @@ def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns,
     # gate contact levels above and below the diffusion
     poly_contact_gap = rule(POLY_CONTACT_TO_DIFF[polarity])
     top_bottom = max(width + poly_contact_gap, li_top + rule("li.3"))
-    top_top = top_bottom + contact
+    top_top = top_bottom + _contact_stack(canvas, gate_contacts)
     low_top = min(-poly_contact_gap, li_bottom - rule("li.3"))
-    low_bottom = low_top - contact
+    low_bottom = low_top - _contact_stack(canvas, gate_contacts)
     pad = ceil_grid(max(0, contact + 2 * rule("licon.8") - length) / 2, canvas.grid)
     active = gate_boxes[first:last]
 
     def bar(left_gate, right_gate, bottom, top):
         poly = canvas.rect("poly", Box(left_gate.left - pad, bottom - rule("licon.8a"),
                                        right_gate.right + pad, top + rule("licon.8a")))
-        return poly, canvas.cut_array("licon", poly, rule("licon.8"), rule("licon.8a"))
+        return poly, _cut_rows(canvas, "licon", poly, rule("licon.8"), rule("licon.8a"), gate_contacts)
 
     top_bar, top_cuts = bar(active[0], active[-1], top_bottom, top_top)
     low_bar, low_cuts = bar(active[0], active[-1], low_bottom, low_top)
@@ -516,7 +533,7 @@ def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns,
     for cuts_at, bottom, top in ((top_cuts, top_bottom, top_top), (low_cuts, low_bottom, low_top)):
         gate_li = canvas.rect("li", Box(cuts_at[0].left - rule("li.5"), bottom, cuts_at[-1].right + rule("li.5"), top))
         metal = gate_li.grown(rule("m1.4"))
-        canvas.cut_array("mcon", metal, rule("m1.5"), rule("m1.4"))
+        _cut_rows(canvas, "mcon", metal, rule("m1.5"), rule("m1.4"))
         metals.append((gate_li, canvas.rect("met1", Box(connector_left, metal.bottom, metal.right, metal.top))))
     (top_li, top_metal), (_low_li, low_metal) = metals
     canvas.rect("met1", Box(connector_left, low_metal.bottom, connector_right, top_metal.top))
@@ -550,6 +567,34 @@ def _wide_row(canvas, polarity, width, length, fingers, dummies, source_columns,
             "gate_licon_top": top_top, "gate_metal": top_metal, "rail_metal": low_metal,
             "rail_bottom": low_bottom, "lowest": lowest, "poly_contact_bottom": low_bottom,
             "buses": buses, "drain_strips": [], "width": width, "endcap": rule("poly.8")}
+
+
+def _contact_stack(canvas, count):
+    """Height of count rows of gate contacts."""
+    return count * canvas.rule("licon.1") + (count - 1) * _cut_row_space(canvas, "licon")
+
+
+def _cut_row_space(canvas, layer):
+    return canvas.rule(GATE_ROW_SPACES[layer]) + GATE_ROW_EXTRA * canvas.grid
+
+
+def _cut_rows(canvas, layer, box, enclosure_x, enclosure_y, count=None):
+    """Rows of cuts centred in box, as many as fit unless count is given."""
+    size = canvas.rule(CUTS[layer][0])
+    pitch = size + _cut_row_space(canvas, layer)
+    inner = box.height - 2 * enclosure_y
+    if count is None:
+        count = max(1, (inner - size) // pitch + 1)
+    slack = inner - (count - 1) * pitch - size
+    if slack % (2 * canvas.grid):
+        raise ValueError(f"{layer} rows cannot be centred on the grid in {box}")
+    first = box.bottom + slack // 2
+    cuts = []
+    for index in range(count):
+        bottom = first + index * pitch
+        cuts += canvas.cut_array(layer, Box(box.left, bottom, box.right, bottom + size + 2 * enclosure_y),
+                                 enclosure_x, enclosure_y)
+    return cuts
 
 
 def _tap_row(canvas, polarity, row):

@@ -27,6 +27,9 @@ PAST_LIMITS = [
     ({"rows": 0, "fingers": 4}, "rows"),
     ({"rows": 17, "fingers": 4}, "rows"),
     ({"rows": 2, "fingers": 3}, "rows"),
+    ({"gate_contacts": 0}, "gate_contacts"),
+    ({"gate_contacts": 5}, "gate_contacts"),
+    ({"gate_contacts": 2.0}, "gate_contacts"),
     ({"fingers": 2.0}, "fingers"),
     ({"gate": "left"}, "gate"),
     ({"tap": "both"}, "tap"),
@@ -47,6 +50,7 @@ def test_limits_themselves_are_accepted(device):
     mos.mos(device, w=0.42, l=low, fingers=1, dummies=4, source_columns=4, drain_columns=4)
     mos.mos(device, w=20.0, l=20.0, fingers=1, dummies=0, source_columns=1, drain_columns=1)
     mos.mos(device, w=0.42, l=low, fingers=4, rows=16)
+    mos.mos(device, w=0.42, l=low, fingers=4, rows=16, gate_contacts=4)
 
 
 def test_range_is_named_in_the_message():
@@ -116,7 +120,7 @@ def test_parameter_sets_never_share_a_name():
     names = {}
     grid = itertools.product(["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"], [0.42, 0.5, 1.0, 10.0],
                              [0.15, 0.5, 1.0, 1.5], [1, 2, 8, 10], [0, 1, 2], ["top", "bottom"],
-                             ["none", "row", "ring"], [1, 2], [1, 2], [1, 2, 16])
+                             ["none", "row", "ring"], [1, 2], [1, 2], [1, 2, 16], ["rail", "wide"], [1, 4])
     for parameters in grid:
         name = mos.mos_name(*parameters)
         assert names.setdefault(name, parameters) == parameters, f"{name} for {parameters} and {names[name]}"
@@ -252,3 +256,27 @@ def test_wide_buses_stay_under_the_wide_met3_spacing():
         met3 = _layer(primitive, 70, 20)
         assert all(p.bbox().height() <= 3000 for p in met3.each()), width
         assert met3.space_check(300).is_empty(), width
+
+
+@pytest.mark.parametrize("straps", ["rail", "wide"])
+@pytest.mark.parametrize("contacts", [1, 2, 3, 4])
+def test_gate_contact_rows_stand_apart_in_every_bar(straps, contacts):
+    parameters = dict(WIDE, w=3.0, fingers=4, gate_contacts=contacts)
+    if straps == "rail":
+        parameters = dict(device_name="nfet_01v8", w=1.0, l=0.15, fingers=4, dummies=1, gate_contacts=contacts)
+    primitive = mos.mos(**parameters)
+    assert ("_gc" in primitive.name) == (contacts > 1)
+    assert contacts == 1 or f"_gc{contacts}" in primitive.name
+    diffusion = _layer(primitive, 65, 20).bbox()
+    above = kdb.Region(kdb.Box(diffusion.left, diffusion.top, diffusion.right, diffusion.top + 3000))
+    below = kdb.Region(kdb.Box(diffusion.left, diffusion.bottom - 3000, diffusion.right, diffusion.bottom))
+    poly_cuts = _layer(primitive, 66, 44) & _layer(primitive, 66, 20)
+    mcons = _layer(primitive, 67, 44)
+    # Magic merges cuts closer than licon.2 (mcons closer than ct.2) into one contact that it
+    # joins at a single node, so every row of a bar must stand further apart than that
+    for side in [above, below] if straps == "wide" else [above]:
+        rows = sorted({p.bbox().bottom for p in (poly_cuts & side).each()})
+        assert len(rows) == contacts, rows
+        assert all(b - a - 170 > 170 for a, b in zip(rows, rows[1:])), rows
+        over = sorted({p.bbox().bottom for p in (mcons & side & _layer(primitive, 68, 20)).each()})
+        assert all(b - a - 170 > 190 for a, b in zip(over, over[1:])), over
