@@ -1,4 +1,4 @@
-"""Extracted gate resistance of one wide finger against hand calculations from the kit's sheet values."""
+"""Extracted gate resistance of one finger and of eight against hand calculations from the kit's sheet values."""
 
 import os
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from cedprim import mos
+from cedprim import mos, network
 from cedprim.tech import LAYERS
 
 W, L = 10.0, 0.15
@@ -16,6 +16,13 @@ BOTH_ENDS = dict(device_name="nfet_01v8", w=W, l=L, fingers=1, dummies=0, source
                  straps="wide")
 ONE_END = {**BOTH_ENDS, "straps": "rail"}
 TOLERANCE = 0.25
+
+# eight fingers whose ends carry a third (wide) and three fifths (rail) of a finger's resistance
+EIGHT = {
+    "wide": dict(device_name="nfet_01v8", w=3.0, l=L, fingers=8, dummies=2, source_columns=2, drain_columns=2,
+                 straps="wide"),
+    "rail": dict(device_name="nfet_01v8", w=1.0, l=L, fingers=8, dummies=2),
+}
 
 
 def kit_values(tech_file):
@@ -28,18 +35,10 @@ def kit_values(tech_file):
     return int(sheet[1]) / 1000, int(contact[1]) / 1000
 
 
-def gate_resistance(netlist):
-    """The one wire resistor from port G to the device's gate node of a one-finger extracted cell."""
-    found = [line.split() for line in netlist.splitlines()
-             if line.startswith("Rw") and len(line.split()) == 4 and "G" in (line.split()[1], line.split()[2])]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} wire resistors on G, not one")
-    return float(found[0][3])
-
-
 def end_squares(primitive):
     """Squares of poly from the diffusion's edge to the centre of each contacted end, in the gate's width."""
     layout, cell = primitive.layout, primitive.cell
+    length = primitive.devices[0][2]
     diffusion = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).bbox()
     poly = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
     cuts = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["licon"]))) & poly
@@ -47,8 +46,16 @@ def end_squares(primitive):
     for cut in (polygon.bbox() for polygon in cuts.each()):
         centre = cut.center().y
         distance = diffusion.bottom - centre if centre < diffusion.bottom else centre - diffusion.top
-        ends.append(distance / (L * 1000))
+        ends.append(distance / (length * 1000))
     return ends
+
+
+def one_finger_hand_value(parameters, sheet, contact):
+    """W/L x sheet / share and the ends in parallel, for one finger of the cell's drawing."""
+    single = mos.mos(**{**parameters, "fingers": 1, "dummies": 0})
+    share = 4 if parameters.get("straps") == "wide" else 2
+    ends = [squares * sheet + contact for squares in end_squares(single)]
+    return parameters["w"] / parameters["l"] * sheet / share + 1 / sum(1 / end for end in ends)
 
 
 @pytest.fixture(scope="module")
@@ -56,14 +63,19 @@ def extracted(root):
     cells = {}
     for folder in ("gds", "spice"):
         (root / "build" / "cases" / folder).mkdir(parents=True, exist_ok=True)
-    for key, parameters in (("both", BOTH_ENDS), ("one", ONE_END)):
+    drawn = [("both", BOTH_ENDS), ("one", ONE_END)] + [(f"eight_{key}", value) for key, value in EIGHT.items()]
+    devices = {}
+    for key, parameters in drawn:
         device = mos.mos(**parameters)
         device.write_gds(root / "build" / "cases" / "gds" / f"{device.name}.gds")
         device.write_spice(root / "build" / "cases" / "spice" / f"{device.name}.spice")
-        subprocess.run(["signoff", "extract", "tests/cases/gate_resistance.toml", device.name], cwd=root,
-                       check=True, capture_output=True, text=True)
-        netlist = (root / "build" / "extracted" / f"{device.name}.spice").read_text()
-        cells[key] = (device, gate_resistance(netlist))
+        devices[key] = device
+    subprocess.run(["signoff", "extract", "tests/cases/gate_resistance.toml", *(d.name for d in devices.values())],
+                   cwd=root, check=True, capture_output=True, text=True)
+    for key, device in devices.items():
+        netlist = network.read(root / "build" / "extracted" / f"{device.name}.spice")
+        count = len(device.devices)
+        cells[key] = (device, network.gate_resistance(netlist, "G", fingers=count))
     return cells
 
 
@@ -93,6 +105,16 @@ def test_gate_resistance_against_the_extractors_single_gate_node(extracted, kit,
     assert measured == pytest.approx(hand, rel=TOLERANCE), (measured, hand)
 
 
+@pytest.mark.parametrize("drawing", sorted(EIGHT))
+def test_eight_fingers_against_the_one_finger_hand_value(extracted, kit, drawing):
+    # the bars and the shared contacts move it by less than the tolerance; a factor of 2, or
+    # the ends left out, move it by more
+    sheet, contact = kit
+    hand = one_finger_hand_value(EIGHT[drawing], sheet, contact) / 8
+    _device, measured = extracted[f"eight_{drawing}"]
+    assert measured == pytest.approx(hand, rel=TOLERANCE), (measured, hand)
+
+
 def test_one_end_doubles_the_extracted_gate_resistance(extracted):
     ratio = extracted["one"][1] / extracted["both"][1]
     assert 1.6 < ratio < 2.4, ratio
@@ -105,7 +127,3 @@ def test_missing_or_garbled_kit_values_fail(tmp_path):
     garbled.write_text("resist (allpolynonres)/active   lots\n")
     with pytest.raises(ValueError, match="no poly sheet"):
         kit_values(garbled)
-    with pytest.raises(ValueError, match="0 wire resistors on G"):
-        gate_resistance("Rw0 D D__x 12.0\n")
-    with pytest.raises(ValueError, match="2 wire resistors on G"):
-        gate_resistance("Rw0 G G__a 12.0\nRw1 G G__b 13.0\n")
