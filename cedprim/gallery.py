@@ -10,11 +10,12 @@ from cedprim.tech import DEVICES
 
 DEVICES_MODEL = {name: values["model"] for name, values in DEVICES.items()}
 
-Device = namedtuple("Device", "device w l fingers dummies gate tap source_columns drain_columns rows straps",
-                    defaults=(2, 1, 1, "rail"))
+Device = namedtuple("Device", "device w l fingers dummies gate tap source_columns drain_columns rows straps "
+                    "gate_contacts", defaults=(2, 1, 1, "rail", 1))
 
 # multi-finger devices: device, finger width, length, fingers, dummies a side, gate side, body tap,
-# and where they differ from the defaults, source and drain contact columns, rows and straps
+# and where they differ from the defaults, source and drain contact columns, rows, straps and
+# rows of gate contacts
 MOS = [
     Device("nfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
     Device("pfet_01v8", 0.42, 0.15, 1, 0, "top", "row"),
@@ -39,7 +40,7 @@ MOS = [
 ORDINARY = {"w": 1.0, "l": 0.5, "fingers": 2, "dummies": 1, "gate": "top", "tap": "row"}
 ENDS = [
     {"w": 20.0}, {"l": 20.0}, {"fingers": 64}, {"dummies": 4}, {"source_columns": 1},
-    {"source_columns": 4}, {"drain_columns": 4}, {"rows": 16, "fingers": 4},
+    {"source_columns": 4}, {"drain_columns": 4}, {"rows": 16, "fingers": 4}, {"gate_contacts": 4},
 ]
 LVT_ENDS = [
     {"w": 0.42}, {"l": 0.35}, {"fingers": 1}, {"dummies": 0}, {"gate": "bottom"}, {"tap": "ring"},
@@ -66,6 +67,14 @@ MOS += [
     Device("nfet_01v8", 0.93, 0.5, 2, 1, "top", "row", 2, 2, straps="wide"),
     Device("pfet_01v8", 0.93, 0.5, 2, 1, "bottom", "ring", 2, 2, straps="wide"),
     Device("nfet_01v8", 20.0, 0.5, 2, 1, "top", "row", 4, 4, straps="wide"),
+]
+
+# the most gate contact rows in the wide drawing, at the LNA's LVT mirror size and the wide
+# range's end, and in a stack of rows (doc/primitives.rst, Gate resistance)
+MOS += [
+    Device("pfet_01v8_lvt", 10.0, 0.35, 8, 2, "top", "row", 3, 3, straps="wide", gate_contacts=4),
+    Device("nfet_01v8", 20.0, 0.5, 2, 1, "bottom", "row", 4, 4, straps="wide", gate_contacts=4),
+    Device("nfet_01v8", 1.0, 0.5, 16, 2, "top", "row", rows=4, gate_contacts=4),
 ]
 
 # a gallery device inside a guard ring: the device's parameters, ring kind, well

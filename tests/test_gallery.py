@@ -32,6 +32,7 @@ def test_gallery_holds_both_ends_of_every_range(device):
         "fingers": mos.LIMITS["fingers"], "dummies": mos.LIMITS["dummies"],
         "source_columns": mos.LIMITS["columns"], "drain_columns": mos.LIMITS["columns"],
         "rows": mos.LIMITS["rows"], "gate": mos.GATE_SIDES, "tap": mos.TAPS,
+        "gate_contacts": mos.LIMITS["gate_contacts"],
     }
     for parameter, values in ends.items():
         held = {getattr(row, parameter) for row in mine}
@@ -57,3 +58,9 @@ def test_fault_patches_say_so_and_apply(root, tmp_path):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=root,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_gallery_holds_the_most_gate_contacts_in_each_drawing():
+    most = mos.LIMITS["gate_contacts"][1]
+    held = {(row.straps, row.rows > 1) for row in gallery.MOS if row.gate_contacts == most}
+    assert held >= {("rail", False), ("rail", True), ("wide", False)}
