@@ -3,6 +3,7 @@
 import importlib.util
 import tomllib
 
+import numpy as np
 import pytest
 
 from cedprim import gate_resistance
@@ -56,6 +57,31 @@ def test_the_data_file_holds_the_scripts_cases(data, table_script):
     held = [(p["drawing"], p["device"], p["w"], p["l"], p["fingers"], p["rows"], p["gate_contacts"])
             for p in data["point"]]
     assert held == table_script.cases()
+
+
+@pytest.mark.parametrize("drawing, share", sorted(gate_resistance.SHARES.items()))
+def test_the_share_comes_out_of_the_table_when_left_free(data, drawing, share):
+    # the sheet term fitted as a coefficient of its own: W/L x sheet / share with the share
+    # that Magic's single gate node predicts
+    mine = [point for point in data["point"] if point["drawing"] == drawing]
+    names, rows = {("sheet", 0): 0}, []
+    for point in mine:
+        sheet_factor, factors = gate_resistance.terms(drawing, point["w"], point["l"], point["fingers"],
+                                                      point["rows"], point["gate_contacts"])
+        factors[("sheet", 0)] = sheet_factor * share
+        for name in factors:
+            names.setdefault(name, len(names))
+        rows.append(factors)
+    matrix = np.zeros((len(mine), len(names)))
+    for index, factors in enumerate(rows):
+        for name, value in factors.items():
+            matrix[index, names[name]] = value
+    weights = np.array([1 / point["ohm"] for point in mine])
+    solution = np.linalg.lstsq(matrix * weights[:, None], np.array([p["ohm"] for p in mine]) * weights,
+                               rcond=None)[0]
+    found = data["sheet"] / solution[0]
+    print(f"{drawing}: share {found:.3f}")
+    assert found == pytest.approx(share, rel=0.05)
 
 
 def test_strap_factor_by_hand():
