@@ -6,9 +6,9 @@ cases through it. The table keeps each of their findings (R1 to R8), the cases o
 review of the plan (S1 to S5), the faults found in the plan while building the primitives (P1,
 P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findings of the
 review of the primitives at sizes outside the gallery (G1 to G4), and those of the review of
-revision 3 that the primitives answer (D5, V2 and V5). Where the part is not
-built yet, the row of signoff/pending that stands for it is named, and it holds the rule that
-the part must follow.
+revision 3 that the primitives answer (D5, V2 and V5) and of the review of revision 4 (W5).
+Where the part is not built yet, the row of signoff/pending that stands for it is named, and it
+holds the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +316,22 @@ the part must follow.
        (pfet_01v8_lvt 2/0.35 um and pfet_01v8 20/0.25 um in the wide drawing) pass DRC, LVS
        and the drive row (signoff run on 21a19ba); tests/test_guard.py. The bias copies'
        placement comes with the LNA layout (cedprim:check:centroid:shipped).
+   * - W5
+     - A gate resistance taken as the one-finger value over n misses the gate bars of cells
+       with many fingers. 64 wide 3/0.15 um fingers extract to 10.75 ohm, noise-equivalent,
+       against 5.56 ohm from the one-finger value, and a 240-finger rail device in rows to
+       9.2 ohm against 0.58. In cells of at most 64 fingers a row that puts about 0.05 dB more
+       NF at ss on M3 and M1 than the one-finger model gives.
+     - low
+     - The noise model takes each device's gate resistance from the library's table of the
+       cell as drawn (finger width, count, rows, contact rows a gate end).
+     - ``cedprim.network.gate_resistance`` solves the extracted gate network with equal
+       current into every finger (tests/test_network.py on hand-solved networks;
+       tests/test_gate_resistance.py on 2c3de7f, eight fingers within 25 % of the one-finger
+       hand value).
+       The table of doc/primitives.rst, Gate resistance (``python3 doc/gate_resistance.py`` on
+       cfac91b) gives 10.76 ohm for 64 wide 3/0.15 um fingers and 8.04 ohm for four rows of
+       sixty 1/0.15 um fingers, and its fit, ``cedprim.gate_resistance.estimate``, is within
+       9.7 % of every cell (tests/test_gate_resistance_fit.py on 060a825). Four gate contact rows
+       (``gate_contacts``) take 2.7 to 6.4 ohm, 23 to 51 %, off the cells of 64 fingers in that
+       table. The sizing study does not read the fit yet.

@@ -54,13 +54,17 @@ beyond every gate (lvtn.4b).
    * - straps
      - rail, wide (wide: w from 0.93 um, 2 to 4 contact columns a strip, rows = 1)
      - rail
+   * - gate_contacts
+     - 1 to 4 rows of poly contacts in every gate bar
+     - 1
 
 A parameter outside its range raises ``ValueError`` with the parameter's name and range, and
 a kit other than sky130A is refused. The kit is found under ``PDK_ROOT`` only. An unset
 variable, or a folder without sky130A, stops with an error that names ``PDK_ROOT``. The cell
 name is built from every parameter, so two parameter sets never share a name
 (``nfet_01v8_w1_l0p15_f8_d2_gt_trow``, with ``_c31`` added when the contact columns differ
-from the defaults, ``_r4`` for four rows and ``_sw`` for the wide drawing).
+from the defaults, ``_r4`` for four rows, ``_gc4`` for four gate contact rows and ``_sw`` for
+the wide drawing).
 
 Every parameter set that ``mos`` accepts gives a cell that is DRC and LVS clean on its own.
 The gallery holds every parameter at both ends of its range (below), so sign-off checks that
@@ -263,6 +267,120 @@ about 2 apart. Against the distributed hand value the extraction is 3.4 times to
 the test keeps as a listed miss (``cedprim:miss:gate_resistance_distributed``): the LNA's
 noise figure after extraction carries that excess gate resistance of its wide fingers, and
 its noise budget states both values.
+
+A cell of many fingers adds its gate bars and their wiring to that. ``cedprim.network`` reads
+the netlist of ``signoff extract`` (kit devices, wire resistors and capacitors, any other line
+refused) and solves the gate's resistor network as a conductance matrix. The gate port is
+grounded, an equal current goes into the gate node of every finger, and the gate resistance
+of the cell is the mean node voltage over the total current. This is the resistance whose
+thermal noise the gates see together. Dummies are not fingers, so a device whose gate sits on
+another port's network, or whose drain and source are one network, is left out. A node named
+after the gate that no resistor joins to it, a missing port or a netlist without wire
+resistors stops the reader with an error.
+
+Eight fingers come out close to the one-finger hand value over eight: 40.24 ohm against
+45.25 ohm for 3/0.15 um fingers in the wide drawing, and 40.92 ohm against 50.13 ohm for
+1/0.15 um fingers in the rail drawing (``tests/test_gate_resistance.py`` on commit 2c3de7f,
+which holds them within 25 %, so a factor of 2 or the ends left out would fail). At 64 fingers
+the bars count. In the wide drawing with three contact columns, eight 3/0.15 um fingers extract
+to 39.26 ohm and 64 to 10.76 ohm, so the resistance times the finger count grows from 314 to
+688 ohm.
+
+``gate_contacts`` adds rows of poly contacts to every gate bar, in both drawings and in
+stacks of rows, with the li and met1 of the bar grown over them. One row, the default, draws
+every cell as before. We compared the 101 cells of the gallery of commit 46f9d44 with the same
+cells built on 060a825 by XOR in klayout.db, every layer and label, and found no difference. Note that the rows
+stand 0.18 um apart, not at the 0.17 um of licon.2, and the mcon rows over them 0.20 um apart,
+not at the 0.19 um of ct.2. Magic merges cuts at their least spacing into one contact, which it
+joins to the net at a single node, and the bar's current then runs sideways through the li. In
+trials (``signoff extract`` on the working tree before f7b6e63, not kept), two contact rows at
+the least spacing raised eight 3/0.15 um wide fingers from 39.3 to 65.2 ohm, and three contact
+rows kept apart but with their mcon rows at the least spacing raised 64 of them from 10.8 to
+40.8 ohm. Four rows cost area, for example 220.0 um2 against 186.2 um2 for eight
+10/0.35 um LVT fingers in the wide drawing (signoff run on eeb9287).
+
+The table at the end of this section (``python3 doc/gate_resistance.py`` on commit cfac91b)
+gives the gate resistance of the wide drawing at 3, 5 and 10 um and of the rail drawing at 1
+and 3 um, nfet_01v8 at L = 0.15 um, each at 8 and 64 fingers, as four rows of sixteen in the rail
+drawing, and with one to four contact rows. Further stacks and some pfet_01v8_lvt cells at
+L = 0.35 um (the LNA's mirror) are measured with one and four rows. The extra rows take about
+the same resistance off the ends whatever the finger width, so they matter most where the ends
+and bars dominate, in short and many fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - one row (ohm)
+     - four rows (ohm)
+     - removed
+   * - wide, nfet_01v8, 8 x 3/0.15 um
+     - 39.26
+     - 34.31
+     - 4.95 ohm, 13 %
+   * - wide, nfet_01v8, 8 x 10/0.15 um
+     - 110.25
+     - 105.27
+     - 4.97 ohm, 5 %
+   * - wide, nfet_01v8, 64 x 3/0.15 um
+     - 10.76
+     - 6.07
+     - 4.69 ohm, 44 %
+   * - wide, nfet_01v8, 64 x 10/0.15 um
+     - 22.11
+     - 15.75
+     - 6.36 ohm, 29 %
+   * - rail, nfet_01v8, 8 x 1/0.15 um
+     - 40.92
+     - 28.59
+     - 12.33 ohm, 30 %
+   * - rail, nfet_01v8, 64 x 1/0.15 um
+     - 6.47
+     - 3.80
+     - 2.67 ohm, 41 %
+   * - rail, nfet_01v8, 4 rows of 16 x 1/0.15 um
+     - 10.73
+     - 7.04
+     - 3.70 ohm, 34 %
+   * - rail, nfet_01v8, 4 rows of 60 x 1/0.15 um
+     - 8.04
+     - 4.52
+     - 3.52 ohm, 44 %
+   * - wide, pfet_01v8_lvt, 64 x 3/0.35 um
+     - 7.37
+     - 3.60
+     - 3.77 ohm, 51 %
+
+The second row brings most of it (3.16 of the 4.69 ohm at 64 wide 3/0.15 um fingers). The
+generated table gives every case, and every count of rows.
+
+The fit, which the LNA's sizing study is to read through
+``cedprim.gate_resistance.estimate(drawing, w, l, fingers, rows, gate_contacts)``, keeps the
+single gate node's form. For n fingers in rows of f
+with c contact rows a gate end,
+
+.. code-block:: text
+
+   R = (W x 48.2 / share + end[c]) / (L n) + bar[c] f + connector W          one row
+   R = ... + shared / (L n)                                                two rows
+   R = (W x 48.2 / 2 + end[c]) / (L n) + (landing[c] + strap_bar f) / B + strap H(B)
+
+where share is 4 for the wide drawing and 2 for the rail drawing, B is the number of gate bars
+(two rows share a bar) and H(B) is the mean drop of B bars on a strap fed at its middle, in bar
+pitches (1/4 for two bars, 3/8 for four). The end term holds the poly between the diffusion and
+the contacts and the contacts themselves. The bar term is the bar along one row, and the
+connector term grows with W as the met1 that joins the wide drawing's two bars does. A stack of more than two rows
+is fed from its met2 strap at one side, through a landing into each bar. The coefficients are
+fitted by least squares on the relative error, per drawing, and written with the table's points
+to ``cedprim/gate_resistance.toml``. With the share fitted as well it comes out at 4.07 and 1.97
+(``tests/test_gate_resistance_fit.py`` on commit 060a825), so the single gate node holds for
+cells of many fingers too. The fit's worst error over the table is 9.7 %, at two rows of 32
+1/0.15 um fingers, and every other cell is within 6.7 %. ``estimate`` refuses a cell outside the
+measured widths, lengths and finger counts of its drawing, or at a count of rows that the table
+does not hold. The table was measured with two dummies a side, three contact columns a strip in
+the wide drawing and the rail drawing's default columns.
+
+.. include:: primitives_gate_resistance.rst
 
 One kit device a finger
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -589,10 +707,12 @@ dummies a side, gate bars on both sides, tap rows and rings, and one device of e
 the other kind of guard ring. Every parameter of every device also stands at both ends of its
 range, one parameter at a time, with the others at w = 1 um, L = 0.5 um, two fingers, one
 dummy a side, the gate on top and a tap row (``tests/test_gallery.py`` checks that each end is
-there). Two stacks of rows at the LNA's sizes and six cells of the wide drawing (three wide
-sizes that keep the drive row, and its range ends) complete the devices, 56 cells. With the
-two guarded devices, the pairs and mirrors at three sizes each, the four pockets, the MIM
-arrays and the strings the gallery holds 101 cells. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
+there). Two stacks of rows at the LNA's sizes, six cells of the wide drawing (three wide
+sizes that keep the drive row, and its range ends) and three more cells with four gate contact
+rows (the LVT mirror size and the largest wide size in the wide drawing, and four rows of
+sixteen 1/0.5 um fingers) complete the devices, 62 cells. With the two guarded devices, the
+pairs and mirrors at three sizes each, the four pockets, the MIM arrays and the strings the
+gallery holds 107 cells. ``make`` writes them to ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.
 
