@@ -32,6 +32,7 @@ def test_gallery_holds_both_ends_of_every_range(device):
         "fingers": mos.LIMITS["fingers"], "dummies": mos.LIMITS["dummies"],
         "source_columns": mos.LIMITS["columns"], "drain_columns": mos.LIMITS["columns"],
         "rows": mos.LIMITS["rows"], "gate": mos.GATE_SIDES, "tap": mos.TAPS,
+        "gate_contacts": mos.LIMITS["gate_contacts"],
     }
     for parameter, values in ends.items():
         held = {getattr(row, parameter) for row in mine}
@@ -67,3 +68,9 @@ def test_gallery_holds_rings_of_the_body_type_in_both_drawings():
     for name, _device, _total, _length, _fingers, ports in gallery.entries():
         if name.endswith(("_gs", "_gn")):
             assert ports[:4] == ["D", "G", "S", "B"] and len(ports) in (4, 5), name
+
+
+def test_gallery_holds_the_most_gate_contacts_in_each_drawing():
+    most = mos.LIMITS["gate_contacts"][1]
+    held = {(row.straps, row.rows > 1) for row in gallery.MOS if row.gate_contacts == most}
+    assert held >= {("rail", False), ("rail", True), ("wide", False)}
