@@ -197,9 +197,10 @@ of them. Both cases stay listed as misses (``cedprim:miss:drive_wide_finger`` an
 
 The LNA's plan (revision 3) draws its devices in few wide fingers, so each wide size that it
 needs was tried in the rail drawing and in the wide drawing with two, three and, for the
-nfets, four contact columns a strip, eight fingers each (last table below, the study run on
-commit 21a19ba). Three contact columns beat two by 1.2 to 5.2 % at ff for every size but the
-pfet_01v8 switch size, and four give nothing more.
+nfets, four contact columns a strip, eight fingers each (the wide sizes table below, the study
+run on commit 21a19ba and again on 0c679e3 with the same figures). Three contact columns beat
+two by 1.2 to 5.2 % at ff for every size but the pfet_01v8 switch size, and four give nothing
+more.
 In Magic's netlist each finger's source and drain are one node, joined to the contacts through
 the diffusion, so a wider strip with more columns lowers that path while the metal straps
 only remove the rail's share. The outcome by size, at its worst corner:
@@ -246,6 +247,12 @@ switch size is close to its threshold there: its eight fingers carry 93 uA at tt
 sign-off run on commit 21a19ba against 2.19 mA for the eight 10 um LVT fingers, so its 98.9 %
 says little about its wiring at a switch's full gate drive, which the drive row does not
 measure.
+
+The LNA's signal-path fingers are in the last table below, in the wide drawing with two and
+three columns, and the same run writes every eight-finger figure to a data file for the LNA's
+sizing study. In the run on 0c679e3 the nfet_01v8 3/0.15 um finger of M1 and M3 keeps 94.96 %
+at ff in three columns and the 5 um finger of M1c and M3c 93.26 %, under the drive row, while
+M2, M4, M5 and the switch keep 96.5 % or more at every corner in both drawings.
 
 .. include:: drive_study.rst
 
