@@ -59,10 +59,15 @@ WIDE_SIZES = [
 # the LNA's signal-path fingers, eight each, in the wide drawing only
 LNA_SIZES = [
     ("nfet_01v8", 3.0, 0.15, "M1, M3"),
-    ("nfet_01v8", 5.0, 0.15, "M1c, M3c"),
-    ("nfet_01v8", 1.4, 0.7, "M2"),
-    ("pfet_01v8_lvt", 3.0, 0.35, "M4, M5"),
-    ("pfet_01v8", 20.0, 0.18, "supply switch"),
+    ("nfet_01v8", 5.0, 0.15, "M1c, M3c of the first wide sizing"),
+    ("nfet_01v8", 10.0, 0.15, "M1c"),
+    ("nfet_01v8", 7.5, 0.15, "M3c"),
+    ("nfet_01v8", 1.4, 0.7, "M2 of the first wide sizing"),
+    ("nfet_01v8", 2.0, 0.5, "M2"),
+    ("pfet_01v8_lvt", 3.0, 0.35, "M4, M5 of the first wide sizing"),
+    ("pfet_01v8_lvt", 4.0, 0.35, "M4, M5"),
+    ("pfet_01v8", 20.0, 0.18, "M5's supply switch"),
+    ("nfet_01v8", 20.0, 0.18, "M2's source switch"),
 ]
 LNA_COLUMNS = (2, 3)
 
