@@ -45,9 +45,10 @@ def test_the_charge_is_the_same_whichever_way_the_step_goes():
     assert up[name]["charge"] == pytest.approx(down[name]["charge"]) == pytest.approx(500e-12)
 
 
-def test_the_trim_capacitor_is_read_from_vdd():
-    rows = by_part(budget.rows(voltages(), voltages(**{"xdut.vcmfb": 1.8}), FARADS, CURRENTS))
-    assert rows["trim loop capacitor"]["step"] == pytest.approx(-1.25)
+def test_the_trim_capacitor_is_read_from_vss():
+    # the NMOS trim's gate sits at VSS in power-down
+    rows = by_part(budget.rows(voltages(), voltages(**{"xdut.vcmfb": 0.0}), FARADS, CURRENTS))
+    assert rows["trim loop capacitor"]["step"] == pytest.approx(0.55)
 
 
 def test_a_missing_node_fails():

@@ -25,7 +25,7 @@ CURRENTS = {
     "cascode1": "@m.xdut.xpc1_0.msky130_fd_pr__pfet_01v8[id]",
     "cascode3": "@m.xdut.xpc3_0.msky130_fd_pr__pfet_01v8[id]",
     "cm_loop": "@m.xdut.xcmloop.xtail_0.msky130_fd_pr__nfet_01v8[id]",
-    "trim": "@m.xdut.xhalfp.xtrim_0.msky130_fd_pr__pfet_01v8[id]",
+    "trim": "@m.xdut.xhalfp.xtrim_0.msky130_fd_pr__nfet_01v8[id]",
 }
 
 
@@ -43,7 +43,7 @@ PARTS = (
     ("M1c's gate decoupling", "decouple", ("xdut.vc1", None), "cascode1"),
     ("M3c's gate decoupling", "decouple", ("xdut.vc3", None), "cascode3_boosted"),
     ("pin loop capacitor", "loop_cap", ("xdut.vg2", None), "pin_loop"),
-    ("trim loop capacitor", "loop_cap", ("xdut.vcmfb", "vdd"), "cm_loop"),
+    ("trim loop capacitor", "loop_cap", ("xdut.vcmfb", None), "cm_loop"),
 )
 
 
