@@ -89,8 +89,8 @@ def test_capacitance_limit_refuses_no_conductance():
     assert sizing.capacitance_limit(1e-4, reference=37.5) == 0.0
 
 
-def op_of(vds):
-    op = {}
+def op_of(vds, switch=0.01):
+    op = {"m2_switch.vds": switch}
     for name, (drain_source, saturation) in vds.items():
         op[f"{name}.vds"], op[f"{name}.vdsat"] = drain_source, saturation
     return op
@@ -102,7 +102,7 @@ def test_headroom_floor_and_margin():
                                         "m4": (0.8, 0.45)}), 1.62)
     assert rows["m1"][2] > 0
     assert rows["m2"][1] == pytest.approx(0.35 + sizing.PIN_SWING + sizing.HEADROOM_MARGIN)
-    assert left == pytest.approx(1.62 - 0.5 - floor - 0.001 - 0.2 - 0.8)
+    assert left == pytest.approx(1.62 - 0.5 - floor - 0.001 - 0.2 - 0.8 - 0.01)
     rows, _ = sizing.headroom(op_of({"m2": (0.5, 0.35), "m1": (floor - 0.001, 0.05), "m1c": (0.2, 0.08),
                                      "m4": (0.8, 0.45)}), 1.62)
     assert rows["m1"][2] < 0
@@ -111,6 +111,10 @@ def test_headroom_floor_and_margin():
 def test_headroom_needs_every_device():
     with pytest.raises(KeyError):
         sizing.headroom(op_of({"m2": (0.5, 0.35), "m1": (0.2, 0.05)}), 1.62)
+    whole = op_of({"m2": (0.5, 0.35), "m1": (0.2, 0.05), "m1c": (0.2, 0.08), "m4": (0.8, 0.45)})
+    del whole["m2_switch.vds"]
+    with pytest.raises(KeyError, match="m2_switch"):
+        sizing.headroom(whole, 1.62)
 
 
 def test_sizes_file_is_the_generators():

@@ -254,6 +254,9 @@ def bench_circuit():
     lines = BENCH_DECK.read_text().splitlines()[1:]
     return "\n".join(lines[:lines.index(".control")])
 
+# the series switches in signal branches, by their sizes under enable
+SWITCHES = {"m2_switch": "source_switch", "m5_switch": "mirror_switch"}
+
 NODE_VOLTAGES = ("inp", "outp", "xdut.vb1", "xdut.vc1", "xdut.vg2", "xdut.vb3", "xdut.vc3", "xdut.vcmfb",
                  "xdut.vpin", "xdut.xhalfp.x1", "xdut.xhalfp.d1", "xdut.xhalfp.x3")
 
@@ -272,12 +275,17 @@ def operating_point(sizes, point, folder, reference_folders=()):
     for device in DEVICES:
         for quantity in QUANTITIES + ("m",):
             lines.append(f'echo "{device}.{quantity} = $&{device_path(device, sizes)}[{quantity}]"')
+    for name, key in SWITCHES.items():
+        path = f"@m.xdut.xhalfp.x{name}_0.msky130_fd_pr__{sizes['enable'][key]['model']}"
+        lines.append(f'echo "{name}.vds = $&{path}[vds]"')
+        lines.append(f'echo "{name}.id = $&{path}[id]"')
     for node in NODE_VOLTAGES:
         lines.append(f'echo "v.{node} = $&v({node})"')
     lines.append(".endc")
     text = ngspice.run(folder, "\n".join(lines), point, title="lna operating point")
     values = {match[1]: float(match[2]) for match in re.finditer(r"^(\S+) = (\S+)$", text, re.M)}
     expected = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES + ("m",)]
+    expected += [f"{name}.{quantity}" for name in SWITCHES for quantity in ("vds", "id")]
     missing = [name for name in expected + ["idd"] if name not in values]
     if missing:
         raise RuntimeError(f"the operating point printed no {', '.join(missing[:5])}")
@@ -651,14 +659,15 @@ def capacitance_limit(conductance, freq=882e6, s11_db=S11_LIMIT_DB, reference=75
 def headroom(op, vdd):
     """The four stacked devices' drain-source voltages against their floors, and what is left of VDD.
 
-    Each floor is max(VDSAT, 0.1 V) plus the pin swing and the stated margin.
+    Each floor is max(VDSAT, 0.1 V) plus the pin swing and the stated margin. M2's source switch
+    sits in the stack too, so its drop counts against the supply.
     """
     rows = {}
     for name in ("m2", "m1", "m1c", "m4"):
         vds = abs(op[f"{name}.vds"])
         floor = max(abs(op[f"{name}.vdsat"]), HEADROOM_FLOOR) + PIN_SWING + HEADROOM_MARGIN
         rows[name] = (vds, floor, vds - floor)
-    stack = sum(abs(op[f"{name}.vds"]) for name in ("m2", "m1", "m1c", "m4"))
+    stack = sum(abs(op[f"{name}.vds"]) for name in ("m2", "m1", "m1c", "m4")) + abs(op["m2_switch.vds"])
     return rows, vdd - stack
 
 
