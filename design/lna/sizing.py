@@ -441,7 +441,8 @@ BIAS_FINGER = 8.0                # finger width of the PMOS bias devices (um)
 COPY_FINGER = 16.0               # finger width of the PMOS feed of M3's copy (um)
 REPLICA_RATIO = 10               # each device over its bias copy
 TRIM_SHARE = 0.15                # share of M5's current that the NMOS trim sinks at the centre of its range
-M1C_FINGERS = 10
+M1C_FINGERS = 20
+SIGNAL_GATE_CONTACTS = 2          # rows of poly contacts at each gate end of the signal path
 M3_CELLS = 5                     # M3 is drawn as this many cells, for the gate bars' resistance
 CANCELLATION_TOLERANCE = 0.02
 MAX_ITERATIONS = 8
@@ -461,6 +462,11 @@ def device(model, w, l, fingers, dummies=0, cells=1):
     return {"model": model, "w": w, "l": l, "fingers": fingers, "dummies": dummies, "cells": cells}
 
 
+def signal_device(model, w, l, fingers, cells=1):
+    """A signal-path device: a dummy a side of each cell and two rows of poly contacts a gate end."""
+    return dict(device(model, w, l, fingers, 1, cells), gate_contacts=SIGNAL_GATE_CONTACTS)
+
+
 def bias_device(current, model="pfet_01v8", l=1.0, dummies=1):
     """A PMOS bias device fed from PB, in fingers of BIAS_FINGER um, for the given current (A)."""
     return device(model, BIAS_FINGER, l, max(1, round(current / UNIT_AMPERE / BIAS_FINGER)), dummies)
@@ -470,14 +476,14 @@ def initial_sizes(choice=CHOICE):
     """Every device, capacitor and resistor of the schematic, from the study's choices."""
     i1 = choice["i1_ma"] * 1e-3
     sizes = {
-        "m1": device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"], 1, 2),
-        "m1c": device("nfet_01v8", 10.0, 0.15, M1C_FINGERS, 1),
-        "m2": device("nfet_01v8", 2.0, 0.5, 10, 1),
-        "m4": device("pfet_01v8_lvt", 4.0, 0.35, choice["m4_fingers"], 1),
-        "m5": device("pfet_01v8_lvt", 4.0, 0.35, choice["m5_fingers"], 1),
+        "m1": signal_device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"], 2),
+        "m1c": signal_device("nfet_01v8", 5.0, 0.15, M1C_FINGERS),
+        "m2": signal_device("nfet_01v8", 2.0, 0.5, 10),
+        "m4": signal_device("pfet_01v8_lvt", 4.0, 0.35, choice["m4_fingers"]),
+        "m5": signal_device("pfet_01v8_lvt", 4.0, 0.35, choice["m5_fingers"]),
         "trim": device("nfet_01v8", 10.0, 1.0, 4),
         "m1_replica": device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"] // REPLICA_RATIO, 1),
-        "m1c_match": device("nfet_01v8", 10.0, 0.15, M1C_FINGERS // REPLICA_RATIO, 1),
+        "m1c_match": device("nfet_01v8", 5.0, 0.15, M1C_FINGERS // REPLICA_RATIO, 1),
         "m2_replica": device("nfet_01v8", 2.0, 0.5, 10 // REPLICA_RATIO, 1),
         "m1c_replica": device("nfet_01v8", 1.5, 0.43, 1),
         "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
@@ -557,8 +563,8 @@ def set_cs_path(sizes, m3_fingers, choice=CHOICE):
     i1 = choice["i1_ma"] * 1e-3
     mirror = sizes["m5"]["fingers"] / sizes["m4"]["fingers"]
     i3 = mirror * i1 * (1 - TRIM_SHARE)
-    sizes["m3"] = device("nfet_01v8", 3.0, 0.15, m3_fingers, 1, M3_CELLS)
-    sizes["m3c"] = device("nfet_01v8", 7.5, 0.15, 20, 1)
+    sizes["m3"] = signal_device("nfet_01v8", 3.0, 0.15, m3_fingers, M3_CELLS)
+    sizes["m3c"] = signal_device("nfet_01v8", 7.5, 0.15, 20)
     sizes["m3_replica"] = device("nfet_01v8", 3.0, 0.15, m3_fingers // REPLICA_RATIO, 1)
     sizes["m3c_match"] = device("nfet_01v8", 7.5, 0.15, 2, 1)
     sizes["bias"]["cs_replica"] = device("pfet_01v8", COPY_FINGER, 1.0,
