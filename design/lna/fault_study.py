@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from design.lna import ngspice, sizing
+from design.lna import ngspice, schematic, sizing
 from design.lna.schematic import SIZES
 
 CORNERS = ("tt", "ss", "ff")
@@ -38,6 +38,18 @@ def one(job):
     return sizing.simulated(copy.deepcopy(sizes), ngspice.corner(corner), folder, freq)
 
 
+def predicted(fault, corner):
+    """NF over the band with the fault, with the gate and source resistors of the NF prediction."""
+    from design.lna import prediction
+    with open(SIZES, "rb") as handle:
+        sizes = tomllib.load(handle)
+    if FAULTS[fault]:
+        FAULTS[fault](sizes)
+    folder = prediction.FOLDER / f"fault_{fault}"
+    netlist = schematic.render(prediction.with_parasitics(sizes, corner, folder / "drive" / corner))
+    return prediction.noise_run(f"fault_{fault}_{corner}", netlist, corner)
+
+
 def main():
     jobs = [(fault, corner, freq) for fault in FAULTS for corner in CORNERS for freq in EDGES]
     with ProcessPoolExecutor(WORKERS) as pool:
@@ -51,6 +63,10 @@ def main():
             s11 = 20 * math.log10(abs((impedance - 75) / (impedance + 75)))
             print(f"{fault}, {corner}: {low['gain_db']:.2f} / {high['gain_db']:.2f}, "
                   f"{low['nf_db']:.2f} / {high['nf_db']:.2f}, {s11:.2f}")
+    print("fault, corner: NF over the band predicted after extraction (dB)")
+    for fault in FAULTS:
+        for corner in CORNERS:
+            print(f"{fault}, {corner}: {predicted(fault, corner)['nf_max_db']:.2f}")
     return 0
 
 
