@@ -6,9 +6,10 @@ cases through it. The table keeps each of their findings (R1 to R8), the cases o
 review of the plan (S1 to S5), the faults found in the plan while building the primitives (P1,
 P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findings of the
 review of the primitives at sizes outside the gallery (G1 to G4), those of the review of
-revision 3 that the primitives answer (D5, V2 and V5), and H1 and W5 of the review of revision
-4. Where the part is not built yet, the row of signoff/pending that stands for it is named, and
-it holds the rule that the part must follow.
+revision 3 that the primitives answer (D5, V2 and V5), H1 and W5 of the review of revision 4,
+and the findings that the LNA's redrawing in wide fingers answers (D4, V1, E1 to E3, W1, W3 and
+W4). Where the part is not built yet, the row of signoff/pending that stands for it is named,
+and it holds the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -291,8 +292,8 @@ it holds the rule that the part must follow.
        20/0.25 um keep 96.72 and 96.35 % at ff and 98.94 % at ss, their worst corners, and
        stand in the gallery under the drive row (signoff run signoff/primitives.toml on
        21a19ba, PASS); the nfet sizes are listed
-       misses (see V2). The LNA's new finger count is issue 16's
-       (cedprim:lna:instance_budget).
+       misses (see V2). The LNA is drawn in wide fingers within 1,174 fingers
+       (tests/test_lna_fingers.py, see D4 and W3).
    * - V2
      - A wide size placed in the gallery that misses the drive row turns the primitives
        sign-off into FAIL on every landing. Eight 5 um fingers kept 91.27 % at ff, and four
@@ -356,3 +357,82 @@ it holds the rule that the part must follow.
        9.7 % of every cell (tests/test_gate_resistance_fit.py on 060a825). Four gate contact rows
        (``gate_contacts``) take 2.7 to 6.4 ohm, 23 to 51 %, off the cells of 64 fingers in that
        table. The sizing study does not read the fit yet.
+   * - D4
+     - CI could not finish on the extracted netlist of the first design: 15,379 fingers of 1 um,
+       78 % of them enable switches, about 0.78 MB and 30 to 37 extracted resistors a finger.
+       Written out without resistors the ac bench did not finish in 15 minutes.
+     - high
+     - At most 1,200 MOS fingers in wide fingers (W3), switches sized for a stated drop, KLU in
+       the transient benches (E3), the project's own reduced extraction and a wake bench of at
+       most 40,000 points a corner.
+     - tests/test_lna_fingers.py counts the built schematic, 1,174 fingers with dummies on
+       3a779b7. The reduced extraction is cedprim:lna:reduced_extraction and the wake points
+       and the CI budget are cedprim:lna:ci_budget, both still open in signoff/pending.
+   * - V1
+     - The first budget of 300 fingers could not hold the plan's own devices, 600 of them power-down
+       switches whose drop came out of the 16 mV left at ss and -40 C, and about 1,000 fingers
+       with the full resistance network cost about 260 CPU minutes in the IIP2 runs alone.
+     - high
+     - A power-down scheme with few series switch fingers: M1c is turned off at its gate, so the
+       diode M4 needs no switch, M5 keeps one pfet_01v8 switch of 48 fingers of 20/0.18 um in
+       its source, and M2 one nfet_01v8 switch of 6 fingers of 20/0.18 um. The cap was raised
+       to 1,200 by W3.
+     - The series switches come to 108 of the 1,174 fingers against 600 in the plan's count
+       (python3 -m design.lna.fingers on 3a779b7). Their drops at ss are 12.4 mV at 2.64 mA (M5)
+       and 6.2 mV at 0.65 mA (M2), and the headroom of doc/lna.rst counts M2's.
+   * - E1
+     - Sign-off's extraction joins each finger's gate at one node in its middle, so a 10/0.15 um
+       finger extracts to 917.8 ohm, three times the distributed value, and signal fingers of 5
+       to 10 um fail the NF row after extraction (5.51 dB at ss with 10 um fingers).
+     - high
+     - Each signal-path device's gate resistance from the table of cells as drawn enters the
+       NF prediction, with the drive loss that the drive study measures, and the prediction is
+       at most 4.7 dB at every corner before layout.
+     - ``python3 -m design.lna.prediction`` on 3a779b7: 3.87, 4.62 and 3.55 dB at tt, ss and
+       ff (doc/lna_prediction.rst). tests/test_lna_prediction.py holds M1c's resistor against
+       the hand value from its finger count within 5 % and the source resistor against a second
+       simulation.
+   * - E2
+     - The cap of 600 fingers came from a synthetic transient at too few Newton iterations a
+       point, and the cap of 1,000 that replaced it from one at about 2 iterations a point.
+     - medium
+     - Replaced by the fix of W2 and W3.
+     - The CI budget measured on the written-out netlist comes with the linearity and budget
+       work (cedprim:lna:ci_budget).
+   * - E3
+     - KLU in [spice] options, which every bench reads, aborts the noise analysis in ngspice 45
+       ("Noise simulation is not (yet) supported with 'option KLU'").
+     - high
+     - ``.option klu`` only in the decks of the wake, iip2 and iip3 benches.
+     - The nf row runs at three corners (``signoff run signoff/lna.toml`` on 3a779b7).
+       tests/test_lna_benches.py fails if [spice] options name KLU or a transient deck lacks
+       it. With and without KLU the iip3 bench reads -6.03 dBm and the wake bench 0.203 us at
+       ss (``signoff sim`` on 3a779b7 and on a copy of the decks without the option).
+   * - W1
+     - With 20 um fingers for the cascodes and M2 the worst NF at ss rose from 4.835 to
+       5.149 dB, because each finger carries 1,722 ohm and there are half as many.
+     - high
+     - Every signal-path device takes its finger width from the NF prediction: M1 and M3 3 um,
+       M4 and M5 4 um, M1c 5 um, M3c 7.5 um and M2 2 um at L = 0.5 um, each with two rows of
+       poly contacts a gate end. Only switches take 20 um fingers.
+     - doc/lna_prediction.rst gives each device's gate resistance and its own NF rise at ss,
+       at most +0.038 dB (M5) on 3a779b7.
+   * - W3
+     - At the planned widths the first circuit had about 1,530 fingers before dummies, 933 of
+       them outside the switches, so cutting the switches alone could not meet a cap of 1,000.
+     - medium
+     - A cap of 1,200 fingers, 900 the aim, with the switches and the bias, reference and
+       control blocks cut: bias devices in 8 and 16 um fingers and the reference in 20 um
+       fingers.
+     - tests/test_lna_fingers.py: 1,174 fingers on 3a779b7, 734 of them signal fingers, 150 in
+       switches and keepers, 76 dummies, 77 in other bias and loops, 62 in the reference and
+       standby bias, 40 in control and 35 in bias copies. The aim of 900 is not reached.
+   * - W4
+     - The keeper ladder's pfet_01v8_lvt diodes have their bodies on their own taps, while every
+       n-well in the pocket joins the deep n-well at VDD, so LVS would fail; tying them to VDD
+       moves the ladder's middle tap from 0.90 to 1.16 V at tt.
+     - medium
+     - pfets whose body is not VDD sit outside the pocket, inside the substrate ring, each in an
+       n-well with its own ring. Only ladder1 to ladder5 are such pfets (doc/lna.rst, Power-down).
+     - LVS of the bias block and of the whole LNA, with the layout (lna:lvs:* in
+       signoff/pending).

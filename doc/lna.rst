@@ -5,20 +5,22 @@ The LNA is a fully differential common-gate stage whose noise is partly cancelle
 common-source path, after the wideband DTV front-end paper (Im and Nam, "A Wideband Digital TV
 Receiver Front-End With Noise and Distortion Cancellation", sections III and VI). This note
 describes the schematic of ``design/lna/lna.spice.j2``, sized by ``design/lna/sizing.py`` into
-``design/lna/sizes.toml``. The layout is not drawn yet, so every figure below is on the
-schematic.
+``design/lna/sizes.toml``, on the sizes of commit 3a779b7. Every device is drawn in wide fingers.
+The layout is not drawn yet, so every figure below is on the schematic, and the noise after
+extraction is a prediction made from it.
 
 Circuit
 -------
 
 Each half has a common-gate device M1 whose source is the input pin. Its gate is driven from
-the opposite pin through Cc1 (10 pF), so it sees twice the pin swing, and it is biased through a
-215 kohm high-po string. M1c cascodes M1 into the LVT diode M4, which M5 mirrors with
-N = 120/30 = 4 into the output. M2 is the current source from the pin to ground, with its gate
-cross-coupled from the opposite pin through Cc2 (4 pF), as in section III-B of the paper. The
-noise-cancelling path is M3, cascoded by M3c, with its gate on the same-side pin through Cc3
-(4 pF). The signal reaches the output through both paths with the same sign, while M1's drain
-noise reaches it with opposite signs.
+the opposite pin through Cc1, so it sees twice the pin swing, and it is biased through a
+215 kohm high-po string. M1c cascodes M1 into the LVT diode M4, which M5 mirrors into the output
+with N = 35/8 = 4.375. M2 is the current source from the pin to ground, with its gate
+cross-coupled from the opposite pin through Cc2, as in section III-B of the paper. The
+noise-cancelling path is M3, cascoded by M3c, with its gate on the same-side pin through Cc3.
+The signal reaches the output through both paths with the same sign, while M1's drain noise
+reaches it with opposite signs. An NMOS trim from M3's drain to VSS, under M3c, sinks the part
+of M5's current that M3 does not, and the output common-mode loop sets that part (Bias).
 
 .. list-table:: Devices of one half (``design/lna/sizes.toml``)
    :header-rows: 1
@@ -29,80 +31,142 @@ noise reaches it with opposite signs.
      - role
    * - M1
      - nfet_01v8
-     - 288 of 1/0.15
+     - 100 of 3/0.15, drawn as 2 cells
      - common gate, source on the pin
    * - M1c
      - nfet_01v8
-     - 160 of 1/0.15
+     - 20 of 5/0.15
      - cascode of M1
    * - M2
      - nfet_01v8
-     - 16 of 1.75/0.7
+     - 10 of 2/0.5
      - cross-coupled current source
    * - M4, M5
      - pfet_01v8_lvt
-     - 30 and 120 of 1/0.35
-     - current mirror, N = 4
-   * - M3, M3c
+     - 8 and 35 of 4/0.35
+     - current mirror, N = 4.375
+   * - M3
      - nfet_01v8
-     - 500 and 150 of 1/0.15
-     - noise-cancelling path and its cascode
+     - 170 of 3/0.15, drawn as 5 cells
+     - noise-cancelling path
+   * - M3c
+     - nfet_01v8
+     - 20 of 7.5/0.15
+     - cascode of M3
    * - trim
-     - pfet_01v8
-     - 20 of 1/0.5
-     - common-mode trim current into the output
+     - nfet_01v8
+     - 4 of 10/1
+     - common-mode trim from M3's drain to VSS
+
+.. list-table:: Passives of one half
+   :header-rows: 1
+
+   * - part
+     - drawn as
+     - between
+   * - Cc1
+     - 8 MIM units of 25 x 25 um, about 10 pF
+     - opposite pin and M1's gate
+   * - Cc2
+     - 4 MIM units of 22 x 22 um, about 4 pF
+     - opposite pin and M2's gate
+   * - Cc3
+     - 6 MIM units of 22 x 22 um, about 6 pF (4 units in the first design)
+     - pin and M3's gate
+   * - bias strings
+     - 215 kohm of high-po each, for M1, M2 and M3
+     - each gate and its bias node
+
+The signal-path devices carry two rows of poly contacts at each gate end and one dummy a side
+of each drawn cell. Switches use fingers of 20 um, the PMOS bias devices fingers of 8 um at
+L = 1 um, and the reference fingers of 20 um. How these widths were chosen, and what they cost
+in noise, is given under Drawn size and noise after extraction.
 
 Every MOS device is written as one kit device of one finger's width, repeated by ``m`` with
 the same ``mult``, with the junction areas that the MOS generator draws (drain 0.14 W um2,
-source 0.31 W um2 on two contact columns, 0.14 W um2 for M1's source on one column, so that the
-pin carries less junction). ``m`` gives exactly the currents of repeated instances, and the kit
-scales each device's mismatch by 1/sqrt(W L mult), so ``mult`` keeps the spread of the repeated
-fingers. ``tests/test_finger_model.py`` checks both: m = 8 against eight instances within 1 ppm
-at tt, ss and ff, and the spread of the drain current over 60 groups of eight fingers, drawn
-both ways, within a factor of 0.65 to 1.5. The schematic's 2,900 instances became about 170,
-so one transient takes seconds instead of minutes and 140 MB instead of 2.5 GB. Fingers are 1 um wide at
-minimum length, as the primitives note requires until wide fingers keep their drive. The
-capacitors are arrays of sky130_fd_pr__cap_mim_m3_2 units with the top plate on the pin side,
-and the resistors are strings of sky130_fd_pr__res_high_po_0p69 segments.
+source 0.31 W um2). The dummies are written the same way, as devices whose drain, gate and
+source all sit on the device's source, so the schematic holds every finger that the layout
+will draw. ``m`` gives exactly the currents of repeated instances, and the kit scales each
+device's mismatch by 1/sqrt(W L mult), so ``mult`` keeps the spread of the repeated fingers.
+``tests/test_finger_model.py`` checks both: m = 8 against eight instances within 1 ppm at tt,
+ss and ff, and the spread of the drain current over 60 groups of eight fingers, drawn both
+ways, within a factor of 0.65 to 1.5. The capacitors are arrays of sky130_fd_pr__cap_mim_m3_2
+units with the top plate on the pin side, and the resistors are strings of
+sky130_fd_pr__res_high_po_0p69 segments.
 
 Bias
 ----
 
 ``lna_reference`` is a self-biased beta multiplier with its pair in weak inversion, so its
 current is n VT ln(8)/R. The high-po string's resistance rises with temperature about as VT
-does, so the current stays within 0.3 % over the locked corners at 1.8 V (9.98 uA at tt,
-``python3 -m design.lna.reference_study``). Its start-up and the EN switches are part of it.
-The LNA mirrors its NBIAS into a wide PMOS diode at low overdrive (PB), which feeds every
-replica branch:
+does, and at the locked corners the resistor corner and the temperature move together, so the
+current changes little between them. ``tests/test_reference.py`` holds it within 2 % of its tt
+value over the locked corners at 1.8 V. The reference is drawn in wide fingers: the pair is 2
+and 16 fingers of 20/1 um, the cascodes one finger of 20/0.5 um each, the LVT mirrors one finger
+of 8/4 um and the feed one of 10/4 um. Its start-up and the EN switches are part of it.
 
-* The pin level is set by a loop on a replica of M1, M1c and M2 at 1/16 of their width. A
-  PMOS-input OTA holds the replica's pin node at the target VPIN by M2's gate, and the main M2
-  gates follow through 215 kohm. VPIN comes from the standby reference of the Enable section,
-  about 0.33 uA of PTAT current in a 1.1 Mohm high-po string, so it rises with M2's saturation
-  voltage over temperature (0.36, 0.41 and 0.31 V at tt, ss and ff). The same node holds the pins while
-  EN is low.
-* M1c's gate comes from a stacked replica: an M1c finger at L = 0.43 um on an M2 replica
-  finger, which sits at the pin level, so that M1 keeps about 0.15 V across it at ss, 85 C.
-* M3c's gate comes from a diode-connected finger at L = 4 um, whose gate voltage exceeds M3c's
-  by about 0.3 V, so that M3 keeps 0.30 V across it at ss (0.12 V with the 2 um finger of the
-  first sizing, which put M3 at the edge of triode and cost 1 dB of IIP3).
-* M3 is biased from its own replica (10 fingers with a cascode finger, wide-swing style) at
-  1/50 of its width, carrying N I1 plus 4 % for the trim. The replica's drain sits at M3's own
-  drain voltage, because at L = 0.15 um M3's current would otherwise move by half with drain
-  voltage.
-* The output common mode is sensed by two 90 kohm strings and held at VDD/2 by an NMOS-input
-  OTA that drives the trim PMOS at each output. VDD/2 is the middle tap of the keepers' ladder
-  (Enable section). The trim can add from nothing to about 0.6 mA, so it corrects in both
-  directions. A halved M3 sinks half its current and the trim runs out of range, which is how
-  the width fault shows.
+The LNA mirrors NBIAS into a PMOS diode (PB, one finger of 8/1 um). Every PMOS bias device is
+fed from PB in fingers of 8 um at L = 1 um, about 1.25 uA a um, and the feed of M3's copy in
+fingers of 16 um. Each bias copy is a tenth of the device that it copies, in the same finger,
+so that it can be placed common-centroid with it in the signal core:
+
+.. list-table:: Bias copies
+   :header-rows: 1
+
+   * - copy
+     - fingers of W/L (um)
+     - stack and feed
+   * - M1, M1c and M2
+     - 10 of 3/0.15, 2 of 5/0.15 and 1 of 2/0.5
+     - the pin loop's stack, fed with I1/10 (7 fingers of 8/1)
+   * - M1c's reference
+     - a 1.5/0.43 diode on 1 of 2/0.5 (a second M2 copy)
+     - sets M1c's gate, fed with I1/10 (7 fingers of 8/1)
+   * - M3 and M3c
+     - 17 of 3/0.15 under 2 of 7.5/0.15
+     - sets M3's gate, fed with 85 % of M5's current over 10 (13 fingers of 16/1)
+
+* The pin level is set by a loop on the stack of M1, M1c and M2 copies. A PMOS-input amplifier
+  holds the stack's pin node at the target VPIN through M2's gate, and the main M2 gates follow
+  through 215 kohm. VPIN comes from the standby reference of the Enable section, twice its PTAT
+  branch current in a 1.1 Mohm high-po string, so it rises with M2's saturation voltage over
+  temperature. The same node holds the pins while EN is low.
+* M1c's gate comes from the stacked reference, whose M2 copy sits at the pin level, so that M1
+  keeps 0.154 V across it at ss (Budgets).
+* M3c's gate comes from a diode-connected finger of 1/4 um on 10 uA, whose gate voltage exceeds
+  M3c's, so that M3 keeps its drain well out of triode.
+* M3's gate comes from its copy, cascoded by the M3c copy in wide-swing style, so that the
+  copy's drain sits at M3's own drain voltage. At L = 0.15 um M3's current would otherwise move
+  by half with its drain voltage. The copy carries 85 % of M5's current over 10
+  (``TRIM_SHARE = 0.15`` in ``design/lna/sizing.py``), so the trim sinks the other 15 % at the
+  centre of its range.
+* The output common mode is sensed by two strings of about 90 kohm and held at VDD/2 by an
+  NMOS-input amplifier that drives the gate of the trim in each half. VDD/2 is the middle tap
+  of the keepers' ladder (Enable and wake-up). The loop capacitor on the trim's gate goes to
+  VSS.
+
+The trim is an NMOS under M3c, where the first design had a PMOS that added current into the
+output. By KCL, M3 and the trim together sink what M5 sends, so the supply current no longer
+depends on how well M3 matches its copy (review D1 and V3), and the trim only moves the share
+between them. At the operating points of the schematic on 3a779b7 the trim carries 0.37, 0.21
+and 0.49 mA at tt, ss and ff, and 0.14 mA at ss and -40 C, against 0.43 mA at the centre of its
+range. The first design's PMOS trim could only add current, so its outputs' level spread with
+M3's mismatch.
+
+The plan offers a second way to bias M3: a common-mode loop on M3's gate. We weighed it by
+analysis by hand and did not simulate it. With the 10 nF AC-coupled loads the output pole sits
+near 5 kHz, M3's gm is about 75 mS, and M3's gate sits behind 215 kohm and Cc3, a pole near
+185 kHz. The loop gain is therefore high where two poles have already turned the phase. We kept
+the copy and the trim, whose loop drives a gate directly.
 
 Enable and wake-up
 ------------------
 
-EN is a 1.8 V logic input. While it is high the LNA runs as above; while it is low the LNA
+EN is a 1.8 V logic input. While it is high the LNA runs as above. While it is low the LNA
 draws under 1 uA, holds its pins and outputs at their operating levels and the gates of M1 and
-M3 near their bias, so that the off-chip coupling capacitors keep their charge, and comes back
-within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the signals below.
+M3 near their bias, so that the off-chip coupling capacitors keep their charge, and it comes
+back within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the signals
+below.
 
 .. list-table:: Signals of ``lna_control``
    :header-rows: 1
@@ -111,16 +175,17 @@ within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the
      - high while
      - drives
    * - POR
-     - the first 23 to 27 us after VDD rises
-     - the LNA runs and the trim is boosted, whatever EN does
+     - from VDD's rise until the power-on timer trips (Power-on)
+     - the LNA runs and the outputs are precharged, whatever EN does
    * - ENI, ENIB
      - EN or POR is high (ENI), its complement (ENIB)
-     - the reference, M2's source switch, the mirror's supply switches, the power-down pulls
+     - the reference, the source switches of M2 and its copies, M5's supply switch, the
+       power-down pulls, the common-mode loop's transmission gate
    * - RESTART
-     - 0.75 to 0.87 us after every rise of ENI, and all through POR
+     - for a time after every rise of ENI, and all through POR
      - switches across the 215 kohm strings of M1, M2 and M3
    * - FAST
-     - 0.50 to 0.58 us after every rise of ENI
+     - from every rise of ENI until shortly before RESTART ends
      - four times the current into M3c's gate, with a matching diode
    * - KEEP
      - ENI is low, and only once M2's switch has opened
@@ -129,123 +194,162 @@ within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the
 Power-down
 ~~~~~~~~~~
 
-With ENI low the reference stops, so every mirror and both loops lose their current. M2 is
-opened at its source by a 1200-finger switch (1/0.18 um), so its gate keeps its bias, and its
-two replica fingers are switched the same way. M3c's gate is pulled to VSS, and the PMOS bias
-and the trim's gate go to VDD. M1c stays on, because its drain has no current path.
+With ENI low the reference stops, so every mirror and both loops lose their current. M1c's gate
+(VC1) is pulled to VSS, so the M1 branch carries no current and the diode M4 needs no switch.
+M3c's gate is pulled to VSS, PB is pulled to VDD, and the trim's gate is pulled to VSS. Only M2
+and M5 keep series switches, each in its source:
 
-The LVT mirror leaks with its gate at VDD (review L1), and even a regular pfet_01v8 finger at
-L = 0.15 um leaks 0.86 nA a um at ss, 85 C and 27 nA a um at ff, 85 C in our single-finger runs.
-M4 and M5 therefore get pfet_01v8 switches in their sources, 960 and 3840 fingers of
-1/0.25 um, at the same density, so the mirror ratio keeps its value. At L = 0.25 um the same
-finger leaks over 400 times less at ss, 85 C for 1.6 times the resistance. The plan put the switch in
-M5's drain. We drew that first, and at ss, 85 C and 1.62 V a pfet whose source sits near the
-output level has about 0.15 V of overdrive: with 480 fingers the output collapsed to 0.62 V
-against 1.01 V, the gain at 882 MHz fell 0.7 dB and NF rose 0.43 dB. In the sources the switches
-see the full supply, and in power-down M5's source floats, so the regular switch and the LVT
-finger leak in series. The sources' switches cost the mirror pole a little (15.87 dB of gain at
-882 MHz and ss against 16.06 dB without them).
+.. list-table:: Series switches of one half, drops at the operating point (EN high)
+   :header-rows: 1
 
-Keepers hold five nodes while KEEP is high, each through one small switch:
+   * - switch
+     - fingers of W/L (um)
+     - drop at ss
+     - drop at ss, -40 C
+   * - M5's supply switch, pfet_01v8
+     - 48 of 20/0.18
+     - 12.4 mV at 2.64 mA
+     - 8.7 mV
+   * - M2's source switch, nfet_01v8
+     - 6 of 20/0.18
+     - 6.2 mV at 0.65 mA
+     - 2.7 mV
+   * - each M2 copy's source switch, nfet_01v8
+     - 1 of 12/0.18
+     - not computed
+     - not computed
+
+The drops come from ``design.lna.sizing.operating_point`` on 3a779b7. M2's drop sits in the
+stack of the headroom budget and is counted there. M5's drop lowers M5's own source, and with it
+M5's share of the mirror's current. The first design had 960 and 3,840 fingers of 1/0.25 um in
+the sources of M4 and M5 and 1,200 fingers of 1/0.18 um under M2, in each half.
+
+M5 keeps its switch because the LVT mirror leaks with its gate at VDD (review L1). A 0.35 um
+LVT finger with VGS = 0 and 0.9 V across leaks 1.9, 2.8 and 0.5 nA a um at tt, ss and ff, and
+211 nA a um at ff, 85 C, in single-finger runs outside the project. The switch is a regular
+pfet_01v8 at L = 0.18 um. In the same runs it has 5.5 kohm um of on resistance at ss, against
+7.4 kohm um at L = 0.25 um, and leaks 14 pA a um at ss, 85 C and 0.44 nA a um at ff, 85 C with
+its gate at VDD. The plan first put this switch in M5's drain. In the first design we drew it
+there, and at ss, 85 C and 1.62 V a pfet whose source sits near the output level has only about
+0.15 V of overdrive, which collapsed the output. In the source the switch sees the full supply.
+
+M2 keeps a source switch, so its gate keeps its bias. We first switched M2 at its gate (VG2 to
+VSS) to save the switch. The wake then took more than 3 us at tt, because VG2 came up later than
+the gates of M1c and M1, M1 ran without M2, and its current through the mirror pulled the
+outputs' 10 nF up by 0.4 V. With the source switch the wake takes 0.14 to 0.20 us (Figures on
+the schematic).
+
+The trim's gate (VCMFB) is cut from the common-mode amplifier's output by a transmission gate
+while it is pulled down. Without the gate the amplifier's pair carries current from its load
+into the pulled-down node, 67 uA at ff in a run without it. ``tests/test_lna_enable.py``
+requires M2 and M3c to carry under 1 nA and M5 under 10 nA in power-down at tt, ss and ff.
+
+Keepers hold the pins, the outputs and three gate strings while KEEP is high, each through one
+small switch:
 
 .. list-table:: Keepers and their levels
    :header-rows: 1
 
    * - node
      - level
-     - error at tt / ss / ff
    * - INP, INN
      - VPIN, the pin loop's own target
-     - 0.9 / -1.6 / 0.8 mV
    * - OUTP, OUTN
-     - VDD/2, through a follower on 25 nA
-     - 13 / 22 / 11 mV
+     - VDD/2, through a follower on the standby current
    * - VB1 (M1's gate string)
      - 4/6 VDD from the ladder
-     - 47 / -146 / 228 mV
    * - VG2 (M2's gate string)
      - 4/6 VDD from the ladder
-     - 184 / 32 / 340 mV
    * - VB3 (M3's gate string)
      - 2/6 VDD from the ladder
-     - -188 / -250 / -130 mV
-   * - VC1 (M1c's gate)
-     - 5/6 VDD from the ladder
-     - 51 / -88 / 292 mV
 
-The errors are the EN-low operating point less the EN-high one at each corner's own supply, on
-the committed sizes. ``tests/test_lna_enable.py`` holds the pins within 5 mV, the outputs within
-30 mV and the gates of M1 and M3 within 0.35 V of their bias. The pins must be
-exact, because a pin 100 mV off is 1 nC on 10 nF that only M1 or M2 can move. The gate levels
-only need to be near, because the restart moves their charge in tens of nanoseconds.
+M1c's gate needs no keeper, since it is pulled to VSS. ``tests/test_lna_enable.py`` compares the
+EN-low operating point with the EN-high one at each corner's own supply, and requires the pins
+within 5 mV, the outputs within 30 mV and the gates of M1 and M3 within 0.35 V of their bias at
+tt, ss and ff. The pins must be exact, because a pin 100 mV off is 1 nC on 10 nF that only M1 or
+M2 can move. The gate levels only need to be near, because the restart moves their charge in
+tens of nanoseconds. At ss the pins hold 0.4216 V with EN low and sit at 0.4268 V with EN high,
+5.2 mV apart, so that case misses the test's 5 mV and is listed (cedprim:miss:keeper_pin_ss). The
+pin loop holds its copy's pin at the target, and the copy's M1c works at 0.60 V of drain-source
+voltage against the main M1c's 0.17 V, which moves the main pin. With EN low the LNA draws 0.86,
+0.81 and 0.94 uA at tt, ss and ff (signoff run on 3a779b7).
 
-The levels cost 0.75 to 0.87 uA at the locked corners. VPIN comes from a standby beta
-multiplier (a 1:8 weak-inversion pair on a 430 kohm high-po string, about 0.17 uA a branch),
-whose current is mirrored twice over into a 1.1 Mohm string. The other levels come from a ladder of six
-pfet_01v8_lvt diodes (2/1 um), each in its own well, which divides VDD into sixths for some
-nanoamperes. The outputs' level passes through a follower on the standby current, because at
--40 C the ladder carries picoamperes and could not hold the outputs against the leakage of the
-mirror's switches. We tried xhigh-po strings for all of this first: their body model overflows
-when the first Newton pass of an operating point strays, and at ss with low passives gmin
-stepping then settled on a solution with a divider tap at -1 V. So the design uses no xhigh-po,
-and ``signoff/lna.toml`` asks ngspice for source stepping from the start (``noopiter
-gminsteps=0``), which finds the same point as the plain Newton pass where that converges.
+VPIN comes from a standby beta multiplier (a 1:8 weak-inversion pair in 2 um fingers, 1 and 8
+of them, on a high-po string of about 430 kohm), whose current is mirrored twice over into a
+1.1 Mohm string. The other levels come from a ladder of six pfet_01v8_lvt diodes (2/1 um), each
+in its own well, which divides VDD into sixths for some nanoamperes. The outputs' level passes
+through a follower on the standby current, because at -40 C the ladder carries picoamperes and
+could not hold the outputs against the leakage of M5's switch.
+
+The ladder's diodes ladder1 to ladder5 are the only pfets whose body is not VDD. Every n-well
+inside the LNA's deep-n-well pocket joins the pocket's n-well at VDD, so these five must sit
+outside the pocket, inside the substrate ring, each in an n-well with its own ring (review W4).
+Tying their bodies to VDD instead would move the ladder's taps.
+
+The standby bias hangs on nodes of megohms, where the first Newton pass of an operating point
+can stray. The first design used xhigh-po strings here, whose body model overflows when that
+pass strays, and at ss with low passives gmin stepping then settled on a point with a divider
+tap at -1 V. So it asked ngspice for source stepping from the start (``noopiter gminsteps=0``).
+The design now has no xhigh-po. With the wide reference, source stepping failed at ss, and
+ngspice's fallback settled on a point with the power-on timer half charged (POR high, 6.34 mA at
+1.8 V instead of 7.19 mA). ``signoff/lna.toml`` and ``design/lna/ngspice.py`` therefore set
+``noopiter`` alone, so that ngspice tries gmin stepping and then source stepping. With it the op
+and off benches converge on the physical point at all nine corners of
+``design/lna/ngspice.py``.
 
 Restart
 ~~~~~~~
 
 At every rise of ENI the one-shot's capacitor (8 um square MIM) charges from a copy of the
 standby current, so its length follows no supply or process corner. RESTART lasts until the
-one-shot crosses the NAND's threshold, FAST until it crosses a skewed inverter's lower one. Any
-power-down empties the capacitor through a minimum-length switch within nanoseconds, so a
-power-down of 20 ns retriggers the full restart (``tests/test_lna_enable.py`` at tt, ss and
-ff). While RESTART is high, the three bias strings of each half are shorted by transmission
-gates, so M1's, M2's and M3's gates follow their bias nodes directly instead of through 2 us of
-RC. While FAST is high, M3c's gate, which starts from VSS, gets four times its current with a
-diode four times as wide, so its level is right when FAST ends. FAST ends first so that the
-loops settle before the gates are let go. The reference starts from a capacitor that lifts its
-kick node at EN, within 50 ns at ss instead of 300 ns through its long pull-up alone.
+one-shot crosses the NAND's threshold, FAST until it crosses a skewed inverter's lower one.
+``tests/test_lna_enable.py`` requires RESTART to last 0.4 to 1.0 us and FAST to end first, at tt,
+ss and ff. Any power-down empties the capacitor through a minimum-length switch within
+nanoseconds, so a power-down of 20 ns retriggers the restart, which the same test requires to
+last at least 80 % of the first. While RESTART is high, the three bias strings of each half are
+shorted by transmission gates, so the gates of M1, M2 and M3 follow their bias nodes directly
+instead of through about 2 us of RC. While FAST is high, M3c's gate, which starts from VSS, gets
+four times its current with a diode four times as wide, so its level is right when FAST ends.
+FAST ends first so that the loops settle before the gates are let go. The reference starts from
+a capacitor that lifts its kick node at EN, so it starts within nanoseconds instead of waiting
+for its long pull-up.
 
 The charge that each capacitor must move at a wake, and the time that its driver takes, is
-generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the
-op and off points at each corner. The input coupling capacitors need 8 to 17 pC, which M2
-moves in 11 to 24 ns. The gate capacitors Cc1, Cc2 and Cc3 need at most 2.0 pC a half, under
-50 ns through the restart switches, and M3c's gate decoupling 1.9 to 2.8 pC, 39 to 58 ns with
-FAST. The output coupling capacitors need 0.1 to 0.2 nC, which the trim moves in 0.85 to 2 us;
-that charge is common-mode, so it moves the outputs' level and not the gain, as the wake bench
-shows. The plan says that M2 can be boosted during the restart and review L2 asks for it; M2 is not
-boosted, because its gate keeps its bias and the pins' charge is small (doc/design_review.rst,
-L2).
+generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the op
+and off points at each corner, with the output coupling capacitors moved by the NMOS trim. That
+file names its own run. The plan says that M2 can be boosted during the restart and review L2
+asks for it. M2 is not boosted, because its gate keeps its bias and the pins' charge is small
+(Design review, L2).
 
 Power-on
 ~~~~~~~~
 
-After VDD rises, POR holds the LNA on for 23.8, 26.5 and 22.6 us at tt, ss and ff, timed by a
-copy of the standby current through three long fingers into 2.4 pF of MIM. During that time
-the restart switches stay closed, the LNA's own M1 brings the pins from 0 V to the pin level,
-and a 24-finger PMOS in parallel with each trim, driven by the common-mode loop, brings the
-outputs to VDD/2 through their 10 nF and 100 ohm. M1 overshoots the pins to about 0.65 V, and
-M2 takes them back down at its own current, which sets the time: at the end of POR the pins
-and outputs sit within 1 mV of their levels. The supply current peaks at 25, 21 and 37 mA and
-stays over 10 mA for 2.7 to 4 us while the coupling capacitors charge. When POR ends the LNA
-falls to power-down unless EN is high, and the keepers take over levels that are already
-right. These figures come from transients of the schematic with VDD ramped in 1 us and EN low.
+After VDD rises, POR holds the LNA on, timed by a copy of the standby current through three
+fingers of 1/4 um in series into 2.4 pF of MIM. During that time the restart switches stay
+closed, the LNA's own M1 and M2 bring the pins to the pin level, and a PMOS of two 12/0.25 um
+fingers at each output, whose gate follows the common-mode loop's output while POR is high,
+brings the outputs to VDD/2 through their 10 nF. When POR ends the LNA falls to power-down
+unless EN is high, and the keepers take over levels that are already right. In the first
+design's transients of the schematic (5a9d917, VDD ramped in 1 us, EN low) POR lasted 23.8, 26.5
+and 22.6 us at tt, ss and ff. The timer and the standby bias that charges it are drawn as they
+were then, and this transient has not been repeated on the present design.
 
 **The VDD-to-EN delay is 30 us**, counted from the start of a VDD ramp of at most 1 us. The
-wake bench's first case raises EN then. The 10 nF coupling capacitors of the benches are the
-largest for which the wake row is shown to hold.
+wake bench's first case raises EN then, and it holds the wake row at tt, ss and ff (signoff run
+on 3a779b7). The 10 nF coupling capacitors of the benches are the largest for which the wake row
+is shown to hold.
 
 Sizing
 ------
 
 ``design/lna/sizing.py`` writes the nodal model of both halves in sympy: the source and load of
 the benches, Cc1, Cc2 and Cc3, the bias strings, the common-mode sense strings, and gm, gmb,
-gds, Cgs, Cgd and the junctions of every device. Numbers come from an ngspice operating point
-of the schematic, one finger of each device times its fingers. The capacitances are read from
-one-finger AC runs at each device's operating point, because the operating point's own figures
-leave out the overlaps. Each device's drain noise comes from a one-finger .noise run at its own
-operating point and frequency, so channel and flicker noise are both in it. The load's noise is
-left out, as in the noise bench.
+gds, Cgs, Cgd and the junctions of every device, the trim included. Numbers come from an ngspice
+operating point of the schematic, one finger of each device times its fingers. The capacitances
+are read from one-finger AC runs at each device's operating point, because the operating point's
+own figures leave out the overlaps. Each device's drain noise comes from a one-finger .noise run
+at its own operating point and frequency, so channel and flicker noise are both in it. The
+load's noise is left out, as in the noise bench.
 
 At mid-band, with the coupling capacitors shorted and gds and gmb set to zero, the model's
 closed forms are
@@ -255,32 +359,68 @@ closed forms are
 * full cancellation of M1's noise at gm3 = N (Gs - gm2), with Gs = 1/37.5 S.
 
 These are the sum rule of the plan, g/I1 + g3/I3 = 2 Gs/I1, with g = 2 gm1 + gmb1 as M1's own
-current per volt at the pin and g3 = gm3. At tt the design gives 51.7 per volt on the left
-against 75.9 on the right (I1 = 0.70 mA, I3 = 2.98 mA, commit 23ab7d4), so the current cannot buy matching and
-full cancellation together, as the review found. We therefore cancel part of M1's noise. The
-degree of cancellation is the share of M1's output noise that the M3 path removes, and the
-study chose 0.39 at tt and 100 MHz. A wider M3 cancels more but adds its own channel and flicker
-noise, which already make the largest share, and adds pin capacitance.
+current per volt at the pin and g3 = gm3. At tt the design gives 56.29 per volt on the left
+against 79.59 on the right (I1 = 0.670 mA, I3 = 2.434 mA, ``tests/test_lna_budgets.py`` on
+3a779b7), so the current cannot buy matching and full cancellation together, as the review
+found. We therefore cancel part of M1's noise. The degree of cancellation is the share of M1's
+output noise that the M3 path removes, and the design takes 0.35 at tt and 100 MHz.
 
-``make size`` starts from the study's choices (I1 = 0.72 mA from the replica current, M1 288
-fingers, N = 4, M3 500 fingers) and moves M3 in steps of 10 fingers until the model's
-cancellation at tt and 100 MHz is the chosen one within 2 %. The committed sizes reached 0.384
-on the first step. In weak inversion M3's transconductance follows its current rather than its
-width, so this lever is weak, and the degree of cancellation is mostly set by N I1.
+``make size`` starts from the choices in ``sizing.CHOICE`` (I1 = 0.70 mA, M1 100 fingers, M4 8
+and M5 35 fingers, M3 170 fingers, cancellation 0.35) and moves M3 in steps of 10 fingers until
+the model's cancellation at tt and 100 MHz is the chosen one within 2 %. On 3a779b7 it reached
+0.3493 on the first step. The copy gives I1 = 0.670 mA at tt against the 0.70 mA chosen. In
+weak inversion M3's transconductance follows its current rather than its width, and M3's
+current is set by M5 and the trim, so the model's degree of cancellation saturates near 0.358 as
+M3 widens. The first design's 0.39 cannot be reached. Asked for it, ``make size`` went from 170
+to 320 fingers and reached only 0.3497 to 0.3577.
 
-The choices came from sweeps of I1, N, M1 and M3 widths on the schematic at tt, ss and ff. S11
-at 882 MHz and ss set the current: the input conductance rises with I1 and not with M1's width
-(M1 is in weak inversion), so I1 went from 0.56 to 0.72 mA with N down from 4.8 to 4, which
-kept the supply near 7.6 mA. At that split the conductance is 20 mS a side at ss, below the
-26.7 mS of a match, and S11 holds with 1 dB to spare because the pin capacitance (1.07 pF
-differential) is small. The two-tone bench then moved M3's drain up and widened M2, which
-the Linearity section below records.
+At ss the pin conductance is 10.05 mS differential, under the 13.3 mS of a match, and S11 holds
+(-10.94 dB at ss) because the pin capacitance (1.086 pF differential) is small. A few levers were
+tried one at a time while sizing, on the schematic at ss and 882 MHz from a base of 4.67 dB NF:
+
+.. list-table:: Levers seen while sizing
+   :header-rows: 1
+
+   * - change
+     - effect
+   * - Cc3 of 6 units instead of 4
+     - NF 0.075 dB lower, S11 0.08 dB worse
+   * - M1c of 24 fingers instead of 30
+     - NF 0.11 dB lower, S11 0.15 dB worse
+   * - M2 at 2.0/0.5 um instead of 2.4/0.6 um
+     - S11 -10.86 dB against -10.73 dB, NF 0.03 dB higher at 54 MHz
+
+The committed sizes take Cc3 at 6 units and M2 at 2.0/0.5 um.
+
+The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
+noise figure from the model at the schematic's operating point with .noise of the schematic at
+tt and 100 MHz: 3.314 dB against 3.405 dB on 3a779b7, well within 1 dB. The same test prints the
+comparison at both band edges and all three corners as figures:
+
+.. list-table:: NF from the model and from .noise (dB, ``tests/test_noise_expression.py`` on 3a779b7)
+   :header-rows: 1
+
+   * - corner
+     - 54 MHz, model / .noise
+     - 882 MHz, model / .noise
+   * - tt
+     - 3.729 / 3.830
+     - 3.342 / 3.562
+   * - ss
+     - 4.101 / 4.206
+     - 4.200 / 4.481
+   * - ff
+     - 3.426 / 3.531
+     - 2.560 / 2.725
+
+The model reads 0.10 to 0.11 dB low at 54 MHz and 0.17 to 0.28 dB low at 882 MHz, since it
+leaves out the bias circuits' noise and the common-mode loop.
 
 Budgets
 -------
 
 ``tests/test_lna_budgets.py`` checks the budgets of the plan on the committed sizes. The figures
-are from its run on commit 5a9d917.
+are those that it printed on commit 3a779b7.
 
 .. list-table::
    :header-rows: 1
@@ -290,43 +430,57 @@ are from its run on commit 5a9d917.
      - figure
    * - supply
      - at most 8 mA divided by the spread over the locked corners at 1.8 V
-     - 7.67, 7.71 and 7.60 mA at tt, ss and ff; 7.96 mA allowed at tt
+     - 7.568, 7.553 and 7.522 mA at tt, ss and ff; 8.000 mA allowed at tt
    * - input capacitance
      - under the limit at 882 MHz for the design's own conductance (S11 = -10 dB)
-     - 1.043, 1.074 and 1.059 pF differential at tt, ss and ff, against limits of 1.403, 1.238
-       and 1.523 pF at their conductances of 11.1, 9.9 and 12.2 mS
+     - 1.066, 1.086 and 1.070 pF differential at tt, ss and ff, against limits of 1.435, 1.260
+       and 1.562 pF at their conductances of 11.341, 10.048 and 12.710 mS
    * - headroom
-     - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V
-     - holds at ss, 85 C (M1c 2 mV and M2 6 mV over their floors, 22 mV of the supply left)
-       and at ss, -40 C (M1 1 mV over its floor, 16 mV left)
+     - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V, with
+       M2's switch counted in the stack
+     - holds at ss, 85 C and at ss, -40 C (table below)
    * - mirror pole
      - above 882 MHz at ss
-     - 0.92 GHz at ss
+     - 0.940 GHz at ss
    * - gain
      - at least 16 dB at the band edges at ss
-     - 16.28 dB at 882 MHz in the model, which the budget is written for; the ac bench reads
-       15.87 dB, 0.13 dB under 16 dB, while the gain row's limit of 14 dB holds
+     - 17.07 dB at 882 MHz in the model, which the budget is written for; the ac bench reads
+       16.46 dB
    * - cancellation at 882 MHz
      - at least 80 % of its 100 MHz value at ss
-     - 0.361 against 0.352
+     - 0.345 against 0.322
 
-The headroom window is the one of review L4, and it is narrow. With M2's fingers at 1.4 um, M2
-sat 13 mV and M1c 8 mV under their floors at ss, 85 C. Widening M2 to 2.1 um lowered its
-saturation voltage by about 60 mV, and shortening the pin target's string from 80 to 70 um
-handed that voltage to M1 and M1c, but the wider M2's pin capacitance took S11 at ss, -40 C
-and 1.62 V to -9.96 dB. The committed sizes sit between: M2 at 1.75 um, the string at 75 um,
-and M1c's reference at L = 0.45 um, which moves a little of M1's spare voltage to M1c. The
-enable circuit then took about 10 mV from M1c through M4's supply switch and a few mV from M2
-through its source switch; the pin target rose 2 % and M1c's reference went to L = 0.43 um to
-share what was left, so the margins are now 1 to 6 mV.
+.. list-table:: Headroom at 1.62 V, drain-source voltage against its floor (V)
+   :header-rows: 1
+
+   * - device
+     - ss, 85 C
+     - ss, -40 C
+   * - M2
+     - 0.415 against 0.388
+     - 0.295 against 0.242
+   * - M1
+     - 0.154 against 0.138
+     - 0.148 against 0.138
+   * - M1c
+     - 0.174 against 0.144
+     - 0.272 against 0.138
+   * - M4
+     - 0.855 against 0.498
+     - 0.891 against 0.311
+
+The margins of M2, M1 and M1c are 27, 16 and 30 mV at ss, 85 C and 53, 10 and 134 mV at
+ss, -40 C, against 1 to 6 mV in the first design (the same test on 5a9d917). The plan also asks each
+margin to exceed 3 sigma over 30 mismatch samples (review D3). That is not checked yet, and
+signoff/pending lists it as cedprim:lna:headroom_sigma.
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lna.toml`` on commit 5a9d917 holds the gain, s11, nf, idd and wake rows on
+``signoff run signoff/lna.toml`` on commit 3a779b7 holds the gain, s11, nf, idd and wake rows on
 the schematic at tt, ss and ff, misses the iip3 row at ss, meets the stretch row ioff and misses
 the stretch row iip2. The noise figure at the two band edges is read from the same run's noise
-bench:
+bench, and the gain at the band edges from ``python3 -m design.lna.fault_study`` on 3a779b7:
 
 .. list-table::
    :header-rows: 1
@@ -340,57 +494,131 @@ bench:
      - wake (us)
      - EN low (uA)
    * - tt
-     - 3.98 / 3.75
-     - 20.67 / 17.89
-     - -12.12
-     - -2.23
-     - 7.67
-     - 0.14
-     - 0.80
+     - 3.830 / 3.562
+     - 20.82 / 18.29
+     - -12.19
+     - -2.17
+     - 7.57
+     - 0.19
+     - 0.86
    * - ss
-     - 4.36 / 4.83
-     - 19.38 / 15.87
-     - -10.87
-     - -7.90
-     - 7.71
-     - 0.78
-     - 0.76
+     - 4.206 / 4.481
+     - 19.51 / 16.46
+     - -10.94
+     - -6.03
+     - 7.55
+     - 0.20
+     - 0.81
    * - ff
-     - 3.68 / 2.83
-     - 21.77 / 19.56
-     - -12.85
-     - -0.97
-     - 7.60
-     - 0.25
-     - 0.87
+     - 3.531 / 2.725
+     - 22.08 / 20.03
+     - -13.02
+     - -1.21
+     - 7.52
+     - 0.14
+     - 0.94
 
-The wake time at ss is set by the wake from the EN-low operating point (0.78 us; the first wake
-0.72 us, the re-wake 0.33 us). The worst IIP2 over the 120 mismatch samples is 10.29 dBm at ss
-(sample 29), against the stretch limit of +30 dBm; ``doc/lna_mc.rst`` gives the distribution.
-The second-order product is common-mode in each half and reaches the differential output only
-through mismatch, so it varies over 37 dB between samples (10.29 to 47.06 dBm, make mc N=40 on 9e5581a). We have not yet studied which
-devices' mismatch sets it.
+NF is worst at ss and 882 MHz, 4.481 dB against the specification's 5 dB. IIP3 still misses
+-4 dBm at ss (Linearity).
 
-NF is worst at ss and 882 MHz, 0.17 dB under the limit, where the mirror pole (0.92 GHz) and
-the pin capacitance take back part of the cancellation. At 54 MHz and ss the model
-(``sizing.study`` on commit 23ab7d4) splits F - 1 = 1.67 into M3 (47 %, channel and flicker),
-M2 (19 %), M1 (15 %), the diode M4 (13 %), M5 (4 %), M3's bias string (1 %) and under 1 % for
-the rest. Raising M3's drain voltage moved its share up from the 36 % of the first sizing.
+The worst IIP2 over the 120 mismatch samples of the same run is 15.72 dBm at ss (sample 12), and
+43 of the 120 samples lie under the stretch limit of +30 dBm. The first design read 10.29 dBm,
+with 75 of 120 under the limit. The second-order product is common-mode in each half and reaches
+the differential output only through mismatch, so it varies widely between samples. We have not
+yet studied which devices' mismatch sets it (cedprim:lna:iip2_study in signoff/pending).
+``make mc N=...`` runs more samples, and its runs on the present design are regenerated in
+``doc/lna_mc.rst``.
 
-The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
-noise figure from the model at the schematic's operating point with .noise of the schematic at
-tt and 100 MHz: 3.44 dB against 3.52 dB on commit 5a9d917, well within 1 dB. The same test
-prints the comparison at both band edges and all three corners as figures. The model reads
-0.09 to 0.10 dB low at 54 MHz and 0.16 to 0.27 dB low at 882 MHz, since it leaves out the bias
-circuits' noise and the common-mode loop.
+MONTE CARLO FIGURES
+
+Drawn size and noise after extraction
+-------------------------------------
+
+The first design drew every finger 1 um wide and came to 15,379 fingers, 78 % of them enable
+switches, which no extracted simulation in CI can carry (review D4). The plan now caps the LNA
+at 1,200 MOS fingers, with 900 as the aim, counting dummies, switches and the bias block (review
+W3). ``python3 -m design.lna.fingers`` counts ``m`` over every kit MOS device of the built
+schematic, with the dummies that the schematic writes as shorted devices, and
+``tests/test_lna_fingers.py`` fails when the count passes 1,200. On 3a779b7 it gives 1,174
+fingers, within the cap but not at the aim.
+
+.. list-table:: MOS fingers of both halves and the bias block (``python3 -m design.lna.fingers`` on 3a779b7)
+   :header-rows: 1
+
+   * - group
+     - fingers
+     - of which
+   * - signal
+     - 734
+     - M3 340, M1 200, M5 70, M1c 40, M3c 40, M2 20, M4 16, trim 8
+   * - switches and keepers
+     - 150
+     - M5's switches 96, M2's switches 12
+   * - other bias and loops
+     - 77
+     -
+   * - dummies
+     - 76
+     -
+   * - reference and standby
+     - 62
+     -
+   * - control
+     - 40
+     -
+   * - bias copies
+     - 35
+     -
+   * - in all
+     - 1,174
+     - at most 1,200, aim 900
+
+The finger widths of the signal path come from the noise figure that we predict after
+extraction. Sign-off's extraction joins each finger's gate at one node in its middle, so a wide
+finger carries several times its distributed gate resistance (review E1), and 20 um fingers for
+the cascodes and M2 put NF at ss over 5 dB (review W1). So M1 and M3 use fingers of 3 um, M4 and
+M5 of 4 um, M1c of 5 um, M3c of 7.5 um and M2 of 2 um at L = 0.5 um, each with two rows of poly
+contacts at each gate end. M1 is drawn as 2 cells and M3 as 5, because the gate bars of a cell
+of many fingers add to its gate resistance (review W5). Only the switches take 20 um fingers.
+The sizes came in two steps, each on the schematic at ss with NF worst in the band, recorded
+with ``signoff sim`` outside the project:
+
+.. list-table:: Sizing steps at ss (dB)
+   :header-rows: 1
+
+   * - sizes
+     - schematic
+     - predicted after extraction
+   * - first wide sizing, one contact row, M1c 10 fingers of 10/0.15 um (M1c's gate 92.7 ohm)
+     - 4.518
+     - 4.701
+   * - two contact rows on the signal devices, M1c in 5 um fingers (committed)
+     - 4.481
+     - 4.619
+
+``python3 -m design.lna.prediction`` makes the prediction. It gives each signal-path device the
+gate resistance that sign-off's extraction gives its cells as drawn (``cedprim.gate_resistance``)
+and a source resistance that costs the device the drive that the drive study of the primitives
+note measured for its finger at the corner. The noise bench then runs through ``signoff sim`` at
+each corner on the schematic with those resistors written in, for all devices together and for
+each device alone. The plan asks for at most 4.7 dB at every corner before layout, which leaves
+0.3 dB for the wiring. The generated report follows.
+
+.. include:: lna_prediction.rst
+
+The prediction is 3.87, 4.62 and 3.55 dB at tt, ss and ff. At ss, the worst corner, the
+resistors add 0.138 dB to the schematic's 4.481 dB. M5, M3 and M1 carry most of the rise
+(+0.038, +0.037 and +0.032 dB each alone), with gate resistances of 6.65, 2.04 and 4.12 ohm.
+M1c's 23.83 ohm adds +0.010 dB, against 92.7 ohm in its 10 um fingers with one contact row.
 
 Sizing faults
 -------------
 
 Two faults of the plan test the sizing, each a patch of ``design/lna/sizes.toml`` in
-``tests/faults`` with a ``[[fault]]`` entry in ``signoff/lna.toml``. Before they were entered,
-``python3 -m design.lna.fault_study`` predicted their effect on the schematic at both band edges
-(ac and .noise at 54 and 882 MHz, on the sizes committed in d1ac741, which this commit keeps):
+``tests/faults`` with a ``[[fault]]`` entry in ``signoff/lna.toml``. ``python3 -m
+design.lna.fault_study`` predicts their effect on the schematic at both band edges (ac and
+.noise at 54 and 882 MHz) and the NF over the band with the resistors of the NF prediction. On
+3a779b7's sizes it gives:
 
 .. list-table::
    :header-rows: 1
@@ -399,27 +627,32 @@ Two faults of the plan test the sizing, each a patch of ``design/lna/sizes.toml`
      - gain at 54 / 882 MHz (dB)
      - NF at 54 / 882 MHz (dB)
      - S11 at 882 MHz (dB)
+     - NF predicted after extraction (dB)
    * - as designed, tt / ss / ff
-     - 20.25 / 17.48, 18.74 / 15.20, 21.47 / 19.28
-     - 3.86 / 3.74, 4.27 / 4.84, 3.53 / 2.82
-     - -12.37, -10.99, -13.06
+     - 20.82 / 18.29, 19.51 / 16.46, 22.08 / 20.03
+     - 3.83 / 3.56, 4.21 / 4.48, 3.53 / 2.72
+     - -12.19, -10.94, -13.02
+     - 3.87, 4.62, 3.55
    * - Cc1 and Cc2 at one tenth, tt / ss / ff
-     - 18.87 / 16.25, 17.47 / 14.16, 19.93 / 17.86
-     - 4.36 / 4.00, 4.75 / 5.10, 4.07 / 3.04
-     - -10.94, -9.69, -11.82
+     - 19.41 / 17.01, 18.28 / 15.41, 20.47 / 18.53
+     - 4.30 / 3.79, 4.63 / 4.70, 4.07 / 2.93
+     - -10.63, -9.51, -11.63
+     - 4.34, 4.84, 4.09
    * - M3 at half its fingers, tt / ss / ff
-     - 12.78 / 9.77, 11.44 / 7.65, 14.31 / 11.96
-     - 5.15 / 5.26, 5.60 / 6.78, 4.76 / 3.88
-     - -13.55, -11.92, -14.44
+     - 19.58 / 16.95, 18.18 / 14.97, 20.92 / 18.81
+     - 4.03 / 3.79, 4.48 / 4.77, 3.64 / 2.90
+     - -13.41, -11.88, -14.42
+     - 4.09, 4.92, 3.67
 
-Cutting the coupling capacitors to a tenth moves NF by 0.3 to 0.5 dB, as review L5 expected, and
-fails the nf row only at ss and 882 MHz, by 0.10 dB. The margin there is thin, so the catch is
-thin too. After extraction the nf margin will shrink further, and a fault that no longer
-fails will be listed as a miss; the bias resistors stay at 215 kohm either way. Halving M3
-fails the gain row by 4 to 6 dB at every corner: the replica still sets M3's density, so M3 sinks
-half of N I1, the trim runs out of range and the outputs rise until M5 leaves saturation (review
-R3). ``signoff run signoff/lna.toml`` caught both on the schematic, on commit 0e95b3f and again
-on 23ab7d4 after the linearity changes.
+Neither fault fails its named row any more. Cutting the coupling capacitors to a tenth leaves NF
+at 4.70 dB at ss, and 4.84 dB predicted after extraction, under the nf row's 5 dB. The same
+patch fails S11 at ss (-9.51 dB), which a second ``[[fault]]`` entry, coupling_caps_tenth_s11,
+holds. A halved M3 no longer fails the gain row, because the NMOS trim takes up the current that
+M3 no longer sinks, and the gain at ss and 882 MHz stays at 14.97 dB, over the row's 14 dB. Both
+faults are listed in signoff/pending as lna:faults:coupling_caps_tenth and
+lna:faults:cancel_width_half. The bias strings stay at 215 kohm and the trim is not narrowed to
+catch either fault. In the first design, whose PMOS trim could only add current, the halved M3
+drove the trim out of range and failed the gain row by 4 to 6 dB.
 
 Linearity
 ---------
@@ -433,18 +666,18 @@ that lies off the products' 6 MHz grid. ``tests/test_lna_iip3.py`` checks the sc
 sources whose intercept is known in closed form, within 0.1 dB, and the deck itself on a cubic
 stand-in within 0.2 dB.
 
-When these attempts were made every finger was its own kit instance, and each transient took
-about 5 minutes on one core and 2.5 GB of memory; with m and mult it takes about 15 seconds. The
-bench steps at 100 ps with ngspice's default
-tolerances. At tt and -30 dBm that gave IIP3 of -3.82 and -3.99 dBm on the two sides, against
--3.85 and -4.03 dBm at 50 ps with reltol = 1e-4 (runs outside the project on the sizes of
-9fd9773). One run at 100 ps with reltol = 1e-4 read -4.74 and -5.06 dBm, so the figure carries
-about 1 dB of numerical spread.
+The present design reads -2.17, -6.03 and -1.21 dBm at tt, ss and ff (signoff run on 3a779b7),
+so the row stays unmet at ss, 2.03 dB short of -4 dBm. The linearity study of the next issue
+acts on it. We have not yet split the present design's third-order product by device.
 
-IIP3 misses -4 dBm at ss, 85 C and 1.62 V. Three attempts are recorded, each measured with the
-bench through ``signoff run signoff/lna.toml`` unless the row says otherwise:
+The first design missed the row too, and three attempts on it are recorded below. The bench
+stepped at 100 ps with ngspice's default tolerances. At tt and -30 dBm that gave IIP3 of -3.82
+and -3.99 dBm on the two sides, against -3.85 and -4.03 dBm at 50 ps with reltol = 1e-4 (runs
+outside the project on the sizes of 9fd9773). One run at 100 ps with reltol = 1e-4 read -4.74
+and -5.06 dBm, so the figure carries about 1 dB of numerical spread. Each row of the table was
+measured with the bench through ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
-.. list-table::
+.. list-table:: The first design's attempts on IIP3
    :header-rows: 1
 
    * - sizes
@@ -464,60 +697,47 @@ bench through ``signoff run signoff/lna.toml`` unless the row says otherwise:
      - M2 at 2.1 um fingers and the pin target 50 mV lower, which also mended the headroom
      - -2.30 / -7.31 / -1.11
    * - 23ab7d4
-     - M2 back to 1.75 um and the target between, for S11 at ss, -40 C (Budgets)
+     - M2 back to 1.75 um and the target between, for S11 at ss, -40 C
      - -2.21 / -7.45 / -1.02
-   * - 5a9d917, committed
+   * - 5a9d917
      - the enable circuit: M2's source switch, M4's and M5's supply switches, the pin target
        2 % higher and M1c's reference at L = 0.43 um
      - -2.23 / -7.90 / -0.97
 
-The best figure at ss is -7.31 dBm, 3.3 dB short, and the committed sizes give -7.90 dBm; the
-enable circuit cost 0.45 dB at ss. We have not separated the share of its switches from that of
-the higher pin target and M1c's shorter reference. The row stays printed as unmet. To see
-which part sets it, the same runs saved the differential pin voltage. At ss the pin's own
-third-order product corresponded to -6.1 dBm before attempt 3 and to -3.4 dBm after it, while
-the output read -7.3 dBm. So after attempt 3 most of the distortion arises between the pin and
-the output: in M3, which the CS path does not cancel and which runs in weak inversion at
-L = 0.15 um, and in the output swing on M5 and M3c. Raising M3's drain voltage gave 1.1 dB,
-consistent with M3 being the largest part. The next steps are a higher overdrive for M3 (fewer
-fingers at the same current), which costs NF at 54 MHz, and a lower mirror ratio, which trades
-gain for output swing. Both need the NF and gain margins at ss, which are now 0.17 dB and
-1.9 dB, so they belong with the layout's first extraction, when those margins are known.
+The first design's best figure at ss was -7.31 dBm. Those attempts acted on the cascode levels
+and on M3's drain voltage. Review V4 later found that M3 did not set IIP3 in that design: the
+common-gate path ran at a large current modulation and only part of M1's distortion was
+cancelled. The plan therefore asks the linearity study to split the third-order product at ss by
+device group before any attempt, and to act on the group that dominates.
 
 Crossings
 ---------
 
 ``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
 ``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings,
-and writes ``doc/lna_crossings.rst``; the figures below are from its run on 0060837, which has
-the circuit of 5a9d917. Gain and S11 hold at all six, the
-narrowest being ss at -40 C and 1.62 V (S11 -10.14 dB, gain 16.19 dB), and the wake holds at
-both 85 C crossings (0.44 us at ff and 0.41 us at ss, both with low passives). The supply
-current misses at the same two crossings, 10.18 mA at ff and 10.31 mA at ss: there the high-po
-string is at its low corner and hot, and the PTAT-over-R reference runs about 35 % above its tt
-current (the reference's own study gives 1.35 at ss process). At the locked corners the
-resistor corner and the temperature move together and the two effects cancel, which is why the
-locked rows hold. A reference whose current follows neither the resistor nor the temperature
-needs a trimmed or off-chip resistor, which the statement of work does not give, so the miss is
-listed as cedprim:miss:crossing_idd.
+and writes ``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
 
-The current with EN low, the stretch row ioff, misses 1 uA at three crossings: 1.71 uA at ff,
-85 C, 1.05 uA at ss, 85 C and 1.06 uA at fs, 27 C. We have not split it by device at these
-crossings. It is listed as cedprim:miss:crossing_ioff. With EN low the keepers hold the pins
-within 9 mV of their EN-high levels at every crossing (8.6 mV at ff, -40 C and 1.98 V, the
-worst). The outputs sit within 70 mV, except at ff, -40 C and 1.98 V, where they sit 0.105 V
-high; the output coupling capacitors carry that difference to the next wake, whose common mode
-the trim moves without changing the gain.
+CROSSINGS FIGURES
+
+On the first design (``make crossings`` on 0060837) the supply current missed at the two 85 C
+crossings with low passives, 10.18 mA at ff and 10.31 mA at ss. There the high-po string is at
+its low corner and hot, and the PTAT-over-R reference runs about 35 % above its tt current. At
+the locked corners the resistor corner and the temperature move together and the two effects
+cancel, which is why the locked rows hold. A reference whose current follows neither the
+resistor nor the temperature needs a trimmed or off-chip resistor, which the statement of work
+does not give. The same run found the current with EN low over the stretch limit of 1 uA at
+three crossings. signoff/pending lists both as cedprim:miss:crossing_idd and
+cedprim:miss:crossing_ioff, with the figures of that run.
 
 Benches
 -------
 
 The op, off, ac, noise, iip3, iip2 and wake benches (``benches/lna_*.sp``) use the test
-conditions of the plan: a
-75 ohm differential source in two noiseless halves, 10 nF coupling, and each output into 10 nF,
-100 ohm (noiseless) and 0.3 pF. ``benches/lna_ac.py`` and ``benches/lna_noise.py`` compute the
-figures over 54 to 882 MHz, with 882 MHz run on its own because a decade sweep need not land on
-it. ``tests/test_lna_benches.py`` checks them on stand-ins: 75 ohm gives S11 under -40 dB,
+conditions of the plan: a 75 ohm differential source in two noiseless halves, 10 nF coupling,
+and each output into 10 nF, 100 ohm (noiseless) and 0.3 pF. ``benches/lna_ac.py`` and
+``benches/lna_noise.py`` compute the figures over 54 to 882 MHz, with 882 MHz run on its own
+because a decade sweep need not land on it, and the noise script also prints NF at both band
+edges. ``tests/test_lna_benches.py`` checks them on stand-ins: 75 ohm gives S11 under -40 dB,
 150 ohm gives -9.54 dB, and a noiseless amplifier behind a matched termination reads 3.09 dB at
 27 C and 3.49 dB at 85 C with T0 = 290 K kept.
 
@@ -539,3 +759,10 @@ empty and EN raised at the VDD-to-EN delay. ``benches/lna_wake.py`` demodulates 
 final amplitude, and it voids a run whose last 0.5 us strays more than 0.1 dB from it. The runs
 last 5 us after EN, so that the restart's slow tails settle inside them, at steps of 200 ps,
 which read the settle times of 100 ps within 1 ns at tt, ss and ff.
+
+The three transient decks (wake, iip2 and iip3) set ``.option klu`` themselves. KLU cannot go
+into the ``[spice]`` options of ``signoff/lna.toml``, which every bench reads, because ngspice 45
+aborts a noise analysis under it (review E3). ``tests/test_lna_benches.py`` fails if those
+options name KLU or a transient deck lacks it. At ss the iip3 bench reads -6.0301 dBm and the
+wake bench 0.203 us both with and without KLU (``signoff sim`` on 3a779b7, and on a copy of the
+decks without the option).

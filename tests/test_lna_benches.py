@@ -292,3 +292,15 @@ def test_an_open_input_reflects_fully():
     table = np.array([_ac_row(1e8, cmath.rect(0.5, 0.3), cmath.rect(0.5, 0.3 + math.pi), 1.0, -1.0, 0, 0)])
     _, _, reflection = lna_ac.pin_response(table)
     assert lna_ac.decibels(reflection)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_klu_only_in_the_transient_decks(root):
+    # ngspice 45 aborts a noise analysis under KLU, so the shared options must not name it
+    import tomllib
+    with open(root / "signoff" / "lna.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    assert "klu" not in config.get("spice", {}).get("options", "").lower()
+    decks = {bench["name"]: (root / bench["deck"]).read_text() for bench in config["bench"]}
+    for name, text in decks.items():
+        has = any(line.strip().lower() == ".option klu" for line in text.splitlines())
+        assert has == (name in ("wake", "iip2", "iip3")), name
