@@ -529,7 +529,9 @@ yet studied which devices' mismatch sets it (cedprim:lna:iip2_study in signoff/p
 ``make mc N=...`` runs more samples, and its runs on the present design are regenerated in
 ``doc/lna_mc.rst``.
 
-MONTE CARLO FIGURES
+``make mc N=40`` on 16aa4c5 gives the same worst case, 15.72 dBm at ss (sample 12, seed 12), with
+means of 34.34, 30.01 and 37.87 dBm and sigmas of 8.0, 9.9 and 7.4 dB at tt, ss and ff; 14, 23 and
+6 of the 40 samples a corner lie under +30 dBm (doc/lna_mc.rst).
 
 Drawn size and noise after extraction
 -------------------------------------
@@ -717,7 +719,13 @@ Crossings
 ``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings,
 and writes ``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
 
-CROSSINGS FIGURES
+On the present design (``make crossings`` on 9ac2578) gain and S11 hold at all six crossings,
+the narrowest being ss at -40 C and 1.62 V (S11 -10.16 dB, gain 16.65 dB), and the wake holds at
+both 85 C crossings (0.28 us at ff and 0.22 us at ss, both with low passives). The supply current
+misses at those two crossings, 10.13 mA at ff and 9.83 mA at ss, for the reason below, and the
+current with EN low misses the stretch limit of 1 uA at three, 1.79 uA at ff, 85 C, 1.13 uA at
+ss, 85 C and 1.13 uA at fs. Both stay listed (cedprim:miss:crossing_idd and
+cedprim:miss:crossing_ioff).
 
 On the first design (``make crossings`` on 0060837) the supply current missed at the two 85 C
 crossings with low passives, 10.18 mA at ff and 10.31 mA at ss. There the high-po string is at
