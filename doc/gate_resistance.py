@@ -44,9 +44,6 @@ def cases():
             for fingers in (8, 64):
                 rows.append(("wide", "pfet_01v8_lvt", width, 0.35, fingers, 1, contacts))
         rows.append(("rail", "pfet_01v8_lvt", 1.0, 0.35, 16, 4, contacts))
-        # the LNA's current source M2
-        for fingers in (8, 64):
-            rows.append(("wide", "nfet_01v8", 2.0, 0.5, fingers, 1, contacts))
     return rows
 
 

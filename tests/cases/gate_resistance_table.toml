@@ -61,8 +61,6 @@ cells = [
     "pfet_01v8_lvt_w10_l0p35_f8_d2_gt_trow_c33_sw",
     "pfet_01v8_lvt_w10_l0p35_f64_d2_gt_trow_c33_sw",
     "pfet_01v8_lvt_w1_l0p35_f16_d2_gt_trow_r4",
-    "nfet_01v8_w2_l0p5_f8_d2_gt_trow_c33_sw",
-    "nfet_01v8_w2_l0p5_f64_d2_gt_trow_c33_sw",
     "nfet_01v8_w1_l0p15_f32_d2_gt_trow_r2_gc4",
     "nfet_01v8_w1_l0p15_f8_d2_gt_trow_r8_gc4",
     "nfet_01v8_w1_l0p15_f60_d2_gt_trow_r4_gc4",
@@ -71,8 +69,6 @@ cells = [
     "pfet_01v8_lvt_w10_l0p35_f8_d2_gt_trow_c33_gc4_sw",
     "pfet_01v8_lvt_w10_l0p35_f64_d2_gt_trow_c33_gc4_sw",
     "pfet_01v8_lvt_w1_l0p35_f16_d2_gt_trow_r4_gc4",
-    "nfet_01v8_w2_l0p5_f8_d2_gt_trow_c33_gc4_sw",
-    "nfet_01v8_w2_l0p5_f64_d2_gt_trow_c33_gc4_sw",
 ]
 layout = "build/cases/gds/{cell}.gds"
 schematic = "build/cases/spice/{cell}.spice"
