@@ -13,7 +13,8 @@ ENDS_OHM = 115.0
 
 def test_gate_resistor_against_the_hand_value_from_the_finger_count():
     sizes = schematic.load()
-    device = sizes["m1c"]
+    # the hand value's ends are those of one contact row
+    device = dict(sizes["m1c"], gate_contacts=1)
     assert device["l"] == 0.15 and device.get("cells", 1) == 1
     hand = (device["w"] / device["l"] * SHEET / 4 + ENDS_OHM) / device["fingers"]
     # a factor of 2 or the ends left out (12 % of this finger's value) both fall outside 5 %
@@ -22,7 +23,8 @@ def test_gate_resistor_against_the_hand_value_from_the_finger_count():
 
 def test_cells_of_a_device_sit_in_parallel():
     device = dict(schematic.load()["m3"])
-    whole = prediction.gate_resistance.estimate("wide", device["w"], device["l"], device["fingers"] // device["cells"])
+    whole = prediction.gate_resistance.estimate("wide", device["w"], device["l"], device["fingers"] // device["cells"],
+                                                1, device["gate_contacts"])
     assert prediction.gate_ohm(device) == pytest.approx(whole / device["cells"])
     with pytest.raises(ValueError, match="cells"):
         prediction.gate_ohm(dict(device, cells=device["fingers"] + 1))
@@ -85,3 +87,17 @@ def test_a_noise_run_without_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(prediction.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(prediction.PredictionError, match="nf_54_db"):
         prediction.noise_run("garbled", "* empty\n", "tt", tmp_path)
+
+
+def test_a_cell_outside_the_table_is_extracted_and_agrees_with_the_fit_at_its_edge():
+    # M2 at L = 0.5 um lies outside the table; the same extraction of a cell inside it must
+    # agree with the fit within the fit's worst error
+    sizes = schematic.load()
+    assert not prediction.covered(sizes["m2"], sizes["m2"]["fingers"])
+    inside = dict(sizes["m1"], fingers=8, cells=1)
+    assert prediction.covered(inside, 8)
+    extracted = prediction.extracted_cell_ohm(inside, 8)
+    fitted = prediction.gate_resistance.estimate("wide", inside["w"], inside["l"], 8, 1, inside["gate_contacts"])
+    worst = prediction.gate_resistance.load()["worst_error_percent"] / 100
+    assert extracted == pytest.approx(fitted, rel=worst)
+    assert prediction.gate_ohm(sizes["m2"]) > 0
