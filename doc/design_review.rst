@@ -388,7 +388,7 @@ and it holds the rule that the part must follow.
      - Each signal-path device's gate resistance from the table of cells as drawn enters the
        NF prediction, with the drive loss that the drive study measures, and the prediction is
        at most 4.7 dB at every corner before layout.
-     - ``python3 -m design.lna.prediction`` on 3a779b7: 3.87, 4.62 and 3.55 dB at tt, ss and
+     - ``python3 -m design.lna.prediction`` on 6dd3a22: 3.87, 4.62 and 3.55 dB at tt, ss and
        ff (doc/lna_prediction.rst). tests/test_lna_prediction.py holds M1c's resistor against
        the hand value from its finger count within 5 % and the source resistor against a second
        simulation.

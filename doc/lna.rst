@@ -608,10 +608,12 @@ each device alone. The plan asks for at most 4.7 dB at every corner before layou
 
 .. include:: lna_prediction.rst
 
-The prediction is 3.87, 4.62 and 3.55 dB at tt, ss and ff. At ss, the worst corner, the
-resistors add 0.138 dB to the schematic's 4.481 dB. M5, M3 and M1 carry most of the rise
-(+0.038, +0.037 and +0.032 dB each alone), with gate resistances of 6.65, 2.04 and 4.12 ohm.
-M1c's 23.83 ohm adds +0.010 dB, against 92.7 ohm in its 10 um fingers with one contact row.
+The prediction (the run on 6dd3a22 above) is 3.87, 4.62 and 3.55 dB at tt, ss and ff. At ss, the
+worst corner, the resistors add 0.139 dB to the schematic's 4.481 dB. M5, M3 and M1 carry most of
+the rise (+0.038, +0.037 and +0.032 dB each alone), with gate resistances of 6.63, 2.04 and
+4.13 ohm. M1c's 23.79 ohm adds +0.010 dB, against 92.7 ohm in its 10 um fingers with one contact
+row in a run of an earlier sizing. M2 at L = 0.5 um lies outside the gate-resistance table, so
+its cell is drawn and extracted on its own (8.02 ohm).
 
 Sizing faults
 -------------
