@@ -356,7 +356,7 @@ and it holds the rule that the part must follow.
        sixty 1/0.15 um fingers, and its fit, ``cedprim.gate_resistance.estimate``, is within
        9.7 % of every cell (tests/test_gate_resistance_fit.py on 060a825). Four gate contact rows
        (``gate_contacts``) take 2.7 to 6.4 ohm, 23 to 51 %, off the cells of 64 fingers in that
-       table. The sizing study does not read the fit yet.
+       table. The LNA's NF prediction reads the fit (design/lna/prediction.py, see E1).
    * - D4
      - CI could not finish on the extracted netlist of the first design: 15,379 fingers of 1 um,
        78 % of them enable switches, about 0.78 MB and 30 to 37 extracted resistors a finger.
