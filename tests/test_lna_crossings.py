@@ -46,3 +46,25 @@ def test_wake_is_asked_only_at_the_hot_crossings():
 def test_a_missing_wake_row_fails_where_it_is_asked(root):
     with pytest.raises(crossings.CrossingError, match="wake"):
         crossings.parse(text(root), "ss_cold", crossings.ROWS + ("wake",))
+
+
+SAMPLED = """row idd_mc, met on the schematic: 5.87816 mA (at most 8) at ss_cold vdd=1.8 sample 22; 30 values from 4.8264 to 5.8782
+row s11_mc, missed on the schematic: -9.2644 dB (at most -10) at ss_cold sample 24; 30 values from -11 to -9.2644, 7 outside
+row gain_mc, met on the schematic: 15.7318 dB (at least 14) at ss_cold sample 24; 30 values from 15.732 to 17.216
+"""
+
+
+def test_the_sampled_crossing_is_read_row_by_row():
+    rows = crossings.sampled(SAMPLED, "ss_cold", 30)
+    assert rows["s11_mc"]["value"] == pytest.approx(-9.2644) and rows["s11_mc"]["status"].startswith("missed")
+    assert rows["idd_mc"]["sample"] == 22 and rows["gain_mc"]["range"] == (15.732, 17.216)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SAMPLED.replace("row gain_mc", "row other"), "no sampled gain_mc"),
+    (SAMPLED.replace("30 values from 4.8264", "29 values from 4.8264"), "29 values, not 30"),
+    ("", "no sampled"),
+])
+def test_a_missing_or_short_sampled_row_fails(text, message):
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.sampled(text, "ss_cold", 30)

@@ -438,7 +438,8 @@ def toml_text(sizes, header):
 
 UNIT_AMPERE = 10e-6 / 8          # one um of the PMOS bias diode's width (L = 1 um)
 BIAS_FINGER = 8.0                # finger width of the PMOS bias devices (um)
-COPY_FINGER = 16.0               # finger width of the PMOS feed of M3's copy (um)
+COPY_FINGER = 16.0
+PB_DIODE_FINGERS = 4              # the PMOS bias diode in four 10 uA fingers, for matching               # finger width of the PMOS feed of M3's copy (um)
 REPLICA_RATIO = 10               # each device over its bias copy
 TRIM_SHARE = 0.15                # share of M5's current that the NMOS trim sinks at the centre of its range
 M1C_FINGERS = 20
@@ -488,14 +489,14 @@ def initial_sizes(choice=CHOICE):
         "m1c_replica": device("nfet_01v8", 1.5, 0.43, 1),
         "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
-            "sink": device("nfet_01v8", 1.0, 1.0, 2),
-            "diode": bias_device(10e-6),
+            "sink": device("nfet_01v8", 1.0, 1.0, 2 * PB_DIODE_FINGERS),
+            "diode": bias_device(PB_DIODE_FINGERS * 10e-6),
             "pin_replica": bias_device(i1 / REPLICA_RATIO),
             "cascode1": bias_device(i1 / REPLICA_RATIO),
             "cascode3": bias_device(10e-6),
         },
-        "ota_p": {"tail": bias_device(80e-6), "pair": device("pfet_01v8", 4.0, 0.5, 1),
-                  "load": device("nfet_01v8", 2.0, 1.0, 1)},
+        "ota_p": {"tail": bias_device(80e-6), "pair": device("pfet_01v8", 8.0, 1.0, 2, 1),
+                  "load": device("nfet_01v8", 4.0, 2.0, 2, 1)},
         "ota_n": {"tail": device("nfet_01v8", 1.0, 1.0, 4), "pair": device("nfet_01v8", 4.0, 0.5, 1),
                   "load": device("pfet_01v8", 2.0, 1.0, 1)},
         "cc1": {"w": 25.0, "l": 25.0, "units": 8},
@@ -507,18 +508,19 @@ def initial_sizes(choice=CHOICE):
         "rb2": {"length": 90.0, "segments": 5},
         "rb3": {"length": 90.0, "segments": 5},
         "rsense": {"length": 95.0, "segments": 2},
+        "rtie": {"length": 50.0, "segments": 1},
         # taps counted in diodes from VDD, each 1/6 of VDD
         "ladder": {"device": device("pfet_01v8_lvt", 2.0, 1.0, 1), "steps": 6,
                    "taps": {"vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
-        "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 4.0, 1.0, 1),
+        "keeper_amp": {"tail": device("nfet_01v8", 4.0, 4.0, 1), "pair": device("nfet_01v8", 4.0, 1.0, 1),
                        "load": device("pfet_01v8", 1.0, 4.0, 1)},
         "standby": {
-            "pair": device("nfet_01v8", 2.0, 1.0, 1, 1),
-            "mirror": device("pfet_01v8", 1.0, 4.0, 1),
-            "target": device("pfet_01v8", 1.0, 4.0, 2),
+            "pair": device("nfet_01v8", 16.0, 4.0, 1, 1),
+            "mirror": device("pfet_01v8", 2.0, 20.0, 1, 1),
+            "target": device("pfet_01v8", 2.0, 20.0, 2, 1),
             "start_pull": device("pfet_01v8", 0.5, 20.0, 1),
             "start_chain": 6,
-            "start_sense": device("nfet_01v8", 8.0, 1.0, 4),
+            "start_sense": device("nfet_01v8", 16.0, 1.0, 4),
             "rs": {"length": 90.0, "segments": 10},
             "rtarget": {"length": 95.0, "segments": 25},
         },
@@ -529,16 +531,16 @@ def initial_sizes(choice=CHOICE):
             "skew_p": device("pfet_01v8", 0.5, 1.0, 1),
             "slow_n": device("nfet_01v8", 0.5, 4.0, 1),
             "slow_p": device("pfet_01v8", 0.5, 4.0, 1),
-            "por_charge": device("pfet_01v8", 1.0, 4.0, 1),
+            "por_charge": device("pfet_01v8", 2.0, 20.0, 1),
             "por_chain": 3,
             "por_cap": {"w": 20.0, "l": 20.0, "units": 3},
-            "shot_charge": device("pfet_01v8", 1.0, 4.0, 1),
+            "shot_charge": device("pfet_01v8", 2.0, 20.0, 1),
             "shot_cap": {"w": 8.0, "l": 8.0, "units": 1},
             "driver_n": device("nfet_01v8", 4.0, 0.15, 1),
             "driver_p": device("pfet_01v8", 8.0, 0.15, 1),
             "switch_driver_n": device("nfet_01v8", 8.0, 0.15, 2),
             "switch_driver_p": device("pfet_01v8", 16.0, 0.15, 2),
-            "mirror_switch": device("pfet_01v8", 20.0, 0.18, 48),
+            "mirror_switch": device("pfet_01v8", 20.0, 0.18, 42),
             "source_switch": device("nfet_01v8", 20.0, 0.18, 6),
             "replica_switch": device("nfet_01v8", 12.0, 0.18, 1),
             "boost": device("pfet_01v8", 12.0, 0.25, 2),
