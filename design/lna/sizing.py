@@ -438,8 +438,8 @@ def toml_text(sizes, header):
 
 UNIT_AMPERE = 10e-6 / 8          # one um of the PMOS bias diode's width (L = 1 um)
 BIAS_FINGER = 8.0                # finger width of the PMOS bias devices (um)
-COPY_FINGER = 16.0
-PB_DIODE_FINGERS = 4              # the PMOS bias diode in four 10 uA fingers, for matching               # finger width of the PMOS feed of M3's copy (um)
+COPY_FINGER = 16.0               # finger width of the PMOS feed of M3's copy (um)
+PB_DIODE_FINGERS = 4             # the PMOS bias diode in four 10 uA fingers, for matching
 REPLICA_RATIO = 10               # each device over its bias copy
 TRIM_SHARE = 0.15                # share of M5's current that the NMOS trim sinks at the centre of its range
 M1C_FINGERS = 20
@@ -516,8 +516,8 @@ def initial_sizes(choice=CHOICE):
                        "load": device("pfet_01v8", 1.0, 4.0, 1)},
         "standby": {
             "pair": device("nfet_01v8", 8.0, 4.0, 1, 1),
-            "mirror": device("pfet_01v8", 1.0, 8.0, 1, 1),
-            "target": device("pfet_01v8", 1.0, 8.0, 2, 1),
+            "mirror": device("pfet_01v8", 1.5, 6.0, 1, 1),
+            "target": device("pfet_01v8", 1.5, 6.0, 2, 1),
             "start_pull": device("pfet_01v8", 0.5, 20.0, 1),
             "start_chain": 6,
             "start_sense": device("nfet_01v8", 8.0, 1.0, 4),
@@ -532,10 +532,10 @@ def initial_sizes(choice=CHOICE):
             "skew_p": device("pfet_01v8", 0.5, 1.0, 1),
             "slow_n": device("nfet_01v8", 0.5, 4.0, 1),
             "slow_p": device("pfet_01v8", 0.5, 4.0, 1),
-            "por_charge": device("pfet_01v8", 1.0, 8.0, 1),
+            "por_charge": device("pfet_01v8", 1.5, 6.0, 1),
             "por_chain": 3,
             "por_cap": {"w": 20.0, "l": 20.0, "units": 3},
-            "shot_charge": device("pfet_01v8", 1.0, 8.0, 1),
+            "shot_charge": device("pfet_01v8", 1.5, 6.0, 1),
             "shot_cap": {"w": 8.0, "l": 8.0, "units": 1},
             "driver_n": device("nfet_01v8", 4.0, 0.15, 1),
             "driver_p": device("pfet_01v8", 8.0, 0.15, 1),
