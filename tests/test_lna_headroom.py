@@ -61,3 +61,16 @@ def test_each_margin_is_larger_than_three_sigmas(studies, corner, device, known_
     known_miss(f"headroom_sigma_{corner}_{device}", headroom.holds(row),
                f"{device} at {corner}, 1.62 V: margin {row['nominal'] * 1e3:+.1f} mV, sigma {row['sigma'] * 1e3:.1f} mV "
                f"over {headroom.SAMPLES} samples, least {row['least'] * 1e3:+.1f} mV")
+
+
+# the pin target and the two cascode references, on which the stack's margins rest
+LEVEL_SIGMA_MV = 5.0
+
+
+@pytest.mark.parametrize("corner", headroom.CORNERS)
+@pytest.mark.parametrize("level", ["vpin", "vc1", "vc3"])
+def test_each_level_under_five_millivolts_of_sigma(studies, corner, level, known_miss):
+    _rows, levels, _values = studies[corner]
+    known_miss(f"level_sigma_{corner}_{level}", levels[level] * 1e3 < LEVEL_SIGMA_MV,
+               f"{level} at {corner}, 1.62 V: sigma {levels[level] * 1e3:.1f} mV over {headroom.SAMPLES} samples, "
+               f"against {LEVEL_SIGMA_MV} mV")
