@@ -7,8 +7,8 @@ review of the plan (S1 to S5), the faults found in the plan while building the p
 P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findings of the
 review of the primitives at sizes outside the gallery (G1 to G4), those of the review of
 revision 3 that the primitives answer (D5, V2 and V5), H1 and W5 of the review of revision 4,
-and the findings that the LNA's redrawing in wide fingers answers (D4, V1, E1 to E3, W1, W3 and
-W4). Where the part is not built yet, the row of signoff/pending that stands for it is named,
+the findings that the LNA's redrawing in wide fingers answers (D4, V1, E1 to E3, W1, W3 and W4),
+and those of its margins under mismatch (D1 to D3 and V3). Where the part is not built yet, the row of signoff/pending that stands for it is named,
 and it holds the rule that the part must follow.
 
 .. list-table::
@@ -436,3 +436,45 @@ and it holds the rule that the part must follow.
        n-well with its own ring. Only ladder1 to ladder5 are such pfets (doc/lna.rst, Power-down).
      - LVS of the bias block and of the whole LNA, with the layout (lna:lvs:* in
        signoff/pending).
+   * - D1
+     - The first design's supply current failed under mismatch: 30 samples at ss drew up to
+       8.88 mA, 6 of them over 8 mA, because M3's copy was 1:50 in weak inversion and the trim
+       could only add current.
+     - high
+     - M3's copy at a tenth, and an NMOS trim under M3c instead of a PMOS trim into the output, so
+       that M3 and the trim together sink what M5 sends and the supply no longer follows M3's
+       mismatch; the PMOS bias diode in four fingers; a project row idd_mc over 30 samples at ss.
+     - Row idd_mc of ``signoff run signoff/lna.toml`` on e7dc881: at most 7.81 mA over 30 samples at
+       ss, sigma 0.20 mA, on the schematic.
+   * - D2
+     - S11 and gain failed under mismatch: at ss 3 of 30 samples read S11 above -10 dB and the
+       gain fell to 14.37 dB; at the ss, -40 C, 1.62 V crossing 18 of 30 failed S11.
+     - high
+     - As D1, the pin target's mismatch cut (D3), and rows s11_mc and gain_mc over 30 samples at
+       ss; ``make crossings`` runs the headroom crossing over the same 30 samples.
+     - Rows s11_mc and gain_mc on e7dc881: S11 at most -10.17 dB and gain at least 15.67 dB over 30
+       samples at ss. At the crossing S11 still fails some samples (doc/lna_crossings.rst,
+       cedprim:miss:crossing_s11_mc).
+   * - D3
+     - The headroom margins of 1 to 6 mV at ss lay inside the mismatch spread: the pin level had a
+       sigma of 29.5 mV, and M2 fell under its floor in 14 of 30 samples.
+     - high
+     - The pin target's standby bias and mirror drawn larger and the pin loop's pair doubled, M1c's
+       reference tied to the pin loop's copy by a string, margins redistributed; the sizing study
+       reports each margin's sigma over 30 samples at ss and at ss, -40 C, and a test fails where a
+       margin is not over three sigmas.
+     - tests/test_lna_headroom.py and doc/lna_headroom.rst (``python3 -m design.lna.headroom`` on
+       e7dc881): the pin level's sigma is 15.6 mV, and M1 at ss holds 3.4 sigmas; M2 and M1c at ss
+       and M2 and M1 at ss, -40 C do not reach three sigmas and stand as listed misses
+       (cedprim:miss:headroom_sigma_*), as do the levels' 5 mV (cedprim:miss:level_sigma_*).
+   * - V3
+     - Copies at a tenth of the width put the supply on the limit: the M3 copy at 1:10 and the M2
+       stacks at 1:10 add 0.29 mA, which gave 7.96, 8.00 and 7.89 mA, so idd_mc would fail about
+       half its samples.
+     - high
+     - Each copy's current counted: M3's copy carries 85 % of M5's current over 10, and the trim,
+       which sinks under M3c, adds no supply current; the copies' currents are in the supply at
+       1.8 V. The choice between the loop on M3's gate and the copy was made by analysis by hand
+       (doc/lna.rst, Bias), not to catch the halved-width fault, which stays a listed miss.
+     - Row idd at 1.8 V on e7dc881: 7.53, 7.47 and 7.50 mA at tt, ss and ff; idd_mc as in D1;
+       lna:faults:cancel_width_half in signoff/pending with its prediction.
