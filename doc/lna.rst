@@ -5,7 +5,7 @@ The LNA is a fully differential common-gate stage whose noise is partly cancelle
 common-source path, after the wideband DTV front-end paper (Im and Nam, "A Wideband Digital TV
 Receiver Front-End With Noise and Distortion Cancellation", sections III and VI). This note
 describes the schematic of ``design/lna/lna.spice.j2``, sized by ``design/lna/sizing.py`` into
-``design/lna/sizes.toml``, on the sizes of commit 3a779b7. Every device is drawn in wide fingers.
+``design/lna/sizes.toml``, on the sizes of commit e7dc881. Every device is drawn in wide fingers.
 The layout is not drawn yet, so every figure below is on the schematic, and the noise after
 extraction is a prediction made from it.
 
@@ -105,10 +105,12 @@ value over the locked corners at 1.8 V. The reference is drawn in wide fingers: 
 and 16 fingers of 20/1 um, the cascodes one finger of 20/0.5 um each, the LVT mirrors one finger
 of 8/4 um and the feed one of 10/4 um. Its start-up and the EN switches are part of it.
 
-The LNA mirrors NBIAS into a PMOS diode (PB, one finger of 8/1 um). Every PMOS bias device is
-fed from PB in fingers of 8 um at L = 1 um, about 1.25 uA a um, and the feed of M3's copy in
-fingers of 16 um. Each bias copy is a tenth of the device that it copies, in the same finger,
-so that it can be placed common-centroid with it in the signal core:
+The LNA mirrors NBIAS into a PMOS diode (PB, four fingers of 8/1 um at 40 uA, fed by eight
+NBIAS fingers). Every PMOS bias device is fed from PB in fingers of 8 um at L = 1 um, about
+1.25 uA a um, and the feed of M3's copy in fingers of 16 um. PB's own mismatch reaches every
+feed at once, which is why it has four fingers rather than one. Each bias copy is a tenth of
+the device that it copies, in the same finger, so that it can be placed common-centroid with it
+in the signal core:
 
 .. list-table:: Bias copies
    :header-rows: 1
@@ -121,18 +123,24 @@ so that it can be placed common-centroid with it in the signal core:
      - the pin loop's stack, fed with I1/10 (7 fingers of 8/1)
    * - M1c's reference
      - a 1.5/0.43 diode on 1 of 2/0.5 (a second M2 copy)
-     - sets M1c's gate, fed with I1/10 (7 fingers of 8/1)
+     - sets M1c's gate, fed with I1/10 (7 fingers of 8/1); the copy's pin is tied to the pin
+       loop's by a 50 um high-po string
    * - M3 and M3c
      - 17 of 3/0.15 under 2 of 7.5/0.15
      - sets M3's gate, fed with 85 % of M5's current over 10 (13 fingers of 16/1)
 
 * The pin level is set by a loop on the stack of M1, M1c and M2 copies. A PMOS-input amplifier
-  holds the stack's pin node at the target VPIN through M2's gate, and the main M2 gates follow
-  through 215 kohm. VPIN comes from the standby reference of the Enable section, twice its PTAT
-  branch current in a 1.1 Mohm high-po string, so it rises with M2's saturation voltage over
-  temperature. The same node holds the pins while EN is low.
-* M1c's gate comes from the stacked reference, whose M2 copy sits at the pin level, so that M1
-  keeps 0.154 V across it at ss (Budgets).
+  (a pair of two 4/0.5 um fingers a side over a 2/1 um load) holds the stack's pin node (pin_a)
+  at the target VPIN through M2's gate, and the main M2 gates follow through 215 kohm. VPIN comes
+  from the standby reference of the Enable section, twice its PTAT branch current in a 1.1 Mohm
+  high-po string decoupled by two 22 x 22 um MIM units, so it rises with M2's saturation voltage
+  over temperature. The same node holds the pins while EN is low.
+* M1c's gate comes from the stacked reference, a 1.5/0.43 um diode on its own M2 copy (pin_b),
+  so that M1 keeps 0.176 V across it at ss (Budgets). The diode's feed and the M2 copy are two
+  current sources in series, so a 50 um high-po string ties pin_b to pin_a, which the loop
+  holds. Without the tie their mismatch moves VC1 by tens of millivolts (Margins under
+  mismatch). The reference cannot sit on pin_a itself, because its feed then goes into triode at
+  ss and 1.62 V and moves I1.
 * M3c's gate comes from a diode-connected finger of 1/4 um on 10 uA, whose gate voltage exceeds
   M3c's, so that M3 keeps its drain well out of triode.
 * M3's gate comes from its copy, cascoded by the M3c copy in wide-swing style, so that the
@@ -148,10 +156,9 @@ so that it can be placed common-centroid with it in the signal core:
 The trim is an NMOS under M3c, where the first design had a PMOS that added current into the
 output. By KCL, M3 and the trim together sink what M5 sends, so the supply current no longer
 depends on how well M3 matches its copy (review D1 and V3), and the trim only moves the share
-between them. At the operating points of the schematic on 3a779b7 the trim carries 0.37, 0.21
-and 0.49 mA at tt, ss and ff, and 0.14 mA at ss and -40 C, against 0.43 mA at the centre of its
-range. The first design's PMOS trim could only add current, so its outputs' level spread with
-M3's mismatch.
+between them. The trim's current at each corner has not been recorded for the present sizes.
+The first design's PMOS trim could only add current, so its outputs' level spread with M3's
+mismatch.
 
 The plan offers a second way to bias M3: a common-mode loop on M3's gate. We weighed it by
 analysis by hand and did not simulate it. With the 10 nF AC-coupled loads the output pole sits
@@ -199,29 +206,27 @@ With ENI low the reference stops, so every mirror and both loops lose their curr
 M3c's gate is pulled to VSS, PB is pulled to VDD, and the trim's gate is pulled to VSS. Only M2
 and M5 keep series switches, each in its source:
 
-.. list-table:: Series switches of one half, drops at the operating point (EN high)
+.. list-table:: Series switches of one half, drops at the operating point at ss (EN high)
    :header-rows: 1
 
    * - switch
      - fingers of W/L (um)
      - drop at ss
-     - drop at ss, -40 C
    * - M5's supply switch, pfet_01v8
-     - 48 of 20/0.18
-     - 12.4 mV at 2.64 mA
-     - 8.7 mV
+     - 42 of 20/0.18
+     - 13.5 mV at 2.53 mA
    * - M2's source switch, nfet_01v8
      - 6 of 20/0.18
-     - 6.2 mV at 0.65 mA
-     - 2.7 mV
+     - 6.0 mV at 0.63 mA
    * - each M2 copy's source switch, nfet_01v8
      - 1 of 12/0.18
      - not computed
-     - not computed
 
-The drops come from ``design.lna.sizing.operating_point`` on 3a779b7. M2's drop sits in the
-stack of the headroom budget and is counted there. M5's drop lowers M5's own source, and with it
-M5's share of the mirror's current. The first design had 960 and 3,840 fingers of 1/0.25 um in
+The drops come from ``design.lna.sizing.operating_point`` on e7dc881. At ss and -40 C M5's
+switch drops 9.8 mV. M2's drop sits in the stack of the headroom budget and is counted there.
+M5's drop lowers M5's own source, and with it M5's share of the mirror's current. M5's switch
+had 48 fingers a half on 3a779b7 and was cut to 42 to keep the LNA within its finger cap (Drawn
+size and noise after extraction). The first design had 960 and 3,840 fingers of 1/0.25 um in
 the sources of M4 and M5 and 1,200 fingers of 1/0.18 um under M2, in each half.
 
 M5 keeps its switch because the LVT mirror leaks with its gate at VDD (review L1). A 0.35 um
@@ -236,7 +241,7 @@ there, and at ss, 85 C and 1.62 V a pfet whose source sits near the output level
 M2 keeps a source switch, so its gate keeps its bias. We first switched M2 at its gate (VG2 to
 VSS) to save the switch. The wake then took more than 3 us at tt, because VG2 came up later than
 the gates of M1c and M1, M1 ran without M2, and its current through the mirror pulled the
-outputs' 10 nF up by 0.4 V. With the source switch the wake takes 0.14 to 0.20 us (Figures on
+outputs' 10 nF up by 0.4 V. With the source switch the wake takes 0.11 to 0.22 us (Figures on
 the schematic).
 
 The trim's gate (VCMFB) is cut from the common-mode amplifier's output by a transmission gate
@@ -268,18 +273,44 @@ EN-low operating point with the EN-high one at each corner's own supply, and req
 within 5 mV, the outputs within 30 mV and the gates of M1 and M3 within 0.35 V of their bias at
 tt, ss and ff. The pins must be exact, because a pin 100 mV off is 1 nC on 10 nF that only M1 or
 M2 can move. The gate levels only need to be near, because the restart moves their charge in
-tens of nanoseconds. At ss the pins hold 0.4216 V with EN low and sit at 0.4268 V with EN high,
-5.2 mV apart, so that case misses the test's 5 mV and is listed (cedprim:miss:keeper_pin_ss). The
-pin loop holds its copy's pin at the target, and the copy's M1c works at 0.60 V of drain-source
-voltage against the main M1c's 0.17 V, which moves the main pin. With EN low the LNA draws 0.86,
-0.81 and 0.94 uA at tt, ss and ff (signoff run on 3a779b7).
+tens of nanoseconds. ``tests/test_lna_enable.py`` on e7dc881's sizes gives the following
+misses, each listed in signoff/pending:
 
-VPIN comes from a standby beta multiplier (a 1:8 weak-inversion pair in 2 um fingers, 1 and 8
-of them, on a high-po string of about 430 kohm), whose current is mirrored twice over into a
-1.1 Mohm string. The other levels come from a ladder of six pfet_01v8_lvt diodes (2/1 um), each
-in its own well, which divides VDD into sixths for some nanoamperes. The outputs' level passes
-through a follower on the standby current, because at -40 C the ladder carries picoamperes and
-could not hold the outputs against the leakage of M5's switch.
+.. list-table:: Keeper levels that miss (``tests/test_lna_enable.py`` on e7dc881's sizes)
+   :header-rows: 1
+
+   * - case
+     - EN low against EN high
+     - limit
+     - listed as
+   * - pins at ss
+     - 5.2 mV apart
+     - 5 mV
+     - cedprim:miss:keeper_pin_ss
+   * - outputs at tt
+     - 0.8722 V against 0.9045 V, 32 mV apart
+     - 30 mV
+     - cedprim:miss:keeper_output_tt
+   * - outputs at ff
+     - 0.9468 V against 0.9935 V, 47 mV apart
+     - 30 mV
+     - cedprim:miss:keeper_output_ff
+
+The pins miss because the pin loop holds its copy's pin at the target, while the copy's M1c
+works at a much larger drain-source voltage than the main M1c, which moves the main pin. The
+output keeper's miss came with the redrawn standby bias (Margins under mismatch). A larger
+follower tail, 4/4 and 8/4 um instead of 2/4 um, did not move it, so it is the follower's own
+offset and not its current, and the tail stays at 2/4 um. With EN low the LNA draws 0.80, 0.77
+and 0.85 uA at tt, ss and ff (signoff run on e7dc881).
+
+VPIN comes from a standby beta multiplier (a 1:8 weak-inversion pair of 1 and 8 fingers of
+8/4 um, on a high-po string of about 430 kohm), whose current is mirrored twice over into a
+1.1 Mohm string. The PMOS mirror, the pin target's two fingers and the feeds of the power-on
+timer and the one-shot are all 1.5/6 um. The other levels come from a ladder of six
+pfet_01v8_lvt diodes (2/1 um), each in its own well, which divides VDD into sixths for some
+nanoamperes. The outputs' level passes through a follower on the standby current, because at
+-40 C the ladder carries picoamperes and could not hold the outputs against the leakage of M5's
+switch.
 
 The ladder's diodes ladder1 to ladder5 are the only pfets whose body is not VDD. Every n-well
 inside the LNA's deep-n-well pocket joins the pocket's n-well at VDD, so these five must sit
@@ -325,18 +356,19 @@ Power-on
 ~~~~~~~~
 
 After VDD rises, POR holds the LNA on, timed by a copy of the standby current through three
-fingers of 1/4 um in series into 2.4 pF of MIM. During that time the restart switches stay
+fingers of 1.5/6 um in series into 2.4 pF of MIM. During that time the restart switches stay
 closed, the LNA's own M1 and M2 bring the pins to the pin level, and a PMOS of two 12/0.25 um
 fingers at each output, whose gate follows the common-mode loop's output while POR is high,
 brings the outputs to VDD/2 through their 10 nF. When POR ends the LNA falls to power-down
 unless EN is high, and the keepers take over levels that are already right. In the first
 design's transients of the schematic (5a9d917, VDD ramped in 1 us, EN low) POR lasted 23.8, 26.5
-and 22.6 us at tt, ss and ff. The timer and the standby bias that charges it are drawn as they
-were then, and this transient has not been repeated on the present design.
+and 22.6 us at tt, ss and ff. The timer's feed and the standby bias that charges it have been
+redrawn since (Margins under mismatch), and this transient has not been repeated on the present
+design.
 
 **The VDD-to-EN delay is 30 us**, counted from the start of a VDD ramp of at most 1 us. The
 wake bench's first case raises EN then, and it holds the wake row at tt, ss and ff (signoff run
-on 3a779b7). The 10 nF coupling capacitors of the benches are the largest for which the wake row
+on e7dc881). The 10 nF coupling capacitors of the benches are the largest for which the wake row
 is shown to hold.
 
 Sizing
@@ -359,23 +391,23 @@ closed forms are
 * full cancellation of M1's noise at gm3 = N (Gs - gm2), with Gs = 1/37.5 S.
 
 These are the sum rule of the plan, g/I1 + g3/I3 = 2 Gs/I1, with g = 2 gm1 + gmb1 as M1's own
-current per volt at the pin and g3 = gm3. At tt the design gives 56.29 per volt on the left
-against 79.59 on the right (I1 = 0.670 mA, I3 = 2.434 mA, ``tests/test_lna_budgets.py`` on
-3a779b7), so the current cannot buy matching and full cancellation together, as the review
-found. We therefore cancel part of M1's noise. The degree of cancellation is the share of M1's
-output noise that the M3 path removes, and the design takes 0.35 at tt and 100 MHz.
+current per volt at the pin and g3 = gm3. At tt the design gives 56.30 per volt on the left
+against 80.10 on the right (I1 = 0.666 mA, I3 = 2.437 mA, ``tests/test_lna_budgets.py`` on
+e7dc881's sizes), so the current cannot buy matching and full cancellation together, as the
+review found. We therefore cancel part of M1's noise. The degree of cancellation is the share of
+M1's output noise that the M3 path removes, and the design takes 0.35 at tt and 100 MHz.
 
 ``make size`` starts from the choices in ``sizing.CHOICE`` (I1 = 0.70 mA, M1 100 fingers, M4 8
 and M5 35 fingers, M3 170 fingers, cancellation 0.35) and moves M3 in steps of 10 fingers until
 the model's cancellation at tt and 100 MHz is the chosen one within 2 %. On 3a779b7 it reached
-0.3493 on the first step. The copy gives I1 = 0.670 mA at tt against the 0.70 mA chosen. In
+0.3493 on the first step. The copy gives I1 = 0.666 mA at tt against the 0.70 mA chosen. In
 weak inversion M3's transconductance follows its current rather than its width, and M3's
 current is set by M5 and the trim, so the model's degree of cancellation saturates near 0.358 as
 M3 widens. The first design's 0.39 cannot be reached. Asked for it, ``make size`` went from 170
 to 320 fingers and reached only 0.3497 to 0.3577.
 
-At ss the pin conductance is 10.05 mS differential, under the 13.3 mS of a match, and S11 holds
-(-10.94 dB at ss) because the pin capacitance (1.086 pF differential) is small. A few levers were
+At ss the pin conductance is 9.737 mS differential, under the 13.3 mS of a match, and S11 holds
+(-10.70 dB at ss) because the pin capacitance (1.074 pF differential) is small. A few levers were
 tried one at a time while sizing, on the schematic at ss and 882 MHz from a base of 4.67 dB NF:
 
 .. list-table:: Levers seen while sizing
@@ -394,33 +426,33 @@ The committed sizes take Cc3 at 6 units and M2 at 2.0/0.5 um.
 
 The acceptance test of the statement of work, ``tests/test_noise_expression.py``, compares the
 noise figure from the model at the schematic's operating point with .noise of the schematic at
-tt and 100 MHz: 3.314 dB against 3.405 dB on 3a779b7, well within 1 dB. The same test prints the
-comparison at both band edges and all three corners as figures:
+tt and 100 MHz: 3.313 dB against 3.410 dB on e7dc881's sizes, well within 1 dB. The same test
+prints the comparison at both band edges and all three corners as figures:
 
-.. list-table:: NF from the model and from .noise (dB, ``tests/test_noise_expression.py`` on 3a779b7)
+.. list-table:: NF from the model and from .noise (dB, ``tests/test_noise_expression.py`` on e7dc881's sizes)
    :header-rows: 1
 
    * - corner
      - 54 MHz, model / .noise
      - 882 MHz, model / .noise
    * - tt
-     - 3.729 / 3.830
-     - 3.342 / 3.562
+     - 3.727 / 3.836
+     - 3.347 / 3.572
    * - ss
-     - 4.101 / 4.206
-     - 4.200 / 4.481
+     - 4.094 / 4.205
+     - 4.213 / 4.509
    * - ff
-     - 3.426 / 3.531
-     - 2.560 / 2.725
+     - 3.412 / 3.527
+     - 2.563 / 2.734
 
-The model reads 0.10 to 0.11 dB low at 54 MHz and 0.17 to 0.28 dB low at 882 MHz, since it
+The model reads 0.11 to 0.12 dB low at 54 MHz and 0.17 to 0.30 dB low at 882 MHz, since it
 leaves out the bias circuits' noise and the common-mode loop.
 
 Budgets
 -------
 
 ``tests/test_lna_budgets.py`` checks the budgets of the plan on the committed sizes. The figures
-are those that it printed on commit 3a779b7.
+are those that it printed on the sizes of commit e7dc881.
 
 .. list-table::
    :header-rows: 1
@@ -430,25 +462,25 @@ are those that it printed on commit 3a779b7.
      - figure
    * - supply
      - at most 8 mA divided by the spread over the locked corners at 1.8 V
-     - 7.568, 7.553 and 7.522 mA at tt, ss and ff; 8.000 mA allowed at tt
+     - 7.530, 7.469 and 7.501 mA at tt, ss and ff
    * - input capacitance
      - under the limit at 882 MHz for the design's own conductance (S11 = -10 dB)
-     - 1.066, 1.086 and 1.070 pF differential at tt, ss and ff, against limits of 1.435, 1.260
-       and 1.562 pF at their conductances of 11.341, 10.048 and 12.710 mS
+     - 1.064, 1.074 and 1.070 pF differential at tt, ss and ff, against limits of 1.433, 1.207
+       and 1.571 pF at their conductances of 11.325, 9.737 and 12.833 mS
    * - headroom
      - each of M2, M1, M1c, M4 at max(VDSAT, 0.1 V) + 28 mV swing + 10 mV, at 1.62 V, with
        M2's switch counted in the stack
      - holds at ss, 85 C and at ss, -40 C (table below)
    * - mirror pole
      - above 882 MHz at ss
-     - 0.940 GHz at ss
+     - 0.920 GHz at ss
    * - gain
      - at least 16 dB at the band edges at ss
-     - 17.07 dB at 882 MHz in the model, which the budget is written for; the ac bench reads
-       16.46 dB
+     - 16.82 dB at 882 MHz in the model, which the budget is written for; the ac bench reads
+       16.17 dB (Figures on the schematic)
    * - cancellation at 882 MHz
      - at least 80 % of its 100 MHz value at ss
-     - 0.345 against 0.322
+     - 0.346 against 0.323
 
 .. list-table:: Headroom at 1.62 V, drain-source voltage against its floor (V)
    :header-rows: 1
@@ -457,30 +489,190 @@ are those that it printed on commit 3a779b7.
      - ss, 85 C
      - ss, -40 C
    * - M2
-     - 0.415 against 0.388
-     - 0.295 against 0.242
+     - 0.417 against 0.382
+     - 0.276 against 0.243
    * - M1
-     - 0.154 against 0.138
-     - 0.148 against 0.138
+     - 0.176 against 0.138
+     - 0.168 against 0.138
    * - M1c
-     - 0.174 against 0.144
+     - 0.162 against 0.143
      - 0.272 against 0.138
    * - M4
-     - 0.855 against 0.498
-     - 0.891 against 0.311
+     - 0.844 against 0.490
+     - 0.890 against 0.310
 
-The margins of M2, M1 and M1c are 27, 16 and 30 mV at ss, 85 C and 53, 10 and 134 mV at
-ss, -40 C, against 1 to 6 mV in the first design (the same test on 5a9d917). The plan also asks each
-margin to exceed 3 sigma over 30 mismatch samples (review D3). That is not checked yet, and
-signoff/pending lists it as cedprim:lna:headroom_sigma.
+Without mismatch the margins of M2, M1 and M1c run from 19 mV (M1c at ss, 85 C) to 134 mV (M1c
+at ss, -40 C), against 1 to 6 mV in the first design (the same test on 5a9d917). The plan also
+asks each margin to exceed three sigmas over 30 mismatch samples (review D3), which the next
+section takes up.
+
+Margins under mismatch
+----------------------
+
+The first design failed its supply, match and gain over mismatch at ss (review D1 and D2), so
+``signoff/lna.toml`` carries three rows of our own that run the specification's idd, s11 and gain
+limits over 30 fixed-seed mismatch samples at ss. Every sample must hold. The other corners run
+these figures without samples, in the rows of the specification. All three hold on the
+schematic:
+
+.. list-table:: Rows over 30 mismatch samples at ss (``signoff run signoff/lna.toml`` on e7dc881)
+   :header-rows: 1
+
+   * - row
+     - figure
+     - specification's limit
+     - worst sample
+     - mean
+     - sigma
+   * - idd_mc
+     - supply current with EN high at 1.8 V
+     - at most 8 mA
+     - 7.81 mA
+     - 7.41 mA
+     - 0.20 mA
+   * - s11_mc
+     - highest S11 from 54 to 882 MHz
+     - at most -10 dB
+     - -10.17 dB
+     - -10.60 dB
+     - 0.23 dB
+   * - gain_mc
+     - lowest gain from 54 to 882 MHz
+     - at least 14 dB
+     - 15.67 dB
+     - 16.10 dB
+     - 0.23 dB
+
+S11 is the tightest, with its worst sample 0.17 dB inside the limit.
+
+Headroom study
+~~~~~~~~~~~~~~
+
+The stack's margins are studied outside sign-off. ``python3 -m design.lna.headroom`` runs the
+headroom bench (``benches/lna_headroom.sp``, an operating point with the benches' source and
+loads that prints the stacked devices' drain-source and saturation voltages and the levels that
+set them) through ``signoff sim design/lna/crossings.toml headroom``. It runs once without
+mismatch and once over 30 fixed-seed samples, at ss and at ss, -40 C, both at 1.62 V, and takes
+each margin as the Budgets section does. ``tests/test_lna_headroom.py`` fails where a margin is
+not over three sigmas, or where the sigma of the pin target (VPIN) or of a cascode reference
+(VC1, VC3) is not under 5 mV. The generated report follows.
+
+.. include:: lna_headroom.rst
+
+Only M1 at ss (3.36 sigmas) and M1c at ss, -40 C (4.58 sigmas) hold three sigmas. M2's margin
+carries the pin target's spread, because the pins follow VPIN (a sigma of 15.6 mV at ss against
+VPIN's own 15.7 mV). M1 at -40 C carries VC1, whose sigma rises from 8.1 mV at ss to 32.0 mV
+at -40 C. None of the three levels is under 5 mV.
+
+Sharing the margins differently would not close the gap while the spreads stay as they are.
+The stack has about 90 mV over its floors at ss, while three sigmas of each of M2, M1 and M1c at
+ss add up to about 116 mV. M1c's reference also moves VC1 the wrong way with temperature.
+Sweeps of the diode's width and of its length from 0.25 to 0.43 um showed that whatever it
+gives M1c at -40 C it takes back at 85 C, so M1c's large margin at -40 C cannot be moved to ss.
+
+The failing cases stay in the test as listed misses in signoff/pending:
+
+.. list-table:: Listed misses of the headroom study (``python3 -m design.lna.headroom`` on e7dc881)
+   :header-rows: 1
+
+   * - listed as
+     - case
+   * - cedprim:miss:headroom_sigma_ss_m2
+     - M2 at ss, +35.7 mV against a sigma of 17.5 mV (2.04 sigmas)
+   * - cedprim:miss:headroom_sigma_ss_m1c
+     - M1c at ss, +18.8 mV against 9.7 mV (1.94 sigmas)
+   * - cedprim:miss:headroom_sigma_ss_cold_m2
+     - M2 at ss, -40 C, +33.8 mV against 16.1 mV (2.10 sigmas)
+   * - cedprim:miss:headroom_sigma_ss_cold_m1
+     - M1 at ss, -40 C, +30.0 mV against 18.3 mV (1.63 sigmas)
+   * - cedprim:miss:level_sigma_ss_vpin, cedprim:miss:level_sigma_ss_cold_vpin
+     - VPIN's sigma, 15.7 and 15.8 mV
+   * - cedprim:miss:level_sigma_ss_vc1, cedprim:miss:level_sigma_ss_cold_vc1
+     - VC1's sigma, 8.1 and 32.0 mV
+   * - cedprim:miss:level_sigma_ss_vc3, cedprim:miss:level_sigma_ss_cold_vc3
+     - VC3's sigma, 12.0 and 10.8 mV
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+Against the design of 3a779b7, the changes for mismatch act on the levels that set the stack
+and on the bias that feeds them:
+
+.. list-table:: Changes for margins under mismatch
+   :header-rows: 1
+
+   * - part
+     - on 3a779b7
+     - on e7dc881
+     - why
+   * - pin target's standby pair
+     - 1 and 8 fingers of 2/1 um
+     - 1 and 8 fingers of 8/4 um, still in weak inversion
+     - VPIN sets the pins and M2's margin
+   * - standby PMOS mirror, pin target (2 fingers), feeds of the power-on timer and the one-shot
+     - 1/4 um
+     - 1.5/6 um
+     - as above, and the feeds copy the mirror; the VPIN decoupling stays at two MIM units
+   * - pin loop's amplifier
+     - PMOS pair of one 4/0.5 um finger a side
+     - two 4/0.5 um fingers a side, load 2/1 um as before
+     - its offset adds to the pin level
+   * - PMOS bias diode PB
+     - one finger of 8/1 um at 10 uA
+     - four fingers of 8/1 um at 40 uA, fed by 8 NBIAS fingers
+     - its mismatch reaches every PMOS feed
+   * - M1c's reference
+     - 1.5/0.43 um diode on its own M2 copy
+     - the same, with a 50 um high-po string from that copy's pin to the pin loop's
+     - the feed and the copy are two current sources in series
+   * - M5's supply switch
+     - 48 fingers of 20/0.18 um a half
+     - 42 fingers
+     - the finger cap (Drawn size and noise after extraction)
+
+Without the tie string, the mismatch of the reference's feed and its M2 copy moved VC1 with a
+sigma of 56 mV at ss, -40 C, in a run of the study whose commit is not recorded. With the tie
+the study above reads 32.0 mV.
+
+The first wake
+~~~~~~~~~~~~~~
+
+We traded part of the pin target's matching for the first wake. The first try (4ede157) drew the
+standby mirrors and the pin target at 2/20 um and the pair at 16/4 um, and gave the pin loop's
+amplifier a pair of 8/1 um over a load of 4/2 um. The pin target's sigma came down to 5.8 mV at
+ss (``python3 -m design.lna.headroom`` on 4ede157's sizes; its report, committed in e03347a,
+names a338117, the commit on which the sizes of 4ede157 were still uncommitted). But in the wake bench
+on 4ede157's sizes the gain after the first wake stayed 0.13 to 0.2 dB off its final value 5 us
+after EN, and the bench voided the run. The standby bias then took longer than the power-on to
+settle, so the keepers froze the pins at a target that was still moving, and the slower pin loop
+left a tail of its own.
+
+The mirrors were therefore shortened. A pfet_01v8 of 1/8 um (c1690a5) stops BSIM4's parameter
+check at ss, where Pclm comes out not positive at W = 1 um and L of 6 um and longer, so the
+mirrors are 1.5 um wide at L = 6 um, and the pair is 8/4 um. The pin loop's amplifier went back
+to 4/0.5 um fingers, two a side. The price is a pin target sigma of 15.7 mV at ss instead of
+5.8 mV. The first wake now holds the wake row (Figures on the schematic), and over the last
+0.5 us of each run at ss the wake bench finds the amplitude at most 0.040 dB from its final value
+(signoff run on e7dc881).
+
+At the crossing over samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` also runs the op and ac benches over 30 samples at ss, -40 C and 1.62 V, the
+crossing where S11 and the gain have least margin (``make crossings`` on 423edc3). There the
+gain is at least 15.76 dB and the supply at 1.8 V at most 5.86 mA, but the worst sample reads
+S11 of -9.44 dB, against -10.23 dB without mismatch, and misses the limit
+(cedprim:miss:crossing_s11_mc). The same run's 30-sample supply row at fs reads 8.23 mA at
+worst, over the 8 mA limit (cedprim:miss:crossing_idd_mc_fs).
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lna.toml`` on commit 3a779b7 holds the gain, s11, nf, idd and wake rows on
-the schematic at tt, ss and ff, misses the iip3 row at ss, meets the stretch row ioff and misses
-the stretch row iip2. The noise figure at the two band edges is read from the same run's noise
-bench, and the gain at the band edges from ``python3 -m design.lna.fault_study`` on 3a779b7:
+``signoff run signoff/lna.toml`` on commit e7dc881 holds the gain, s11, nf, idd and wake rows on
+the schematic at tt, ss and ff and the rows idd_mc, s11_mc and gain_mc at ss (Margins under
+mismatch), misses the iip3 row at ss, meets the stretch row ioff and misses the stretch row
+iip2. The noise figure at the two band edges is read from the same run's noise bench, and the
+gain at the band edges from ``python3 -m design.lna.fault_study`` on e7dc881:
 
 .. list-table::
    :header-rows: 1
@@ -494,44 +686,45 @@ bench, and the gain at the band edges from ``python3 -m design.lna.fault_study``
      - wake (us)
      - EN low (uA)
    * - tt
-     - 3.830 / 3.562
-     - 20.82 / 18.29
+     - 3.836 / 3.572
+     - 20.75 / 18.21
      - -12.19
-     - -2.17
-     - 7.57
-     - 0.19
-     - 0.86
+     - -2.09
+     - 7.53
+     - 0.11
+     - 0.80
    * - ss
-     - 4.206 / 4.481
-     - 19.51 / 16.46
-     - -10.94
-     - -6.03
-     - 7.55
-     - 0.20
-     - 0.81
+     - 4.205 / 4.509
+     - 19.33 / 16.17
+     - -10.70
+     - -5.91
+     - 7.47
+     - 0.22
+     - 0.77
    * - ff
-     - 3.531 / 2.725
-     - 22.08 / 20.03
-     - -13.02
-     - -1.21
-     - 7.52
-     - 0.14
-     - 0.94
+     - 3.527 / 2.734
+     - 22.05 / 20.00
+     - -13.08
+     - -1.15
+     - 7.50
+     - 0.20
+     - 0.85
 
-NF is worst at ss and 882 MHz, 4.481 dB against the specification's 5 dB. IIP3 still misses
--4 dBm at ss (Linearity).
+NF is worst at ss and 882 MHz, 4.509 dB against the specification's 5 dB. IIP3 still misses
+-4 dBm at ss (Linearity). At ss the wake bench reads 0.218 us for the first wake, 0.200 us from
+the EN-low point and 0.219 us for the re-wake.
 
-The worst IIP2 over the 120 mismatch samples of the same run is 15.72 dBm at ss (sample 12), and
-43 of the 120 samples lie under the stretch limit of +30 dBm. The first design read 10.29 dBm,
+The worst IIP2 over the 120 mismatch samples of the same run is 20.04 dBm at ss (sample 11), and
+46 of the 120 samples lie under the stretch limit of +30 dBm. The first design read 10.29 dBm,
 with 75 of 120 under the limit. The second-order product is common-mode in each half and reaches
 the differential output only through mismatch, so it varies widely between samples. We have not
 yet studied which devices' mismatch sets it (cedprim:lna:iip2_study in signoff/pending).
 ``make mc N=...`` runs more samples, and its runs on the present design are regenerated in
 ``doc/lna_mc.rst``.
 
-``make mc N=40`` on 16aa4c5 gives the same worst case, 15.72 dBm at ss (sample 12, seed 12), with
-means of 34.34, 30.01 and 37.87 dBm and sigmas of 8.0, 9.9 and 7.4 dB at tt, ss and ff; 14, 23 and
-6 of the 40 samples a corner lie under +30 dBm (doc/lna_mc.rst).
+``make mc N=40`` on 10c17bb gives the same worst case, 20.04 dBm at ss (sample 11), with means
+of 33.30, 28.37 and 36.79 dBm and sigmas of 6.4, 6.9 and 6.9 dB at tt, ss and ff; 13, 25 and 8
+of the 40 samples a corner lie under +30 dBm (LNA IIP2 over mismatch).
 
 Drawn size and noise after extraction
 -------------------------------------
@@ -541,10 +734,11 @@ switches, which no extracted simulation in CI can carry (review D4). The plan no
 at 1,200 MOS fingers, with 900 as the aim, counting dummies, switches and the bias block (review
 W3). ``python3 -m design.lna.fingers`` counts ``m`` over every kit MOS device of the built
 schematic, with the dummies that the schematic writes as shorted devices, and
-``tests/test_lna_fingers.py`` fails when the count passes 1,200. On 3a779b7 it gives 1,174
-fingers, within the cap but not at the aim.
+``tests/test_lna_fingers.py`` fails when the count passes 1,200. On e7dc881 it gives 1,183
+fingers, within the cap but not at the aim. The changes for mismatch added fingers to the bias,
+the loops and the dummies, and M5's supply switch gave back 12.
 
-.. list-table:: MOS fingers of both halves and the bias block (``python3 -m design.lna.fingers`` on 3a779b7)
+.. list-table:: MOS fingers of both halves and the bias block (``python3 -m design.lna.fingers`` on e7dc881)
    :header-rows: 1
 
    * - group
@@ -554,13 +748,13 @@ fingers, within the cap but not at the aim.
      - 734
      - M3 340, M1 200, M5 70, M1c 40, M3c 40, M2 20, M4 16, trim 8
    * - switches and keepers
-     - 150
-     - M5's switches 96, M2's switches 12
+     - 138
+     - M5's switches 84, M2's switches 12
    * - other bias and loops
-     - 77
+     - 88
      -
    * - dummies
-     - 76
+     - 86
      -
    * - reference and standby
      - 62
@@ -572,7 +766,7 @@ fingers, within the cap but not at the aim.
      - 35
      -
    * - in all
-     - 1,174
+     - 1,183
      - at most 1,200, aim 900
 
 The finger widths of the signal path come from the noise figure that we predict after
@@ -594,7 +788,7 @@ with ``signoff sim`` outside the project:
    * - first wide sizing, one contact row, M1c 10 fingers of 10/0.15 um (M1c's gate 92.7 ohm)
      - 4.518
      - 4.701
-   * - two contact rows on the signal devices, M1c in 5 um fingers (committed)
+   * - two contact rows on the signal devices, M1c in 5 um fingers (3a779b7)
      - 4.481
      - 4.619
 
@@ -608,12 +802,12 @@ each device alone. The plan asks for at most 4.7 dB at every corner before layou
 
 .. include:: lna_prediction.rst
 
-The prediction (the run on 6dd3a22 above) is 3.87, 4.62 and 3.55 dB at tt, ss and ff. At ss, the
-worst corner, the resistors add 0.139 dB to the schematic's 4.481 dB. M5, M3 and M1 carry most of
-the rise (+0.038, +0.037 and +0.032 dB each alone), with gate resistances of 6.63, 2.04 and
-4.13 ohm. M1c's 23.79 ohm adds +0.010 dB, against 92.7 ohm in its 10 um fingers with one contact
-row in a run of an earlier sizing. M2 at L = 0.5 um lies outside the gate-resistance table, so
-its cell is drawn and extracted on its own (8.02 ohm).
+The prediction (``python3 -m design.lna.prediction`` on e7dc881) is 3.88, 4.65 and 3.55 dB at
+tt, ss and ff, about 0.05 dB inside the plan's 4.7 dB at ss. The signal devices are drawn as on
+3a779b7, and the changes for mismatch moved the schematic's NF at ss from 4.481 to 4.509 dB. At
+ss, the worst corner, the resistors add 0.136 dB. The table above gives each device's gate
+resistance and its own share of the rise. M2 at L = 0.5 um lies outside the gate-resistance
+table, so its cell is drawn and extracted on its own.
 
 Sizing faults
 -------------
@@ -622,7 +816,7 @@ Two faults of the plan test the sizing, each a patch of ``design/lna/sizes.toml`
 ``tests/faults`` with a ``[[fault]]`` entry in ``signoff/lna.toml``. ``python3 -m
 design.lna.fault_study`` predicts their effect on the schematic at both band edges (ac and
 .noise at 54 and 882 MHz) and the NF over the band with the resistors of the NF prediction. On
-3a779b7's sizes it gives:
+e7dc881's sizes it gives:
 
 .. list-table::
    :header-rows: 1
@@ -633,30 +827,31 @@ design.lna.fault_study`` predicts their effect on the schematic at both band edg
      - S11 at 882 MHz (dB)
      - NF predicted after extraction (dB)
    * - as designed, tt / ss / ff
-     - 20.82 / 18.29, 19.51 / 16.46, 22.08 / 20.03
-     - 3.83 / 3.56, 4.21 / 4.48, 3.53 / 2.72
-     - -12.19, -10.94, -13.02
-     - 3.87, 4.62, 3.55
+     - 20.75 / 18.21, 19.33 / 16.17, 22.05 / 20.00
+     - 3.84 / 3.57, 4.20 / 4.51, 3.53 / 2.73
+     - -12.19, -10.70, -13.08
+     - 3.88, 4.65, 3.54
    * - Cc1 and Cc2 at one tenth, tt / ss / ff
-     - 19.41 / 17.01, 18.28 / 15.41, 20.47 / 18.53
-     - 4.30 / 3.79, 4.63 / 4.70, 4.07 / 2.93
-     - -10.63, -9.51, -11.63
-     - 4.34, 4.84, 4.09
+     - 19.35 / 16.95, 18.11 / 15.15, 20.44 / 18.51
+     - 4.30 / 3.80, 4.62 / 4.72, 4.06 / 2.94
+     - -10.62, -9.24, -11.77
+     - 4.35, 4.86, 4.08
    * - M3 at half its fingers, tt / ss / ff
-     - 19.58 / 16.95, 18.18 / 14.97, 20.92 / 18.81
-     - 4.03 / 3.79, 4.48 / 4.77, 3.64 / 2.90
-     - -13.41, -11.88, -14.42
-     - 4.09, 4.92, 3.67
+     - 19.50 / 16.87, 17.98 / 14.65, 20.89 / 18.77
+     - 4.04 / 3.81, 4.51 / 4.84, 3.63 / 2.91
+     - -13.42, -11.60, -14.49
+     - 4.09, 4.99, 3.67
 
-Neither fault fails its named row any more. Cutting the coupling capacitors to a tenth leaves NF
-at 4.70 dB at ss, and 4.84 dB predicted after extraction, under the nf row's 5 dB. The same
-patch fails S11 at ss (-9.51 dB), which a second ``[[fault]]`` entry, coupling_caps_tenth_s11,
-holds. A halved M3 no longer fails the gain row, because the NMOS trim takes up the current that
-M3 no longer sinks, and the gain at ss and 882 MHz stays at 14.97 dB, over the row's 14 dB. Both
-faults are listed in signoff/pending as lna:faults:coupling_caps_tenth and
-lna:faults:cancel_width_half. The bias strings stay at 215 kohm and the trim is not narrowed to
-catch either fault. In the first design, whose PMOS trim could only add current, the halved M3
-drove the trim out of range and failed the gain row by 4 to 6 dB.
+Neither fault fails its named row. Cutting the coupling capacitors to a tenth leaves NF at
+4.72 dB at ss, and 4.86 dB predicted after extraction, under the nf row's 5 dB. The same patch
+fails S11 at ss (-9.24 dB), which a second ``[[fault]]`` entry, coupling_caps_tenth_s11, holds.
+A halved M3 does not fail the gain row, because the NMOS trim takes up the current that M3 no
+longer sinks, and the gain at ss and 882 MHz stays at 14.65 dB, over the row's 14 dB. Its NF
+predicted after extraction at ss is 4.99 dB, 0.01 dB under the nf row's limit, and the schematic
+reads 4.84 dB. Both faults are listed in signoff/pending as lna:faults:coupling_caps_tenth and
+lna:faults:cancel_width_half. The bias strings stay at 215 kohm, the trim is not narrowed, and
+M3's bias was not chosen to catch either fault. In the first design, whose PMOS trim could only
+add current, the halved M3 drove the trim out of range and failed the gain row by 4 to 6 dB.
 
 Linearity
 ---------
@@ -670,8 +865,8 @@ that lies off the products' 6 MHz grid. ``tests/test_lna_iip3.py`` checks the sc
 sources whose intercept is known in closed form, within 0.1 dB, and the deck itself on a cubic
 stand-in within 0.2 dB.
 
-The present design reads -2.17, -6.03 and -1.21 dBm at tt, ss and ff (signoff run on 3a779b7),
-so the row stays unmet at ss, 2.03 dB short of -4 dBm. The linearity study of the next issue
+The present design reads -2.09, -5.91 and -1.15 dBm at tt, ss and ff (signoff run on e7dc881),
+so the row stays unmet at ss, 1.91 dB short of -4 dBm. The linearity study of the next issue
 acts on it. We have not yet split the present design's third-order product by device.
 
 The first design missed the row too, and three attempts on it are recorded below. The bench
@@ -718,16 +913,18 @@ Crossings
 ---------
 
 ``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
-``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings,
-and writes ``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
+``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings
+and the op and ac benches over 30 samples at ss, -40 C and 1.62 V (Margins under mismatch), and
+writes ``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
 
-On the present design (``make crossings`` on 9ac2578) gain and S11 hold at all six crossings,
-the narrowest being ss at -40 C and 1.62 V (S11 -10.16 dB, gain 16.65 dB), and the wake holds at
-both 85 C crossings (0.28 us at ff and 0.22 us at ss, both with low passives). The supply current
-misses at those two crossings, 10.13 mA at ff and 9.83 mA at ss, for the reason below, and the
-current with EN low misses the stretch limit of 1 uA at three, 1.79 uA at ff, 85 C, 1.13 uA at
-ss, 85 C and 1.13 uA at fs. Both stay listed (cedprim:miss:crossing_idd and
-cedprim:miss:crossing_ioff).
+On the present design (``make crossings`` on 423edc3) gain and S11 hold at all six crossings
+without mismatch, the narrowest being ss at -40 C and 1.62 V (S11 -10.23 dB, gain 16.60 dB),
+and the next for S11 is ff at -40 C and 1.98 V with high passives (-11.02 dB). The wake holds at
+both 85 C crossings (0.15 us at ff and 0.14 us at ss, both with low passives). The supply current
+misses at those two crossings, 10.01 mA at ff and 9.62 mA at ss, for the reason below, and the
+current with EN low misses the stretch limit of 1 uA at three, 1.75 uA at ff, 85 C, 1.07 uA at
+ss, 85 C and 1.09 uA at fs. Both stay listed (cedprim:miss:crossing_idd and
+cedprim:miss:crossing_ioff). The sf crossing holds every row.
 
 On the first design (``make crossings`` on 0060837) the supply current missed at the two 85 C
 crossings with low passives, 10.18 mA at ff and 10.31 mA at ss. There the high-po string is at
@@ -736,8 +933,7 @@ the locked corners the resistor corner and the temperature move together and the
 cancel, which is why the locked rows hold. A reference whose current follows neither the
 resistor nor the temperature needs a trimmed or off-chip resistor, which the statement of work
 does not give. The same run found the current with EN low over the stretch limit of 1 uA at
-three crossings. signoff/pending lists both as cedprim:miss:crossing_idd and
-cedprim:miss:crossing_ioff, with the figures of that run.
+three crossings.
 
 Benches
 -------
