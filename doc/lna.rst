@@ -284,7 +284,7 @@ misses, each listed in signoff/pending:
      - limit
      - listed as
    * - pins at ss
-     - 5.2 mV apart
+     - 0.4230 V against 0.4283 V, 5.3 mV apart
      - 5 mV
      - cedprim:miss:keeper_pin_ss
    * - outputs at tt
