@@ -1,5 +1,7 @@
 """Reading signoff sim's output for make crossings."""
 
+import subprocess
+
 import pytest
 
 from design.lna import crossings
@@ -35,12 +37,21 @@ def test_garbled_value_fails(root):
 
 def test_every_crossing_of_the_plan_is_listed():
     names = {corner["name"] for corner in crossings.crossing_corners()}
-    assert names == {"ss_cold", "ff_hot", "ss_low_passives", "ff_high_passives", "sf", "fs"}
+    assert names == {"ss_cold", "tt_cold", "ff_cold", "ff_hot", "ss_low_passives", "ff_high_passives", "sf", "fs"}
 
 
-def test_wake_is_asked_only_at_the_hot_crossings():
-    hot = {corner["name"] for corner in crossings.crossing_corners() if crossings.wakes(corner)}
-    assert hot == {"ff_hot", "ss_low_passives"}
+def test_wake_is_run_and_asked_at_every_crossing(root, monkeypatch):
+    """A crossing whose run prints no wake row fails, whatever its temperature."""
+    commands = []
+
+    def fake_run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, text(root), "")
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    with pytest.raises(crossings.CrossingError, match="wake"):
+        crossings.run({"name": "ss_cold", "temp": -40}, 1)
+    assert "wake" in commands[0]
 
 
 def test_a_missing_wake_row_fails_where_it_is_asked(root):

@@ -52,21 +52,19 @@ def enable_run(folder, point, low_ns):
                                                          f"{2 + low_ns / 1000:.4f}u 0 {2.001 + low_ns / 1000:.4f}u {vdd})")
     assert "pwl" in body, "the bench's EN source was not found"
     lines = [f".include {netlist(folder)}", body, ".control", "set wr_singlescale", "tran 1n 3.5u 0 1n",
-             "wrdata enable.dat v(xdut.restart) v(xdut.fast)", ".endc"]
+             "wrdata enable.dat v(xdut.restart)", ".endc"]
     ngspice.run(folder, "\n".join(lines), point, title="lna enable")
     table = np.loadtxt(folder / "enable.dat")
-    return table[:, 0], table[:, 1], table[:, 2]
+    return table[:, 0], table[:, 1]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_restart_follows_every_enable_however_short_the_power_down(tmp_path, corner):
     point = ngspice.corner(corner)
-    times, restart, fast = enable_run(tmp_path, point, 20)
+    times, restart = enable_run(tmp_path, point, 20)
     first, second = pulses(times, restart, point.vdd / 2)[:2]
-    fast_first = pulses(times, fast, point.vdd / 2)[0]
     length = first[1] - 101e-9
     assert RESTART_US[0] < length * 1e6 < RESTART_US[1], f"{corner}: the restart lasts {length * 1e6:.3f} us"
-    assert fast_first[1] < first[1], f"{corner}: the boosts outlast the restart"
     assert second[0] > 2.0e-6, f"{corner}: no restart after the power-down"
     assert second[1] - second[0] > 0.8 * length, (
         f"{corner}: after 20 ns of power-down the restart lasts {(second[1] - second[0]) * 1e6:.3f} us")

@@ -1,4 +1,4 @@
-"""Runs the LNA's op, off and ac benches at the crossings, and wake at the 85 C ones, for doc/lna_crossings.rst."""
+"""Runs the LNA's op, off, ac and wake benches at the crossings, for doc/lna_crossings.rst."""
 
 import argparse
 import re
@@ -9,10 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = Path("design/lna/crossings.toml")
-BENCHES = ("op", "off", "ac")
+BENCHES = ("op", "off", "ac", "wake")
 ROWS = ("gain", "s11", "idd", "ioff")
-# the wake bench runs where the mirror and the switches leak most
-HOT = 85
+# every crossing runs the wake bench as well
+RUN_ROWS = ROWS + ("wake",)
 OUTPUT = ROOT / "doc" / "lna_crossings.rst"
 # the headroom crossing also runs over mismatch samples
 SAMPLED = "ss_cold"
@@ -27,10 +27,6 @@ class CrossingError(RuntimeError):
 def crossing_corners(config=ROOT / CONFIG):
     with open(config, "rb") as handle:
         return [corner for corner in tomllib.load(handle).get("corner", [])]
-
-
-def wakes(corner):
-    return corner["temp"] >= HOT
 
 
 def parse(text, corner, rows_wanted=ROWS):
@@ -55,13 +51,11 @@ def parse(text, corner, rows_wanted=ROWS):
 
 
 def run(corner, cores):
-    benches = BENCHES + (("wake",) if wakes(corner) else ())
-    rows = ROWS + (("wake",) if wakes(corner) else ())
-    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", corner["name"], "--schematic", "-j", str(cores)]
+    command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", corner["name"], "--schematic", "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise CrossingError(f"{' '.join(command)} stopped: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return parse(result.stdout, corner["name"], rows)
+    return parse(result.stdout, corner["name"], RUN_ROWS)
 
 
 def sampled(text, corner, samples, rows_wanted=SAMPLED_ROWS):
@@ -99,9 +93,9 @@ def table(results, corners, commit, mismatch=None):
         "LNA at the crossings",
         "====================",
         "",
-        f"Run: ``signoff sim {CONFIG} op off ac --schematic`` at each crossing, with ``wake`` added at the",
-        f"{HOT} C crossings, on commit {commit}. The supply current row is taken at 1.8 V, as at the locked",
-        "corners. Every figure is on the schematic.",
+        f"Run: ``signoff sim {CONFIG} {' '.join(BENCHES)} --schematic`` at each crossing, on commit {commit}.",
+        "The supply current row is taken at 1.8 V, as at the locked corners. Every figure is on the",
+        "schematic.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

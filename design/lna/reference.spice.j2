@@ -66,9 +66,10 @@ Xr{{ index }} {{ "tail" if index == 0 else "string%d" % index }} {{ "VSS" if loo
 {{ fingers("start_pull_a", "pull", "enb", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
 {{ fingers("start_pull_b", "kick", "enb", "pull", "VDD", "sky130_fd_pr__pfet_01v8", 1, 0.5, 20) -}}
 {{ fingers("start_sense", "kick", "gate_n", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, reference_pair_w / 2, reference_pair_l) -}}
-{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 4, 0.15) }}
+{{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt", 1, 4, 0.15) }}
 * The rising EN lifts the kick through a small capacitor, so the core starts within nanoseconds;
-* the pull above only has to keep the zero-current state away.
+* the pull above only has to keep the zero-current state away. The start is an LVT finger because
+* the kick reaches only about 0.7 V at ss, -40 C and 1.62 V, under a regular finger's threshold.
 Xstart_cap EN kick sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 * disable switches
 {{ fingers("off_gate_n", "gate_n", "enb", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 1, 0.15) -}}

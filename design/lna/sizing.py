@@ -486,14 +486,13 @@ def initial_sizes(choice=CHOICE):
         "m1_replica": device("nfet_01v8", 3.0, 0.15, choice["m1_fingers"] // REPLICA_RATIO, 1),
         "m1c_match": device("nfet_01v8", 5.0, 0.15, M1C_FINGERS // REPLICA_RATIO, 1),
         "m2_replica": device("nfet_01v8", 2.0, 0.5, 10 // REPLICA_RATIO, 1),
-        "m1c_replica": device("nfet_01v8", 1.5, 0.43, 1),
-        "m3c_replica": device("nfet_01v8", 1.0, 4.0, 1),
         "bias": {
             "sink": device("nfet_01v8", 1.0, 1.0, 2 * PB_DIODE_FINGERS),
             "diode": bias_device(PB_DIODE_FINGERS * 10e-6),
-            "pin_replica": bias_device(i1 / REPLICA_RATIO),
-            "cascode1": bias_device(i1 / REPLICA_RATIO),
-            "cascode3": bias_device(10e-6),
+            # the copy of M1 carries I1/10: the pin replica's feed into VB1, and three fingers into
+            # VC1, whose current reaches VB1 through the cascode string
+            "pin_replica": bias_device(i1 / REPLICA_RATIO - 3 * UNIT_AMPERE * BIAS_FINGER),
+            "cascode1_feed": bias_device(3 * UNIT_AMPERE * BIAS_FINGER, dummies=0),
         },
         "ota_p": {"tail": bias_device(80e-6), "pair": device("pfet_01v8", 4.0, 0.5, 2, 1),
                   "load": device("nfet_01v8", 2.0, 1.0, 1)},
@@ -503,15 +502,19 @@ def initial_sizes(choice=CHOICE):
         "cc2": {"w": 22.0, "l": 22.0, "units": 4},
         "cc3": {"w": 22.0, "l": 22.0, "units": 6},
         "loop_cap": {"w": 22.0, "l": 22.0, "units": 1},
-        "decouple": {"w": 22.0, "l": 22.0, "units": 2},
+        "decouple": {"w": 22.0, "l": 22.0, "units": 1},
         "rb1": {"length": 90.0, "segments": 5},
         "rb2": {"length": 90.0, "segments": 5},
         "rb3": {"length": 90.0, "segments": 5},
         "rsense": {"length": 95.0, "segments": 2},
-        "rtie": {"length": 50.0, "segments": 1},
+        # the copies' cascode gates above their own gates: VC1 = VB1 + I R, VC3 = VB3 + I R
+        "rcas1": {"length": 16.75, "segments": 1},
+        "rcas3": {"length": 2.0, "segments": 1},
         # taps counted in diodes from VDD, each 1/6 of VDD
         "ladder": {"device": device("pfet_01v8_lvt", 2.0, 1.0, 1), "steps": 6,
                    "taps": {"vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
+        # two equal capacitors on the middle tap, which set it at VDD/2 as VDD rises
+        "ladder_cap": {"w": 22.0, "l": 22.0, "units": 1},
         "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 4.0, 1.0, 1),
                        "load": device("pfet_01v8", 1.0, 4.0, 1)},
         "standby": {
@@ -528,8 +531,6 @@ def initial_sizes(choice=CHOICE):
         "enable": {
             "logic_n": device("nfet_01v8", 1.0, 0.15, 1),
             "logic_p": device("pfet_01v8", 2.0, 0.15, 1),
-            "skew_n": device("nfet_01v8", 4.0, 0.15, 1),
-            "skew_p": device("pfet_01v8", 0.5, 1.0, 1),
             "slow_n": device("nfet_01v8", 0.5, 4.0, 1),
             "slow_p": device("pfet_01v8", 0.5, 4.0, 1),
             "por_charge": device("pfet_01v8", 1.5, 6.0, 1),
@@ -551,8 +552,13 @@ def initial_sizes(choice=CHOICE):
             "keeper_p": device("pfet_01v8", 1.0, 0.25, 1),
             "pulldown": device("nfet_01v8", 2.0, 0.15, 1),
             "pullup": device("pfet_01v8", 2.0, 0.15, 1),
-            "cascode3_boost": bias_device(40e-6, dummies=0),
-            "cascode3_diode": device("nfet_01v8", 1.0, 4.0, 4),
+            # M3's restart switch in series with a string of about 5 kohm, which keeps its gate's
+            # signal from the bias node while the switch is closed at the fast corners
+            "restart3_string": {"length": 10.5, "segments": 1},
+            "restart3_n": device("nfet_01v8", 10.0, 0.15, 1),
+            "restart3_p": device("pfet_01v8", 10.0, 0.15, 1),
+            # in the copies' cascode strings; wide, so that its drop is small against I R
+            "cascode_switch": device("pfet_01v8", 10.0, 0.15, 4),
         },
     }
     set_cs_path(sizes, choice["m3_fingers"], choice)

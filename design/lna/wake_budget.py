@@ -22,8 +22,6 @@ CURRENTS = {
     "pin_replica": "@m.xdut.xpin_a_0.msky130_fd_pr__pfet_01v8[id]",
     "pin_loop": "@m.xdut.xpinloop.xtail_0.msky130_fd_pr__pfet_01v8[id]",
     "cs_replica": "@m.xdut.xp3_0.msky130_fd_pr__pfet_01v8[id]",
-    "cascode1": "@m.xdut.xpc1_0.msky130_fd_pr__pfet_01v8[id]",
-    "cascode3": "@m.xdut.xpc3_0.msky130_fd_pr__pfet_01v8[id]",
     "cm_loop": "@m.xdut.xcmloop.xtail_0.msky130_fd_pr__nfet_01v8[id]",
     "trim": "@m.xdut.xhalfp.xtrim_0.msky130_fd_pr__nfet_01v8[id]",
 }
@@ -40,8 +38,8 @@ PARTS = (
     ("Cc1 (M1's gate)", "cc1", ("xdut.xhalfp.g1", "inn"), "pin_replica"),
     ("Cc2 (M2's gate)", "cc2", ("xdut.xhalfp.g2", "inn"), "pin_loop"),
     ("Cc3 (M3's gate)", "cc3", ("xdut.xhalfp.g3", "inp"), "cs_replica"),
-    ("M1c's gate decoupling", "decouple", ("xdut.vc1", None), "cascode1"),
-    ("M3c's gate decoupling", "decouple", ("xdut.vc3", None), "cascode3_boosted"),
+    ("M1c's gate decoupling", "decouple", ("xdut.vc1", None), "pin_replica"),
+    ("M3c's gate decoupling", "decouple", ("xdut.vc3", None), "cs_replica"),
     ("pin loop capacitor", "loop_cap", ("xdut.vg2", None), "pin_loop"),
     ("trim loop capacitor", "loop_cap", ("xdut.vcmfb", None), "cm_loop"),
 )
@@ -92,8 +90,6 @@ def corner_rows(sizes, point, folder):
     on = operating_point(folder / "on", netlist, point, True)
     off = operating_point(folder / "off", netlist, point, False)
     currents = {name: abs(on[name]) for name in CURRENTS}
-    boost = sizes["enable"]["cascode3_boost"]["fingers"] / sizes["bias"]["cascode3"]["fingers"]
-    currents["cascode3_boosted"] = currents["cascode3"] * (1 + boost)
     farads = {"coupling": COUPLING_FARAD, **{name: mim_farad(sizes[name], point)
                                              for name in ("cc1", "cc2", "cc3", "decouple", "loop_cap")}}
     return rows(on, off, farads, currents)
