@@ -8,7 +8,8 @@ P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findin
 review of the primitives at sizes outside the gallery (G1 to G4), those of the review of
 revision 3 that the primitives answer (D5, V2 and V5), H1 and W5 of the review of revision 4,
 the findings that the LNA's redrawing in wide fingers answers (D4, V1, E1 to E3, W1, W3 and W4),
-and those of its margins under mismatch (D1 to D3 and V3). Where the part is not built yet, the row of signoff/pending that stands for it is named,
+those of its margins under mismatch (D1 to D3 and V3), and the wake fault at the slow-and-cold
+crossing (X1). Where the part is not built yet, the row of signoff/pending that stands for it is named,
 and it holds the rule that the part must follow.
 
 .. list-table::
@@ -478,3 +479,8 @@ and it holds the rule that the part must follow.
        (doc/lna.rst, Bias), not to catch the halved-width fault, which stays a listed miss.
      - Row idd at 1.8 V on e7dc881: 7.53, 7.47 and 7.50 mA at tt, ss and ff; idd_mc as in D1;
        lna:faults:cancel_width_half in signoff/pending with its prediction.
+   * - X1
+     - At ss, -40 C, 1.62 V the wake took 4.7 us: VB3 overshot before VC3 rose.
+     - high
+     - Cascode gates from the copies' own feeds.
+     - Row crossing_wake_ss_cold; make crossings.

@@ -5,7 +5,8 @@ The LNA is a fully differential common-gate stage whose noise is partly cancelle
 common-source path, after the wideband DTV front-end paper (Im and Nam, "A Wideband Digital TV
 Receiver Front-End With Noise and Distortion Cancellation", sections III and VI). This note
 describes the schematic of ``design/lna/lna.spice.j2``, sized by ``design/lna/sizing.py`` into
-``design/lna/sizes.toml``, on the sizes of commit e7dc881. Every device is drawn in wide fingers.
+``design/lna/sizes.toml``, on the sizes of commit 9d7335e; a figure from a run on an earlier
+commit names that commit. Every device is drawn in wide fingers.
 The layout is not drawn yet, so every figure below is on the schematic, and the noise after
 extraction is a prediction made from it.
 
@@ -120,14 +121,12 @@ in the signal core:
      - stack and feed
    * - M1, M1c and M2
      - 10 of 3/0.15, 2 of 5/0.15 and 1 of 2/0.5
-     - the pin loop's stack, fed with I1/10 (7 fingers of 8/1)
-   * - M1c's reference
-     - a 1.5/0.43 diode on 1 of 2/0.5 (a second M2 copy)
-     - sets M1c's gate, fed with I1/10 (7 fingers of 8/1); the copy's pin is tied to the pin
-       loop's by a 50 um high-po string
+     - the pin loop's stack, fed with I1/10: 4 fingers of 8/1 into VB1 and 3 into VC1, whose
+       current reaches VB1 through a 16.75 um high-po string
    * - M3 and M3c
      - 17 of 3/0.15 under 2 of 7.5/0.15
-     - sets M3's gate, fed with 85 % of M5's current over 10 (13 fingers of 16/1)
+     - sets M3's gate, fed with 85 % of M5's current over 10 (13 fingers of 16/1) into VC3, whose
+       current reaches VB3 through a 2 um high-po string
 
 * The pin level is set by a loop on the stack of M1, M1c and M2 copies. A PMOS-input amplifier
   (a pair of two 4/0.5 um fingers a side over a 2/1 um load) holds the stack's pin node (pin_a)
@@ -135,23 +134,27 @@ in the signal core:
   from the standby reference of the Enable section, twice its PTAT branch current in a 1.1 Mohm
   high-po string decoupled by two 22 x 22 um MIM units, so it rises with M2's saturation voltage
   over temperature. The same node holds the pins while EN is low.
-* M1c's gate comes from the stacked reference, a 1.5/0.43 um diode on its own M2 copy (pin_b),
-  so that M1 keeps 0.176 V across it at ss (Budgets). The diode's feed and the M2 copy are two
-  current sources in series, so a 50 um high-po string ties pin_b to pin_a, which the loop
-  holds. Without the tie their mismatch moves VC1 by tens of millivolts (Margins under
-  mismatch). The reference cannot sit on pin_a itself, because its feed then goes into triode at
-  ss and 1.62 V and moves I1.
-* M3c's gate comes from a diode-connected finger of 1/4 um on 10 uA, whose gate voltage exceeds
-  M3c's, so that M3 keeps its drain well out of triode.
-* M3's gate comes from its copy, cascoded by the M3c copy in wide-swing style, so that the
-  copy's drain sits at M3's own drain voltage. At L = 0.15 um M3's current would otherwise move
-  by half with its drain voltage. The copy carries 85 % of M5's current over 10
-  (``TRIM_SHARE = 0.15`` in ``design/lna/sizing.py``), so the trim sinks the other 15 % at the
-  centre of its range.
-* The output common mode is sensed by two strings of about 90 kohm and held at VDD/2 by an
-  NMOS-input amplifier that drives the gate of the trim in each half. VDD/2 is the middle tap
-  of the keepers' ladder (Enable and wake-up). The loop capacitor on the trim's gate goes to
-  VSS.
+* The copies of M1 and M3 are cascoded in wide-swing style, so that each copy's drain sits at
+  its device's own drain voltage; at L = 0.15 um M3's current would otherwise move by half with
+  its drain voltage. Each cascode's gate is the node of the copy's own feed, a short high-po
+  string above the copy's gate: VC1 = VB1 + I R and VC3 = VB3 + I R. The cascode's gate then
+  never sits below its drain, so at a wake neither VB1 nor VB3 can rise past its bias while the
+  feeds start, whatever the corner (Restart). In power-down VC1 and VC3 are pulled to VSS, and a
+  PMOS switch of four 10/0.15 um fingers in each string opens, so that the keepers still hold
+  VB1 and VB3.
+* M1c's gate, VC1, sits 0.20 V above VB1 at ss and -40 C and 0.25 V at ss and 85 C, both at
+  1.62 V (runs outside the project on 9d7335e's sizes), near the level that M1's headroom budget
+  asks of it (Budgets). Only three of the seven fingers of M1's copy feed VC1, because that feed works with
+  0.15 V across it at ss, 85 C and 1.62 V: with all seven there, its loss took 8 % off I1 and
+  S11 at ss to -10.09 dB.
+* M3c's gate, VC3, sits 1.3 to 1.4 V above VSS at the locked corners, where the string's switch,
+  whose gate is at VSS, sets it more than the string does; M3 keeps its drain well out of
+  triode. The copy carries 85 % of M5's current over 10 (``TRIM_SHARE = 0.15`` in
+  ``design/lna/sizing.py``), so the trim sinks the other 15 % at the centre of its range.
+* The output common mode is sensed by two strings of about 90 kohm and held at the output
+  keeper's level, VDD/2 through a follower (Enable and wake-up), by an NMOS-input amplifier that
+  drives the gate of the trim in each half, so that the outputs sit at one level with EN high
+  and low. The loop capacitor on the trim's gate goes to VSS.
 
 The trim is an NMOS under M3c, where the first design had a PMOS that added current into the
 output. By KCL, M3 and the trim together sink what M5 sends, so the supply current no longer
@@ -171,9 +174,10 @@ Enable and wake-up
 
 EN is a 1.8 V logic input. While it is high the LNA runs as above. While it is low the LNA
 draws under 1 uA, holds its pins and outputs at their operating levels and the gates of M1 and
-M3 near their bias, so that the off-chip coupling capacitors keep their charge, and it comes
-back within 1 us of EN rising. ``lna_control`` turns EN and a power-on timer into the signals
-below.
+M3 near their bias, so that the off-chip coupling capacitors keep their charge. It comes back
+within 1 us of EN rising at the locked corners (Figures on the schematic) and at every crossing
+of ``make crossings``, ss, tt and ff at -40 C and 1.62 V among them (Crossings).
+``lna_control`` turns EN and a power-on timer into the signals below.
 
 .. list-table:: Signals of ``lna_control``
    :header-rows: 1
@@ -186,14 +190,12 @@ below.
      - the LNA runs and the outputs are precharged, whatever EN does
    * - ENI, ENIB
      - EN or POR is high (ENI), its complement (ENIB)
-     - the reference, the source switches of M2 and its copies, M5's supply switch, the
-       power-down pulls, the common-mode loop's transmission gate
+     - the reference, the source switches of M2 and its copy, M5's supply switch, the
+       power-down pulls, the switches of the copies' cascode strings, the common-mode loop's
+       transmission gate
    * - RESTART
      - for a time after every rise of ENI, and all through POR
      - switches across the 215 kohm strings of M1, M2 and M3
-   * - FAST
-     - from every rise of ENI until shortly before RESTART ends
-     - four times the current into M3c's gate, with a matching diode
    * - KEEP
      - ENI is low, and only once M2's switch has opened
      - the keepers
@@ -203,8 +205,9 @@ Power-down
 
 With ENI low the reference stops, so every mirror and both loops lose their current. M1c's gate
 (VC1) is pulled to VSS, so the M1 branch carries no current and the diode M4 needs no switch.
-M3c's gate is pulled to VSS, PB is pulled to VDD, and the trim's gate is pulled to VSS. Only M2
-and M5 keep series switches, each in its source:
+M3c's gate is pulled to VSS, PB is pulled to VDD, and the trim's gate is pulled to VSS. The
+switches in the copies' cascode strings open, so that these pulls do not reach VB1 and VB3. Only
+M2 and M5 keep series switches in the signal path, each in its source:
 
 .. list-table:: Series switches of one half, drops at the operating point at ss (EN high)
    :header-rows: 1
@@ -218,7 +221,7 @@ and M5 keep series switches, each in its source:
    * - M2's source switch, nfet_01v8
      - 6 of 20/0.18
      - 6.0 mV at 0.63 mA
-   * - each M2 copy's source switch, nfet_01v8
+   * - the M2 copy's source switch, nfet_01v8
      - 1 of 12/0.18
      - not computed
 
@@ -333,17 +336,26 @@ Restart
 
 At every rise of ENI the one-shot's capacitor (8 um square MIM) charges from a copy of the
 standby current, so its length follows no supply or process corner. RESTART lasts until the
-one-shot crosses the NAND's threshold, FAST until it crosses a skewed inverter's lower one.
-``tests/test_lna_enable.py`` requires RESTART to last 0.4 to 1.0 us and FAST to end first, at tt,
-ss and ff. Any power-down empties the capacitor through a minimum-length switch within
+one-shot crosses the NAND's threshold. ``tests/test_lna_enable.py`` requires RESTART to last 0.4
+to 1.0 us at tt, ss and ff. Any power-down empties the capacitor through a minimum-length switch within
 nanoseconds, so a power-down of 20 ns retriggers the restart, which the same test requires to
 last at least 80 % of the first. While RESTART is high, the three bias strings of each half are
 shorted by transmission gates, so the gates of M1, M2 and M3 follow their bias nodes directly
-instead of through about 2 us of RC. While FAST is high, M3c's gate, which starts from VSS, gets
-four times its current with a diode four times as wide, so its level is right when FAST ends.
-FAST ends first so that the loops settle before the gates are let go. The reference starts from
-a capacitor that lifts its kick node at EN, so it starts within nanoseconds instead of waiting
-for its long pull-up.
+instead of through about 2 us of RC. M3's gate sits near mid-rail, where a minimum switch
+barely conducts at -40 C and 1.62 V, so its switch is 10/0.15 um in each device and works
+through a string of about 5 kohm; without the string the wide switch shunts the signal that
+Cc3 brings to M3's gate into VB3 while RESTART is high, which took 2.2 dB off the gain at ff,
+-40 C and 1.98 V. The reference starts from a capacitor that lifts its kick node at EN, so it
+starts within nanoseconds instead of waiting for its long pull-up. The kick reaches only about
+0.7 V at ss, -40 C and 1.62 V, so the start device is an LVT finger.
+
+The copies' gates start right because each copy's cascode gate is its own feed's node (Bias):
+current reaches VB1 and VB3 only through the strings below VC1 and VC3, so the cascodes conduct
+before the copies' gates can pass their bias. At ss, 85 C and 1.62 V, from the EN-low point,
+VB3 peaks 5 mV over its bias and M3's gate rises to its bias without passing it. The reference's
+start still overshoots there for some tens of nanoseconds: PB falls to 0.31 V against 0.50 V,
+VB1 peaks at 1.29 V against 1.20 V, and the outputs rise to 0.93 V against 0.82 V for about
+50 ns; the gain is within 1 dB 0.10 us after EN (runs outside the project on 9d7335e's sizes).
 
 The charge that each capacitor must move at a wake, and the time that its driver takes, is
 generated into ``doc/lna_wake_budget.rst`` by ``python3 -m design.lna.wake_budget`` from the op
@@ -364,7 +376,14 @@ unless EN is high, and the keepers take over levels that are already right. In t
 design's transients of the schematic (5a9d917, VDD ramped in 1 us, EN low) POR lasted 23.8, 26.5
 and 22.6 us at tt, ss and ff. The timer's feed and the standby bias that charges it have been
 redrawn since (Margins under mismatch), and this transient has not been repeated on the present
-design.
+design. At ss, -40 C and 1.62 V RESTART is still high 30.1 us after VDD starts to rise (wake
+bench's first case in a run outside the project on 9d7335e's sizes), so POR lasts longer than
+the VDD-to-EN delay there and the LNA is already on when EN rises.
+
+At -40 C the keepers' ladder carries picoamperes and would take milliseconds to settle after VDD
+rises. Two MIM units of 22 um square, from its middle tap to VDD and to VSS, set that tap, the
+outputs' level, at VDD/2 from the start; without them the first wake at ss, -40 C and 1.62 V
+found the tap at 0.68 V and the gain 0.17 dB off in its last 0.5 us.
 
 **The VDD-to-EN delay is 30 us**, counted from the start of a VDD ramp of at most 1 us. The
 wake bench's first case raises EN then, and it holds the wake row at tt, ss and ff (signoff run

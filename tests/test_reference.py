@@ -8,7 +8,7 @@ import pytest
 from design.lna import ngspice
 from design.lna import reference_study as study
 
-MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
+MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_2"
 # a W = 1 finger as Magic's extraction writes it

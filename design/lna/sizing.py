@@ -513,8 +513,6 @@ def initial_sizes(choice=CHOICE):
         # taps counted in diodes from VDD, each 1/6 of VDD
         "ladder": {"device": device("pfet_01v8_lvt", 2.0, 1.0, 1), "steps": 6,
                    "taps": {"vb1": 2, "vg2": 2, "cm": 3, "vb3": 4}},
-        # two equal capacitors on the middle tap, which set it at VDD/2 as VDD rises
-        "ladder_cap": {"w": 22.0, "l": 22.0, "units": 1},
         "keeper_amp": {"tail": device("nfet_01v8", 2.0, 4.0, 1), "pair": device("nfet_01v8", 4.0, 1.0, 1),
                        "load": device("pfet_01v8", 1.0, 4.0, 1)},
         "standby": {
