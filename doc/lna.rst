@@ -151,10 +151,13 @@ in the signal core:
   whose gate is at VSS, sets it more than the string does; M3 keeps its drain well out of
   triode. The copy carries 85 % of M5's current over 10 (``TRIM_SHARE = 0.15`` in
   ``design/lna/sizing.py``), so the trim sinks the other 15 % at the centre of its range.
-* The output common mode is sensed by two strings of about 90 kohm and held at the output
-  keeper's level, VDD/2 through a follower (Enable and wake-up), by an NMOS-input amplifier that
-  drives the gate of the trim in each half, so that the outputs sit at one level with EN high
-  and low. The loop capacitor on the trim's gate goes to VSS.
+* The output common mode is sensed by two strings of about 90 kohm and held at VDD/2 by an
+  NMOS-input amplifier that drives the gate of the trim in each half. VDD/2 comes from two
+  pfet_01v8_lvt diodes of 2/1 um in series, each in its own well like the keepers' ladder
+  (Enable and wake-up), between a PMOS and an NMOS switch that ENI closes, so that it carries
+  some microamperes. The ladder's own middle tap carries picoamperes at -40 C: an amplifier's
+  input there kept the kick of EN's edge, 0.12 V, for milliseconds, and after VDD rose the tap
+  sat at 0.68 V at ss, -40 C and 1.62 V. The loop capacitor on the trim's gate goes to VSS.
 
 The trim is an NMOS under M3c, where the first design had a PMOS that added current into the
 output. By KCL, M3 and the trim together sink what M5 sends, so the supply current no longer
@@ -315,8 +318,9 @@ nanoamperes. The outputs' level passes through a follower on the standby current
 -40 C the ladder carries picoamperes and could not hold the outputs against the leakage of M5's
 switch.
 
-The ladder's diodes ladder1 to ladder5 are the only pfets whose body is not VDD. Every n-well
-inside the LNA's deep-n-well pocket joins the pocket's n-well at VDD, so these five must sit
+The ladder's diodes ladder1 to ladder5 and the two diodes of the common-mode reference (Bias)
+are the only pfets whose body is not VDD. Every n-well
+inside the LNA's deep-n-well pocket joins the pocket's n-well at VDD, so these seven must sit
 outside the pocket, inside the substrate ring, each in an n-well with its own ring (review W4).
 Tying their bodies to VDD instead would move the ladder's taps.
 
@@ -380,10 +384,6 @@ design. At ss, -40 C and 1.62 V RESTART is still high 30.1 us after VDD starts t
 bench's first case in a run outside the project on 9d7335e's sizes), so POR lasts longer than
 the VDD-to-EN delay there and the LNA is already on when EN rises.
 
-At -40 C the keepers' ladder carries picoamperes and would take milliseconds to settle after VDD
-rises. Two MIM units of 22 um square, from its middle tap to VDD and to VSS, set that tap, the
-outputs' level, at VDD/2 from the start; without them the first wake at ss, -40 C and 1.62 V
-found the tap at 0.68 V and the gain 0.17 dB off in its last 0.5 us.
 
 **The VDD-to-EN delay is 30 us**, counted from the start of a VDD ramp of at most 1 us. The
 wake bench's first case raises EN then, and it holds the wake row at tt, ss and ff (signoff run
