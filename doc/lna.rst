@@ -279,35 +279,26 @@ EN-low operating point with the EN-high one at each corner's own supply, and req
 within 5 mV, the outputs within 30 mV and the gates of M1 and M3 within 0.35 V of their bias at
 tt, ss and ff. The pins must be exact, because a pin 100 mV off is 1 nC on 10 nF that only M1 or
 M2 can move. The gate levels only need to be near, because the restart moves their charge in
-tens of nanoseconds. ``tests/test_lna_enable.py`` on e7dc881's sizes gives the following
-misses, each listed in signoff/pending:
+tens of nanoseconds. ``tests/test_lna_enable.py`` on 77f9710's sizes holds the pins at ss within
+3.0 mV (0.4230 V against 0.4260 V) and the outputs at tt within 25 mV (0.8722 V against
+0.8971 V), and gives the following miss, listed in signoff/pending:
 
-.. list-table:: Keeper levels that miss (``tests/test_lna_enable.py`` on e7dc881's sizes)
+.. list-table:: Keeper level that misses (``tests/test_lna_enable.py`` on 77f9710's sizes)
    :header-rows: 1
 
    * - case
      - EN low against EN high
      - limit
      - listed as
-   * - pins at ss
-     - 0.4230 V against 0.4283 V, 5.3 mV apart
-     - 5 mV
-     - cedprim:miss:keeper_pin_ss
-   * - outputs at tt
-     - 0.8722 V against 0.9045 V, 32 mV apart
-     - 30 mV
-     - cedprim:miss:keeper_output_tt
    * - outputs at ff
-     - 0.9468 V against 0.9935 V, 47 mV apart
+     - 0.9467 V against 0.9829 V, 36 mV apart
      - 30 mV
      - cedprim:miss:keeper_output_ff
 
-The pins miss because the pin loop holds its copy's pin at the target, while the copy's M1c
-works at a much larger drain-source voltage than the main M1c, which moves the main pin. The
-output keeper's miss came with the redrawn standby bias (Margins under mismatch). A larger
-follower tail, 4/4 and 8/4 um instead of 2/4 um, did not move it, so it is the follower's own
-offset and not its current, and the tail stays at 2/4 um. With EN low the LNA draws 0.80, 0.77
-and 0.85 uA at tt, ss and ff (signoff run on e7dc881).
+The output keeper's miss came with the redrawn standby bias (Margins under mismatch). On
+e7dc881's sizes a larger follower tail, 4/4 and 8/4 um instead of 2/4 um, did not move it, so it
+is the follower's own offset and not its current, and the tail stays at 2/4 um. With EN low the
+LNA draws 0.80, 0.77 and 0.85 uA at tt, ss and ff (signoff run on 77f9710).
 
 VPIN comes from a standby beta multiplier (a 1:8 weak-inversion pair of 1 and 8 fingers of
 8/4 um, on a high-po string of about 430 kohm), whose current is mirrored twice over into a
@@ -578,38 +569,40 @@ not over three sigmas, or where the sigma of the pin target (VPIN) or of a casco
 
 .. include:: lna_headroom.rst
 
-Only M1 at ss (3.36 sigmas) and M1c at ss, -40 C (4.58 sigmas) hold three sigmas. M2's margin
-carries the pin target's spread, because the pins follow VPIN (a sigma of 15.6 mV at ss against
-VPIN's own 15.7 mV). M1 at -40 C carries VC1, whose sigma rises from 8.1 mV at ss to 32.0 mV
-at -40 C. None of the three levels is under 5 mV.
+Only M1 at ss (4.40 sigmas) and M1c at ss, -40 C (7.33 sigmas) hold three sigmas. M2's margin
+carries the pin target's spread, because the pins follow VPIN (a sigma of 15.9 mV at ss against
+VPIN's own 14.0 mV). VC1 now sits a string's drop above VB1 (Bias), so it carries VB1's spread:
+13.0 mV at ss and 19.0 mV at -40 C, against VB1's 18.0 and 19.0 mV. M1 at -40 C keeps only
++12.3 mV, because the string's drop is 0.20 V there against 0.25 V at 85 C. None of the three
+levels is under 5 mV.
 
 Sharing the margins differently would not close the gap while the spreads stay as they are.
-The stack has about 90 mV over its floors at ss, while three sigmas of each of M2, M1 and M1c at
-ss add up to about 116 mV. M1c's reference also moves VC1 the wrong way with temperature.
-Sweeps of the diode's width and of its length from 0.25 to 0.43 um showed that whatever it
-gives M1c at -40 C it takes back at 85 C, so M1c's large margin at -40 C cannot be moved to ss.
+The stack has about 93 mV over its floors at ss, while three sigmas of each of M2, M1 and M1c at
+ss add up to about 122 mV. On e7dc881's sizes M1c's reference was a diode, and sweeps of its
+width and of its length from 0.25 to 0.43 um showed that whatever it gave M1c at -40 C it took
+back at 85 C; the string's drop now moves the same way.
 
 The failing cases stay in the test as listed misses in signoff/pending:
 
-.. list-table:: Listed misses of the headroom study (``python3 -m design.lna.headroom`` on e7dc881)
+.. list-table:: Listed misses of the headroom study (``python3 -m design.lna.headroom`` on 77f9710)
    :header-rows: 1
 
    * - listed as
      - case
    * - cedprim:miss:headroom_sigma_ss_m2
-     - M2 at ss, +35.7 mV against a sigma of 17.5 mV (2.04 sigmas)
+     - M2 at ss, +33.3 mV against a sigma of 20.2 mV (1.65 sigmas)
    * - cedprim:miss:headroom_sigma_ss_m1c
-     - M1c at ss, +18.8 mV against 9.7 mV (1.94 sigmas)
+     - M1c at ss, +32.3 mV against 14.2 mV (2.28 sigmas)
    * - cedprim:miss:headroom_sigma_ss_cold_m2
-     - M2 at ss, -40 C, +33.8 mV against 16.1 mV (2.10 sigmas)
+     - M2 at ss, -40 C, +33.5 mV against 18.8 mV (1.78 sigmas)
    * - cedprim:miss:headroom_sigma_ss_cold_m1
-     - M1 at ss, -40 C, +30.0 mV against 18.3 mV (1.63 sigmas)
+     - M1 at ss, -40 C, +12.3 mV against 8.0 mV (1.54 sigmas)
    * - cedprim:miss:level_sigma_ss_vpin, cedprim:miss:level_sigma_ss_cold_vpin
-     - VPIN's sigma, 15.7 and 15.8 mV
+     - VPIN's sigma, 14.0 and 14.2 mV
    * - cedprim:miss:level_sigma_ss_vc1, cedprim:miss:level_sigma_ss_cold_vc1
-     - VC1's sigma, 8.1 and 32.0 mV
+     - VC1's sigma, 13.0 and 19.0 mV
    * - cedprim:miss:level_sigma_ss_vc3, cedprim:miss:level_sigma_ss_cold_vc3
-     - VC3's sigma, 12.0 and 10.8 mV
+     - VC3's sigma, 15.9 and 17.8 mV
 
 What was changed
 ~~~~~~~~~~~~~~~~
@@ -651,7 +644,8 @@ and on the bias that feeds them:
 
 Without the tie string, the mismatch of the reference's feed and its M2 copy moved VC1 with a
 sigma of 56 mV at ss, -40 C, in a run of the study whose commit is not recorded. With the tie
-the study above reads 32.0 mV.
+the study read 32.0 mV on e7dc881. The reference, its M2 copy and the tie have since given way to
+the cascode string of the Bias section.
 
 The first wake
 ~~~~~~~~~~~~~~
@@ -678,20 +672,25 @@ At the crossing over samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` also runs the op and ac benches over 30 samples at ss, -40 C and 1.62 V, the
-crossing where S11 and the gain have least margin (``make crossings`` on 423edc3). There the
-gain is at least 15.76 dB and the supply at 1.8 V at most 5.86 mA, but the worst sample reads
-S11 of -9.44 dB, against -10.23 dB without mismatch, and misses the limit
-(cedprim:miss:crossing_s11_mc). The same run's 30-sample supply row at fs reads 8.23 mA at
-worst, over the 8 mA limit (cedprim:miss:crossing_idd_mc_fs).
+crossing where S11 and the gain have least margin (``make crossings`` on 0be014b). There the
+gain is at least 15.68 dB and the supply at 1.8 V at most 6.01 mA, but the worst sample reads
+S11 of -9.19 dB, against -10.22 dB without mismatch, and misses the limit
+(cedprim:miss:crossing_s11_mc). The same run's 30-sample rows at the other crossings, printed by
+``design/lna/crossings.py``, miss at three more: the supply at 1.8 V reads 8.39 mA at fs and
+8.19 mA at ff, -40 C (cedprim:miss:crossing_idd_mc_fs, cedprim:miss:crossing_idd_mc_ff_cold),
+and S11 -9.96 dB at ff, -40 C, 1.98 V with high passives
+(cedprim:miss:crossing_s11_mc_ff_high_passives), where 635dbc9 read -10.19 dB in the same run
+of the op and ac benches over 30 samples; at ff, -40 C, 1.8 V 635dbc9 already read 8.01 mA. At
+the two 85 C crossings with low passives the supply misses without mismatch as well.
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lna.toml`` on commit e7dc881 holds the gain, s11, nf, idd and wake rows on
-the schematic at tt, ss and ff and the rows idd_mc, s11_mc and gain_mc at ss (Margins under
-mismatch), misses the iip3 row at ss, meets the stretch row ioff and misses the stretch row
-iip2. The noise figure at the two band edges is read from the same run's noise bench, and the
-gain at the band edges from ``python3 -m design.lna.fault_study`` on e7dc881:
+``signoff run signoff/lna.toml`` on commit 77f9710 holds the gain, s11, nf, idd and wake rows on
+the schematic at tt, ss and ff, the rows idd_mc, s11_mc and gain_mc at ss (Margins under
+mismatch) and the row crossing_wake_ss_cold, misses the iip3 row at ss, meets the stretch row
+ioff and misses the stretch row iip2. The noise figure and the gain at the two band edges are
+read from the same run's noise and ac benches:
 
 .. list-table::
    :header-rows: 1
@@ -705,44 +704,47 @@ gain at the band edges from ``python3 -m design.lna.fault_study`` on e7dc881:
      - wake (us)
      - EN low (uA)
    * - tt
-     - 3.836 / 3.572
-     - 20.75 / 18.21
-     - -12.19
-     - -2.09
-     - 7.53
-     - 0.11
+     - 3.853 / 3.554
+     - 20.71 / 18.18
+     - -12.06
+     - -2.06
+     - 7.48
+     - 0.09
      - 0.80
    * - ss
-     - 4.205 / 4.509
-     - 19.33 / 16.17
+     - 4.224 / 4.518
+     - 19.23 / 16.08
      - -10.70
-     - -5.91
-     - 7.47
-     - 0.22
+     - -5.81
+     - 7.44
+     - 0.13
      - 0.77
    * - ff
-     - 3.527 / 2.734
-     - 22.05 / 20.00
-     - -13.08
-     - -1.15
-     - 7.50
+     - 3.564 / 2.691
+     - 22.07 / 20.02
+     - -12.96
+     - -0.88
+     - 7.45
      - 0.20
      - 0.85
 
-NF is worst at ss and 882 MHz, 4.509 dB against the specification's 5 dB. IIP3 still misses
--4 dBm at ss (Linearity). At ss the wake bench reads 0.218 us for the first wake, 0.200 us from
-the EN-low point and 0.219 us for the re-wake.
+NF is worst at ss and 882 MHz, 4.518 dB against the specification's 5 dB. IIP3 still misses
+-4 dBm at ss (Linearity). At ss the wake bench reads 0.038 us for the first wake, 0.107 us from
+the EN-low point and 0.129 us for the re-wake, and at ss, -40 C and 1.62 V (row
+crossing_wake_ss_cold) 0, 0.373 and 0.144 us; over the last 0.5 us of each run the amplitude is
+at most 0.076 dB from its final value. The supply over 30 samples at ss reaches 7.97 mA in
+sample 1 against the 8 mA limit, S11 -10.17 dB and the gain 15.63 dB.
 
-The worst IIP2 over the 120 mismatch samples of the same run is 20.04 dBm at ss (sample 11), and
-46 of the 120 samples lie under the stretch limit of +30 dBm. The first design read 10.29 dBm,
+The worst IIP2 over the 120 mismatch samples of the same run is 18.31 dBm at ss (sample 40), and
+52 of the 120 samples lie under the stretch limit of +30 dBm. The first design read 10.29 dBm,
 with 75 of 120 under the limit. The second-order product is common-mode in each half and reaches
 the differential output only through mismatch, so it varies widely between samples. We have not
 yet studied which devices' mismatch sets it (cedprim:lna:iip2_study in signoff/pending).
 ``make mc N=...`` runs more samples, and its runs on the present design are regenerated in
 ``doc/lna_mc.rst``.
 
-``make mc N=40`` on 10c17bb gives the same worst case, 20.04 dBm at ss (sample 11), with means
-of 33.30, 28.37 and 36.79 dBm and sigmas of 6.4, 6.9 and 6.9 dB at tt, ss and ff; 13, 25 and 8
+``make mc N=40`` on 65c677d gives the same worst case, 18.31 dBm at ss (sample 40), with means
+of 33.68, 28.08 and 37.71 dBm and sigmas of 9.5, 9.5 and 7.9 dB at tt, ss and ff; 20, 26 and 6
 of the 40 samples a corner lie under +30 dBm (LNA IIP2 over mismatch).
 
 Drawn size and noise after extraction
@@ -753,11 +755,12 @@ switches, which no extracted simulation in CI can carry (review D4). The plan no
 at 1,200 MOS fingers, with 900 as the aim, counting dummies, switches and the bias block (review
 W3). ``python3 -m design.lna.fingers`` counts ``m`` over every kit MOS device of the built
 schematic, with the dummies that the schematic writes as shorted devices, and
-``tests/test_lna_fingers.py`` fails when the count passes 1,200. On e7dc881 it gives 1,183
+``tests/test_lna_fingers.py`` fails when the count passes 1,200. On 77f9710 it gives 1,159
 fingers, within the cap but not at the aim. The changes for mismatch added fingers to the bias,
-the loops and the dummies, and M5's supply switch gave back 12.
+the loops and the dummies, and M5's supply switch gave back 12; the copies' cascode strings
+removed two diode references and their boost (1,183 on e7dc881).
 
-.. list-table:: MOS fingers of both halves and the bias block (``python3 -m design.lna.fingers`` on e7dc881)
+.. list-table:: MOS fingers of both halves and the bias block (``python3 -m design.lna.fingers`` on 77f9710)
    :header-rows: 1
 
    * - group
@@ -767,25 +770,25 @@ the loops and the dummies, and M5's supply switch gave back 12.
      - 734
      - M3 340, M1 200, M5 70, M1c 40, M3c 40, M2 20, M4 16, trim 8
    * - switches and keepers
-     - 138
+     - 143
      - M5's switches 84, M2's switches 12
    * - other bias and loops
-     - 88
+     - 76
      -
    * - dummies
-     - 86
+     - 80
      -
    * - reference and standby
      - 62
      -
    * - control
-     - 40
+     - 32
      -
    * - bias copies
-     - 35
+     - 32
      -
    * - in all
-     - 1,183
+     - 1,159
      - at most 1,200, aim 900
 
 The finger widths of the signal path come from the noise figure that we predict after
@@ -821,10 +824,11 @@ each device alone. The plan asks for at most 4.7 dB at every corner before layou
 
 .. include:: lna_prediction.rst
 
-The prediction (``python3 -m design.lna.prediction`` on e7dc881) is 3.88, 4.65 and 3.55 dB at
+The prediction (``python3 -m design.lna.prediction`` on 77f9710) is 3.89, 4.65 and 3.58 dB at
 tt, ss and ff, about 0.05 dB inside the plan's 4.7 dB at ss. The signal devices are drawn as on
-3a779b7, and the changes for mismatch moved the schematic's NF at ss from 4.481 to 4.509 dB. At
-ss, the worst corner, the resistors add 0.136 dB. The table above gives each device's gate
+3a779b7; the changes for mismatch moved the schematic's NF at ss from 4.481 to 4.509 dB
+(e7dc881), and the copies' cascode strings to 4.518 dB. At ss, the worst corner, the resistors
+add 0.137 dB. The table above gives each device's gate
 resistance and its own share of the rise. M2 at L = 0.5 um lies outside the gate-resistance
 table, so its cell is drawn and extracted on its own.
 
@@ -884,8 +888,8 @@ that lies off the products' 6 MHz grid. ``tests/test_lna_iip3.py`` checks the sc
 sources whose intercept is known in closed form, within 0.1 dB, and the deck itself on a cubic
 stand-in within 0.2 dB.
 
-The present design reads -2.09, -5.91 and -1.15 dBm at tt, ss and ff (signoff run on e7dc881),
-so the row stays unmet at ss, 1.91 dB short of -4 dBm. The linearity study of the next issue
+The present design reads -2.06, -5.81 and -0.88 dBm at tt, ss and ff (signoff run on 77f9710),
+so the row stays unmet at ss, 1.81 dB short of -4 dBm. The linearity study of the next issue
 acts on it. We have not yet split the present design's third-order product by device.
 
 The first design missed the row too, and three attempts on it are recorded below. The bench
@@ -931,19 +935,20 @@ device group before any attempt, and to act on the group that dominates.
 Crossings
 ---------
 
-``make crossings`` runs the op, off and ac benches at the six crossings of the plan through
-``signoff sim`` on ``design/lna/crossings.toml``, adds the wake bench at the two 85 C crossings
-and the op and ac benches over 30 samples at ss, -40 C and 1.62 V (Margins under mismatch), and
-writes ``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
+``make crossings`` runs the op, off, ac and wake benches at the six crossings of the plan and at
+tt and ff with -40 C and 1.62 V, through ``signoff sim`` on ``design/lna/crossings.toml``, and the
+op and ac benches over 30 samples at ss, -40 C and 1.62 V (Margins under mismatch), and writes
+``doc/lna_crossings.rst``, where its runs on the present design are regenerated.
 
-On the present design (``make crossings`` on 423edc3) gain and S11 hold at all six crossings
-without mismatch, the narrowest being ss at -40 C and 1.62 V (S11 -10.23 dB, gain 16.60 dB),
-and the next for S11 is ff at -40 C and 1.98 V with high passives (-11.02 dB). The wake holds at
-both 85 C crossings (0.15 us at ff and 0.14 us at ss, both with low passives). The supply current
-misses at those two crossings, 10.01 mA at ff and 9.62 mA at ss, for the reason below, and the
-current with EN low misses the stretch limit of 1 uA at three, 1.75 uA at ff, 85 C, 1.07 uA at
-ss, 85 C and 1.09 uA at fs. Both stay listed (cedprim:miss:crossing_idd and
-cedprim:miss:crossing_ioff). The sf crossing holds every row.
+On the present design (``make crossings`` on 0be014b) gain and S11 hold at all eight crossings
+without mismatch, the narrowest being ss at -40 C and 1.62 V (S11 -10.22 dB, gain 16.55 dB),
+and the next for S11 is ff at -40 C and 1.98 V with high passives (-10.99 dB). The wake holds
+1 us at every crossing: 0.37, 0.16 and 0.09 us with ss, tt and ff at -40 C and 1.62 V, 0.30 us
+at ff, -40 C and 1.98 V with high passives, and 0.16 us or less at the others. The supply
+current misses at the two 85 C crossings with low passives, 10.01 mA at ff and 9.65 mA at ss,
+for the reason below, and the current with EN low misses the stretch limit of 1 uA at three,
+1.70 uA at ff, 85 C, 1.07 uA at ss, 85 C and 1.08 uA at fs. Both stay listed
+(cedprim:miss:crossing_idd and cedprim:miss:crossing_ioff). The sf crossing holds every row.
 
 On the first design (``make crossings`` on 0060837) the supply current missed at the two 85 C
 crossings with low passives, 10.18 mA at ff and 10.31 mA at ss. There the high-po string is at
