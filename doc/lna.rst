@@ -889,7 +889,8 @@ sources whose intercept is known in closed form, within 0.1 dB, and the deck its
 stand-in within 0.2 dB.
 
 The present design reads -2.06, -5.81 and -0.88 dBm at tt, ss and ff (signoff run on 77f9710),
-so the row stays unmet at ss, 1.81 dB short of -4 dBm. The linearity study of the next issue
+so the row stays unmet at ss, 1.81 dB short of -4 dBm. It also fails at ff, 85 C and 1.62 V and
+at ss, 85 C and 1.62 V with low passives. The linearity study of the next issue
 acts on it. We have not yet split the present design's third-order product by device.
 
 The first design missed the row too, and three attempts on it are recorded below. The bench
@@ -948,7 +949,9 @@ at ff, -40 C and 1.98 V with high passives, and 0.16 us or less at the others. T
 current misses at the two 85 C crossings with low passives, 10.01 mA at ff and 9.65 mA at ss,
 for the reason below, and the current with EN low misses the stretch limit of 1 uA at three,
 1.70 uA at ff, 85 C, 1.07 uA at ss, 85 C and 1.08 uA at fs. Both stay listed
-(cedprim:miss:crossing_idd and cedprim:miss:crossing_ioff). The sf crossing holds every row.
+(cedprim:miss:crossing_idd and cedprim:miss:crossing_ioff). The iip3 row, which make crossings
+does not run, also fails at ff, 85 C and 1.62 V and at ss, 85 C and 1.62 V with low passives.
+The sf crossing holds every row that make crossings runs.
 
 On the first design (``make crossings`` on 0060837) the supply current missed at the two 85 C
 crossings with low passives, 10.18 mA at ff and 10.31 mA at ss. There the high-po string is at
