@@ -6,7 +6,7 @@ from design.lna import wake_budget as budget
 
 FARADS = {"coupling": 10e-9, "cc1": 10e-12, "cc2": 4e-12, "cc3": 4e-12, "decouple": 2e-12, "loop_cap": 1e-12}
 CURRENTS = {"m2": 0.72e-3, "trim": 100e-6, "pin_replica": 45e-6, "pin_loop": 80e-6, "cs_replica": 50e-6,
-            "cm_loop": 20e-6}
+            "cascode1_feed": 30e-6, "cm_loop": 20e-6}
 
 
 def voltages(**changes):

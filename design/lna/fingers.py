@@ -18,7 +18,7 @@ GROUPS = (
     ("switches", re.compile(r"(_switch|^xoff_|\.xoff_|^xcm_pass|restart\d_[np]|keep_)", re.I)),
     ("dummies", re.compile(r"_dummy$", re.I)),
     ("signal", re.compile(r"^xhalf[pn]\.x(m1|m1c|m2|m3|m3c|m4|m5|trim)_0$", re.I)),
-    ("bias copies", re.compile(r"^x(m1ra|m1cra|m2ra|m2rb|m1cr|m3r|m3cra|m3cr)_0$", re.I)),
+    ("bias copies", re.compile(r"^x(m1ra|m1cra|m2ra|m3r|m3cra)_0$", re.I)),
     ("reference and standby", re.compile(r"^x(reference|standby)\.", re.I)),
     ("control", re.compile(r"^xcontrol\.", re.I)),
 )

@@ -507,7 +507,8 @@ def initial_sizes(choice=CHOICE):
         "rb2": {"length": 90.0, "segments": 5},
         "rb3": {"length": 90.0, "segments": 5},
         "rsense": {"length": 95.0, "segments": 2},
-        # the copies' cascode gates above their own gates: VC1 = VB1 + I R, VC3 = VB3 + I R
+        # the strings from the copies' cascode gates down to their own gates (with the switches of
+        # enable.cascode_switch in series)
         "rcas1": {"length": 16.75, "segments": 1},
         "rcas3": {"length": 2.0, "segments": 1},
         # taps counted in diodes from VDD, each 1/6 of VDD
@@ -555,7 +556,8 @@ def initial_sizes(choice=CHOICE):
             "restart3_string": {"length": 10.5, "segments": 1},
             "restart3_n": device("nfet_01v8", 10.0, 0.15, 1),
             "restart3_p": device("pfet_01v8", 10.0, 0.15, 1),
-            # in the copies' cascode strings; wide, so that its drop is small against I R
+            # in the copies' cascode strings, open in power-down; in M3's copy, at 0.17 mA, it runs
+            # saturated and its drop sets most of VC3 - VB3
             "cascode_switch": device("pfet_01v8", 10.0, 0.15, 4),
         },
     }

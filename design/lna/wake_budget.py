@@ -22,6 +22,7 @@ CURRENTS = {
     "pin_replica": "@m.xdut.xpin_a_0.msky130_fd_pr__pfet_01v8[id]",
     "pin_loop": "@m.xdut.xpinloop.xtail_0.msky130_fd_pr__pfet_01v8[id]",
     "cs_replica": "@m.xdut.xp3_0.msky130_fd_pr__pfet_01v8[id]",
+    "cascode1_feed": "@m.xdut.xcas1_feed_0.msky130_fd_pr__pfet_01v8[id]",
     "cm_loop": "@m.xdut.xcmloop.xtail_0.msky130_fd_pr__nfet_01v8[id]",
     "trim": "@m.xdut.xhalfp.xtrim_0.msky130_fd_pr__nfet_01v8[id]",
 }
@@ -38,7 +39,7 @@ PARTS = (
     ("Cc1 (M1's gate)", "cc1", ("xdut.xhalfp.g1", "inn"), "pin_replica"),
     ("Cc2 (M2's gate)", "cc2", ("xdut.xhalfp.g2", "inn"), "pin_loop"),
     ("Cc3 (M3's gate)", "cc3", ("xdut.xhalfp.g3", "inp"), "cs_replica"),
-    ("M1c's gate decoupling", "decouple", ("xdut.vc1", None), "pin_replica"),
+    ("M1c's gate decoupling", "decouple", ("xdut.vc1", None), "cascode1_feed"),
     ("M3c's gate decoupling", "decouple", ("xdut.vc3", None), "cs_replica"),
     ("pin loop capacitor", "loop_cap", ("xdut.vg2", None), "pin_loop"),
     ("trim loop capacitor", "loop_cap", ("xdut.vcmfb", None), "cm_loop"),
