@@ -146,9 +146,11 @@ in the signal core:
   1.62 V (runs outside the project on 9d7335e's sizes), near the level that M1's headroom budget
   asks of it (Budgets). Only three of the seven fingers of M1's copy feed VC1, because that feed works with
   0.15 V across it at ss, 85 C and 1.62 V: with all seven there, its loss took 8 % off I1 and
-  S11 at ss to -10.09 dB.
-* M3c's gate, VC3, sits 1.3 to 1.4 V above VSS at the locked corners, where the string's switch,
-  whose gate is at VSS, sets it more than the string does; M3 keeps its drain well out of
+  S11 at ss to -10.09 dB (``signoff sim`` of the ac bench on that variant of 9d7335e's sizes,
+  outside the project).
+* M3c's gate, VC3, sits at 1.396 V at ss and 1.424 V at ss, -40 C (``python3 -m
+  design.lna.headroom`` on 77f9710), where the string's switch, whose gate is at VSS, sets it
+  more than the string does; M3 keeps its drain well out of
   triode. The copy carries 85 % of M5's current over 10 (``TRIM_SHARE = 0.15`` in
   ``design/lna/sizing.py``), so the trim sinks the other 15 % at the centre of its range.
 * The output common mode is sensed by two strings of about 90 kohm and held at VDD/2 by an
@@ -156,8 +158,9 @@ in the signal core:
   pfet_01v8_lvt diodes of 2/1 um in series, each in its own well like the keepers' ladder
   (Enable and wake-up), between a PMOS and an NMOS switch that ENI closes, so that it carries
   some microamperes. The ladder's own middle tap carries picoamperes at -40 C: an amplifier's
-  input there kept the kick of EN's edge, 0.12 V, for milliseconds, and after VDD rose the tap
-  sat at 0.68 V at ss, -40 C and 1.62 V. The loop capacitor on the trim's gate goes to VSS.
+  input there kept the kick of EN's edge, 0.12 V, for milliseconds (wake transient at ss, -40 C,
+  1.62 V on 635dbc9's sizes), and after VDD rose the tap sat at 0.68 V there (first wake on
+  9d7335e's sizes); both runs outside the project. The loop capacitor on the trim's gate goes to VSS.
 
 The trim is an NMOS under M3c, where the first design had a PMOS that added current into the
 output. By KCL, M3 and the trim together sink what M5 sends, so the supply current no longer
@@ -340,9 +343,11 @@ instead of through about 2 us of RC. M3's gate sits near mid-rail, where a minim
 barely conducts at -40 C and 1.62 V, so its switch is 10/0.15 um in each device and works
 through a string of about 5 kohm; without the string the wide switch shunts the signal that
 Cc3 brings to M3's gate into VB3 while RESTART is high, which took 2.2 dB off the gain at ff,
--40 C and 1.98 V. The reference starts from a capacitor that lifts its kick node at EN, so it
+-40 C and 1.98 V (wake transient outside the project, on a variant of 9d7335e's sizes without
+the string). The reference starts from a capacitor that lifts its kick node at EN, so it
 starts within nanoseconds instead of waiting for its long pull-up. The kick reaches only about
-0.7 V at ss, -40 C and 1.62 V, so the start device is an LVT finger.
+0.7 V at ss, -40 C and 1.62 V (wake transient outside the project on 9d7335e's sizes with the
+regular finger), so the start device is an LVT finger.
 
 The copies' gates start right because each copy's cascode gate is its own feed's node (Bias):
 current reaches VB1 and VB3 only through the strings below VC1 and VC3, so the cascodes conduct
