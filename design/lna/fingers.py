@@ -100,6 +100,22 @@ def devices(text, top="lna"):
     return found
 
 
+def undrawable(text, top="lna", tech=None):
+    """(path, model, reason) of every kit MOS device under top that the MOS generator refuses."""
+    from cedprim.mos import check_parameters
+    from cedprim.tech import technology
+
+    tech = tech or technology()
+    refused = []
+    for path, model, width, length, _fingers in devices(text, top):
+        name = model.removeprefix("sky130_fd_pr__")
+        try:
+            check_parameters(name, width, length, 1, 0, "top", "row", 2, 1, 1, tech)
+        except ValueError as error:
+            refused.append((path, model, str(error)))
+    return refused
+
+
 def group(path):
     for name, pattern in GROUPS:
         if pattern.search(path):
