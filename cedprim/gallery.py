@@ -42,11 +42,22 @@ ENDS = [
     {"w": 20.0}, {"l": 20.0}, {"fingers": 64}, {"dummies": 4}, {"source_columns": 1},
     {"source_columns": 4}, {"drain_columns": 4}, {"rows": 16, "fingers": 4}, {"gate_contacts": 4},
 ]
-LVT_ENDS = [
-    {"w": 0.42}, {"l": 0.35}, {"fingers": 1}, {"dummies": 0}, {"gate": "bottom"}, {"tap": "ring"},
-]
-for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
-    for end in ENDS + (LVT_ENDS if device == "pfet_01v8_lvt" else []):
+
+
+# the ends that the sets above hold for nfet_01v8 and pfet_01v8
+def lvt_ends(device):
+    return [{"w": 0.42}, {"l": DEVICES[device]["min_l"]}, {"fingers": 1}, {"dummies": 0}, {"gate": "bottom"},
+            {"tap": "ring"}]
+
+
+# nfet_01v8_lvt's widest finger keeps the drive row only in the wide drawing; the rail drawing
+# stands as cedprim:miss:drive_lvt_rail_20um
+WIDEST_LVT_NFET = {"w": 20.0, "source_columns": 4, "drain_columns": 4, "straps": "wide"}
+
+for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "nfet_01v8_lvt"):
+    for end in ENDS + (lvt_ends(device) if device.endswith("_lvt") else []):
+        if device == "nfet_01v8_lvt" and end == {"w": 20.0}:
+            end = WIDEST_LVT_NFET
         MOS.append(Device(device, **{**ORDINARY, **end}))
 
 # rows at about the widths of the LNA's devices: an nfet of 240 um and an LVT mirror device of

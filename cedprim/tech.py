@@ -176,6 +176,8 @@ POLY_CONTACT_TO_DIFF = {"n": "licon.14", "p": "licon.9"}
 # model limits of the 1.8 V devices (kit model bins, um)
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15,
+                      "max_l": 20.0, "implant": "lvtn"},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 0.42, "max_w": 100.0, "min_l": 0.15, "max_l": 100.0},
     "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "min_w": 0.42, "max_w": 100.0, "min_l": 0.35,
                       "max_l": 20.0, "implant": "lvtn"},

@@ -8,9 +8,10 @@ P2 and Q1), the findings of the review of the revised LNA (L1 to L5), the findin
 review of the primitives at sizes outside the gallery (G1 to G4), those of the review of
 revision 3 that the primitives answer (D5, V2 and V5), H1 and W5 of the review of revision 4,
 the findings that the LNA's redrawing in wide fingers answers (D4, V1, E1 to E3, W1, W3 and W4),
-those of its margins under mismatch (D1 to D3 and V3), and the wake fault at the slow-and-cold
-crossing (X1). Where the part is not built yet, the row of signoff/pending that stands for it is named,
-and it holds the rule that the part must follow.
+those of its margins under mismatch (D1 to D3 and V3), the wake fault at the slow-and-cold
+crossing (X1), and the reference's start device that no generator drew (X2). Where the part is
+not built yet, the row of signoff/pending that stands for it is named, and it holds the rule
+that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -484,3 +485,8 @@ and it holds the rule that the part must follow.
      - high
      - Cascode gates from the copies' own feeds.
      - Row crossing_wake_ss_cold; make crossings.
+   * - X2
+     - The reference's start finger was nfet_01v8_lvt, which the MOS generator refused.
+     - low
+     - The MOS generator draws nfet_01v8_lvt, with two gallery cells.
+     - tests/test_lna_drawable.py; primitives sign-off; tests/test_outside_gallery.py.

@@ -345,9 +345,12 @@ through a string of about 5 kohm; without the string the wide switch shunts the 
 Cc3 brings to M3's gate into VB3 while RESTART is high, which took 2.2 dB off the gain at ff,
 -40 C and 1.98 V (wake transient outside the project, on a variant of 9d7335e's sizes without
 the string). The reference starts from a capacitor that lifts its kick node at EN, so it
-starts within nanoseconds instead of waiting for its long pull-up. The kick reaches only about
-0.7 V at ss, -40 C and 1.62 V (wake transient outside the project on 9d7335e's sizes with the
-regular finger), so the start device is an LVT finger.
+starts within nanoseconds instead of waiting for its long pull-up. The switch that holds the
+kick low in power-down still conducts while the reference's own enable inverter falls, and it
+takes back part of that charge. The kick therefore reaches only about 0.7 V at ss, -40 C and
+1.62 V (wake transient outside the project on 9d7335e's sizes with the regular finger, and
+again on c9be297's), so the start device is an LVT finger, nfet_01v8_lvt 4/0.15 um, which
+``cedprim.mos.mos`` draws like the LVT pfets (doc/primitives.rst, Multi-finger devices).
 
 The copies' gates start right because each copy's cascode gate is its own feed's node (Bias):
 current reaches VB1 and VB3 only through the strings below VC1 and VC3, so the cascodes conduct

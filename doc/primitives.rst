@@ -10,12 +10,12 @@ unit.
 Multi-finger devices
 --------------------
 
-``cedprim.mos.mos`` draws an nfet_01v8, pfet_01v8 or pfet_01v8_lvt as upright fingers on one
-diffusion strip. The gate fingers join a contacted poly bar on one side, and the sources run
-through li and met1 to a rail on the other side. Each drain strip carries a column of via1 up
+``cedprim.mos.mos`` draws an nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt as upright
+fingers on one diffusion strip. The gate fingers join a contacted poly bar on one side, and the
+sources run through li and met1 to a rail on the other side. Each drain strip carries a column of via1 up
 to a met2 bus that lies across the diffusion, so the drain crosses the source metal without a
 detour. With ``gate="bottom"`` the whole cell is mirrored, which puts the gate bar below and
-the rail and tap above. The LVT device gets the lvtn implant over its diffusion, 0.18 um
+the rail and tap above. The LVT devices get the lvtn implant over their diffusion, 0.18 um
 beyond every gate (lvtn.4b).
 
 .. list-table:: Parameters
@@ -25,7 +25,7 @@ beyond every gate (lvtn.4b).
      - range
      - default
    * - device
-     - nfet_01v8, pfet_01v8, pfet_01v8_lvt
+     - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
      - nfet_01v8
    * - w (finger width)
      - 0.42 to 20 um, on the 5 nm grid
@@ -258,6 +258,14 @@ three columns, and the same run writes every eight-finger figure to a data file 
 sizing study. In the run on 0c679e3 the nfet_01v8 3/0.15 um finger of M1 and M3 keeps 94.96 %
 at ff in three columns and the 5 um finger of M1c and M3c 93.26 %, under the drive row, while
 M2, M4, M5 and the switch keep 96.5 % or more at every corner in both drawings.
+
+The LNA reference's start finger, nfet_01v8_lvt 4/0.15 um as one finger, stays out for the same
+reason. It keeps 94.62 % at ff in the wide drawing with three columns
+(``tests/test_wide_finger.py``, cedprim:miss:drive_lvt_start), against 94.41 % in the rail
+drawing with two and 93.78 % in the wide drawing with four (a sign-off run of those cells
+outside the project, on the tree that adds nfet_01v8_lvt). As a start switch its drive at
+0.9 V sets no figure of the LNA. ``tests/test_outside_gallery.py`` signs off the start size
+and three other LVT nfet drawings in DRC, LVS and extraction.
 
 .. include:: drive_study.rst
 
@@ -849,8 +857,11 @@ others at w = 1 um, L = 0.5 um, two fingers, one dummy a side, the gate on top a
 sizes, six cells of the wide drawing (three wide sizes that keep the drive row, and its range
 ends) and three more cells with four gate contact rows (the LVT mirror size and the largest
 wide size in the wide drawing, and four rows of sixteen 1/0.5 um fingers) complete the devices,
-60 cells. With the six guarded devices, the pairs and mirrors at three sizes each, the four
-pockets, the MIM arrays and the strings the gallery holds 111 cells. ``make`` writes them to
+75 cells. nfet_01v8_lvt holds its widest finger (20 um) in the wide drawing with four contact
+columns, because two such fingers at 0.5 um keep only 94.62 % at ff in the rail drawing
+(``tests/test_wide_finger.py``, cedprim:miss:drive_lvt_rail_20um). With the six guarded
+devices, the pairs and mirrors at three sizes each, the four pockets, the MIM arrays and the
+strings the gallery holds 126 cells. ``make`` writes them to
 ``build/gds/primitives`` and ``build/spice/primitives``. The same list generates
 ``signoff/primitives.toml`` and the drive bench ``benches/drive.sp`` (``make generate``), and a
 test checks that both committed files equal the generator's output.

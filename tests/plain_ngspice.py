@@ -33,11 +33,12 @@ def printed(text, expression):
     return float(match[1])
 
 
-def extracted_drive(root, folder, config, cell, finger_width, length, fingers, corner="tt"):
+def extracted_drive(root, folder, config, cell, finger_width, length, fingers, corner="tt",
+                    model="sky130_fd_pr__nfet_01v8"):
     """Drain current of an nfet cell from signoff extract, in percent of bare kit devices, at VGS = VDS = 0.9 V."""
     subprocess.run(["signoff", "extract", config, cell], cwd=root, check=True, capture_output=True, text=True)
     netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
-    kit = [f"Xkit{index} k g 0 0 sky130_fd_pr__nfet_01v8 W={finger_width:g} L={length:g}" for index in range(fingers)]
+    kit = [f"Xkit{index} k g 0 0 {model} W={finger_width:g} L={length:g}" for index in range(fingers)]
     text = run(folder, "\n".join([
         f".include {netlist}", "Vgate g 0 0.9", "Vcell d 0 0.9", f"Xcell d g 0 0 {cell}", "Vkit k 0 0.9", *kit,
         ".control", "op", "print 100*i(Vcell)/i(Vkit)", ".endc"]), corner)

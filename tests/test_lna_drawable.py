@@ -27,7 +27,9 @@ def test_the_built_schematic_holds_only_drawable_devices(root):
     ("pfet_01v8_lvt", 4, 0.35, True),
     ("pfet_01v8_lvt", 4, 0.34, False),
     ("pfet_01v8_lvt", 4, 20.05, False),
-    ("nfet_01v8_lvt", 4, 0.15, False),
+    ("nfet_01v8_lvt", 4, 0.15, True),
+    ("nfet_01v8_lvt", 4, 0.145, False),
+    ("pfet_01v8_hvt", 1, 0.15, False),
     ("nfet_01v8", 1.0025, 1, False),
 ])
 def test_each_limit_of_the_generator(model, w, l, drawn):
@@ -36,7 +38,7 @@ def test_each_limit_of_the_generator(model, w, l, drawn):
 
 
 def test_a_refused_device_deep_in_the_hierarchy_is_named():
-    text = (".subckt inner A VSS\nXstart0 A A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15\n.ends inner\n"
+    text = (".subckt inner A VSS\nXstart0 A A VSS VSS sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15\n.ends inner\n"
             ".subckt lna A VSS\nXreference A VSS inner\n.ends lna\n")
     assert [path for path, _model, _reason in fingers.undrawable(text)] == ["xreference.xstart0"]
 

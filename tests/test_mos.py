@@ -1,4 +1,5 @@
 import itertools
+import re
 
 import klayout.db as kdb
 import pytest
@@ -16,6 +17,9 @@ PAST_LIMITS = [
     ({"l": 20.005}, "l"),
     ({"device_name": "pfet_01v8_lvt", "l": 0.345}, "l"),
     ({"device_name": "pfet_01v8_lvt", "l": 20.005}, "l"),
+    ({"device_name": "nfet_01v8_lvt", "l": 0.145}, "l"),
+    ({"device_name": "nfet_01v8_lvt", "l": 20.005}, "l"),
+    ({"device_name": "nfet_01v8_lvt", "w": 0.415}, "w"),
     ({"fingers": 0}, "fingers"),
     ({"fingers": 65}, "fingers"),
     ({"dummies": -1}, "dummies"),
@@ -88,7 +92,7 @@ def test_wide_fingers_get_a_tap_row_on_both_sides():
         counts[step * 0.05] = len(_tap_strips(primitive))
         assert _reached(primitive), primitive.name
     assert counts[13.0] == 1 and counts[14.5] == 2
-    for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
+    for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"):
         primitive = mos.mos(device, w=20.0, l=0.5, fingers=2)
         assert _reached(primitive), primitive.name
 
@@ -118,7 +122,7 @@ def test_an_open_body_is_drawn_only_through_the_composite_entry():
 
 def test_parameter_sets_never_share_a_name():
     names = {}
-    grid = itertools.product(["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"], [0.42, 0.5, 1.0, 10.0],
+    grid = itertools.product(["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"], [0.42, 0.5, 1.0, 10.0],
                              [0.15, 0.5, 1.0, 1.5], [1, 2, 8, 10], [0, 1, 2], ["top", "bottom"],
                              ["none", "row", "ring"], [1, 2], [1, 2], [1, 2, 16], ["rail", "wide"], [1, 4])
     for parameters in grid:
@@ -167,7 +171,8 @@ def test_low_threshold_devices_carry_their_implant_over_every_gate(gallery_cells
         implant = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(125, 44)))
         if "_lvt_" in cell.name:
             assert (gates - implant).is_empty(), cell.name
-            assert " sky130_fd_pr__pfet_01v8_lvt " in cell.spice
+            device = re.search(r"[np]fet_01v8_lvt", cell.name)[0]
+            assert f" sky130_fd_pr__{device} " in cell.spice, cell.name
         else:
             assert implant.is_empty(), cell.name
 

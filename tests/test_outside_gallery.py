@@ -42,6 +42,13 @@ DRAWN = [
     ("nfet mirror", lambda: mirror.mirror("nfet_01v8", w=1.5, l=0.4, unit_fingers=2, ratios=(1, 3), dummies=1)),
     ("LVT mirror", lambda: mirror.mirror("pfet_01v8_lvt", w=2.0, l=0.5, unit_fingers=2, ratios=(1, 2, 2),
                                          dummies=1)),
+    ("LVT nfet start finger", lambda: mos.mos("nfet_01v8_lvt", w=4.0, l=0.15, fingers=1, dummies=0)),
+    ("LVT nfet rows", lambda: mos.mos("nfet_01v8_lvt", w=1.0, l=0.25, fingers=8, dummies=1, rows=2)),
+    ("LVT nfet pocket", lambda: guard.pocketed(mos.body_open("nfet_01v8_lvt", w=2.0, l=0.15, fingers=2,
+                                                             dummies=1))),
+    ("wide LVT nfet in a p+ ring", lambda: guard.around(
+        mos.mos("nfet_01v8_lvt", w=6.0, l=0.15, fingers=4, dummies=1, source_columns=3, drain_columns=3, **WIDE),
+        "substrate")),
     ("MIM array", lambda: mim.mim_array(w=7.0, l=4.0, rows=3, columns=2, dummies=True)),
     ("string", lambda: hipo.hipo_string(length=5.0, segments=3, dummies=False)),
     ("wide nfet in an n-well ring", lambda: guard.around(mos.mos("nfet_01v8", w=2.0, l=0.15, fingers=2, dummies=1,
@@ -132,7 +139,7 @@ def test_sets_outside_the_gallery_sign_off_in_drc_lvs_and_extraction(root, drawn
 
 def test_rings_outside_the_gallery_keep_their_spacing(root, drawn):
     rings = [name for name in drawn if name.endswith(("_gs", "_gn"))]
-    assert len(rings) == 16
+    assert len(rings) == 17
     for name in rings:
         passed, lines = ring_spacing.check(root / "build" / "outside" / "gds" / f"{name}.gds")
         assert passed, "\n".join(lines)

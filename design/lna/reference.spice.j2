@@ -68,8 +68,9 @@ Xr{{ index }} {{ "tail" if index == 0 else "string%d" % index }} {{ "VSS" if loo
 {{ fingers("start_sense", "kick", "gate_n", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, reference_pair_w / 2, reference_pair_l) -}}
 {{ fingers("start", "gate_p", "kick", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt", 1, 4, 0.15) }}
 * The rising EN lifts the kick through a small capacitor, so the core starts within nanoseconds;
-* the pull above only has to keep the zero-current state away. The start is an LVT finger because
-* the kick reaches only about 0.7 V at ss, -40 C and 1.62 V, under a regular finger's threshold.
+* the pull above only has to keep the zero-current state away. off_kick still conducts while enb
+* falls and takes back part of the charge, so at ss, -40 C and 1.62 V the kick reaches only about
+* 0.7 V, under a regular finger's threshold, and the start is an LVT finger.
 Xstart_cap EN kick sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 * disable switches
 {{ fingers("off_gate_n", "gate_n", "enb", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 1, 1, 0.15) -}}

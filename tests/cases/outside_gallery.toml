@@ -20,6 +20,10 @@ cells = [
     "pair_quad_nfet_01v8_w1p2_l0p2_f2_d1_gt_trow_u2",
     "mirror_nfet_01v8_w1p5_l0p4_f2_d1_gt_trow_m1x3",
     "mirror_pfet_01v8_lvt_w2_l0p5_f2_d1_gt_trow_m1x2x2",
+    "nfet_01v8_lvt_w4_l0p15_f1_d0_gt_trow",
+    "nfet_01v8_lvt_w1_l0p25_f8_d1_gt_trow_r2",
+    "nfet_01v8_lvt_w2_l0p15_f2_d1_gt_tnone_pocket",
+    "nfet_01v8_lvt_w6_l0p15_f4_d1_gt_trow_c33_sw_gs",
     "mim_array_w7_l4_r3_c2_d1",
     "hipo_0p69_l5_s3_d0",
     "nfet_01v8_w2_l0p15_f2_d1_gt_trow_c22_sw_gn",
