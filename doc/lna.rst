@@ -563,6 +563,14 @@ schematic:
 
 S11 is the tightest, with its worst sample 0.17 dB inside the limit.
 
+The 30 samples are one fixed draw, and the present design holds the supply and S11 rows on it
+with little margin (7.97 mA and -10.17 dB, Figures on the schematic). A change of one device's
+model moves the draws of every device after it in the netlist. With the reference's start
+finger as an nfet_01v8, which leaves the nominal supply within 0.04 uA, the same bench read
+8.30 mA and -9.95 dB, each with two of the 30 samples outside the limit (``signoff sim
+signoff/lna.toml op ac --corner ss --schematic --samples 30`` on c9be297 with that one model
+changed, outside the project). We have not yet widened these margins.
+
 Headroom study
 ~~~~~~~~~~~~~~
 
