@@ -488,5 +488,5 @@ that the part must follow.
    * - X2
      - The reference's start finger was nfet_01v8_lvt, which the MOS generator refused.
      - low
-     - The MOS generator draws nfet_01v8_lvt, with two gallery cells.
+     - The MOS generator draws nfet_01v8_lvt, and the gallery holds the ends of its ranges.
      - tests/test_lna_drawable.py; primitives sign-off; tests/test_outside_gallery.py.
