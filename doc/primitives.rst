@@ -12,9 +12,9 @@ Multi-finger devices
 
 ``cedprim.mos.mos`` draws an nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt as upright
 fingers on one diffusion strip. The gate fingers join a contacted poly bar on one side, and the
-sources run through li and met1 to a rail on the other side. Each drain strip carries a column of via1 up
-to a met2 bus that lies across the diffusion, so the drain crosses the source metal without a
-detour. With ``gate="bottom"`` the whole cell is mirrored, which puts the gate bar below and
+sources run through li and met1 to a rail on the other side. Each drain strip carries a column
+of via1 up to a met2 bus that lies across the diffusion, so the drain crosses the source metal
+without a detour. With ``gate="bottom"`` the whole cell is mirrored, which puts the gate bar below and
 the rail and tap above. The LVT devices get the lvtn implant over their diffusion, 0.18 um
 beyond every gate (lvtn.4b).
 

@@ -42,12 +42,3 @@ def test_a_refused_device_deep_in_the_hierarchy_is_named():
             ".subckt lna A VSS\nXreference A VSS inner\n.ends lna\n")
     assert [path for path, _model, _reason in fingers.undrawable(text)] == ["xreference.xstart0"]
 
-
-@pytest.mark.parametrize("text, message", [
-    ("", "no subcircuit lna"),
-    (".subckt lna A\nXm1 A A A A sky130_fd_pr__nfet_01v8 l=0.15\n.ends lna\n", "no readable"),
-    (".subckt lna A\nXm1 A A A A sky130_fd_pr__nfet_01v8 w=wide l=0.15\n.ends lna\n", "no readable"),
-])
-def test_missing_or_garbled_netlist_fails(text, message):
-    with pytest.raises(fingers.NetlistError, match=message):
-        fingers.undrawable(text)

@@ -49,6 +49,7 @@ def test_one_finger_past_the_limit_fails(tmp_path, count, status):
     (".subckt lna A\nXm1 A A A A sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "no .ends"),
     ("+ w=1\n.subckt lna A\n.ends lna\n", "continuation"),
 ])
-def test_missing_or_garbled_netlist_fails(text, message):
+@pytest.mark.parametrize("reader", [fingers.count, fingers.undrawable], ids=["count", "undrawable"])
+def test_missing_or_garbled_netlist_fails(reader, text, message):
     with pytest.raises(fingers.NetlistError, match=message):
-        fingers.count(text)
+        reader(text)

@@ -6,6 +6,9 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from cedprim.mos import check_parameters
+from cedprim.tech import technology
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 
 LIMIT = 1200
@@ -102,15 +105,12 @@ def devices(text, top="lna"):
 
 def undrawable(text, top="lna", tech=None):
     """(path, model, reason) of every kit MOS device under top that the MOS generator refuses."""
-    from cedprim.mos import check_parameters
-    from cedprim.tech import technology
-
     tech = tech or technology()
     refused = []
     for path, model, width, length, _fingers in devices(text, top):
-        name = model.removeprefix("sky130_fd_pr__")
         try:
-            check_parameters(name, width, length, 1, 0, "top", "row", 2, 1, 1, tech)
+            check_parameters(model.removeprefix("sky130_fd_pr__"), width, length, fingers=1, dummies=0, gate="top",
+                             tap="row", source_columns=2, drain_columns=1, rows=1, tech=tech)
         except ValueError as error:
             refused.append((path, model, str(error)))
     return refused
