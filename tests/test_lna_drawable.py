@@ -41,4 +41,3 @@ def test_a_refused_device_deep_in_the_hierarchy_is_named():
     text = (".subckt inner A VSS\nXstart0 A A VSS VSS sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15\n.ends inner\n"
             ".subckt lna A VSS\nXreference A VSS inner\n.ends lna\n")
     assert [path for path, _model, _reason in fingers.undrawable(text)] == ["xreference.xstart0"]
-
